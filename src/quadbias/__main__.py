@@ -1,0 +1,46 @@
+"""Command line: `python -m quadbias build [--views]`."""
+
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from . import catalogue
+from .views import gds, lef, spice
+
+GENERATOR = "python -m quadbias build"
+
+
+def build(root: Path, views: bool) -> list:
+    names = []
+    for cell in catalogue.cells():
+        layout, top = gds.write(cell, root / "build/gds" / f"{cell.name}.gds")
+        spice.write(cell, root / "build/spice" / f"{cell.name}.spice", GENERATOR)
+        lef.write(cell, layout, top, root / "build/lef" / f"{cell.name}.lef", GENERATOR)
+        names.append(cell.name)
+    if views:
+        for kind, suffix in (("spice", "spice"), ("lef", "lef")):
+            target = root / "views" / kind
+            if target.exists():
+                shutil.rmtree(target)
+            target.mkdir(parents=True)
+            for name in names:
+                shutil.copyfile(root / "build" / kind / f"{name}.{suffix}", target / f"{name}.{suffix}")
+    return names
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m quadbias")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_command = commands.add_parser("build", help="write GDS, SPICE and LEF of every catalogue cell under build/")
+    build_command.add_argument("--views", action="store_true", help="also renew the committed views/ from the build")
+    build_command.add_argument("--root", type=Path, default=Path("."))
+    arguments = parser.parse_args(argv)
+    if arguments.command == "build":
+        for name in build(arguments.root, arguments.views):
+            print(f"built {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

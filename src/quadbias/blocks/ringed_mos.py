@@ -1,0 +1,46 @@
+"""One sg13_hv MOS inside the guard ring that ties its body."""
+
+from dataclasses import dataclass
+
+from ..cell import Cell, Instance, Pin
+from ..geometry import to_nm, um_text
+from ..primitives import GuardRing, Mos
+from ..tech.sg13g2 import rule
+
+RING_KIND = {"nmos": "ptap", "pmos": "ntap"}
+
+
+@dataclass(frozen=True)
+class RingedMos(Cell):
+    device: Mos
+    ring_width: float = 0.30
+
+    @property
+    def name(self) -> str:
+        return f"{self.device.name}_ring"
+
+    @property
+    def ports(self) -> tuple:
+        return ("d", "g", "s", "b")
+
+    @property
+    def clearance(self) -> int:
+        # Keep the ring out of ThickGateOx (TGO.b) and clear of the device's Metal1 (M1.b).
+        return max(to_nm(rule("TGO.b")), to_nm(rule("M1.b")), to_nm(rule("Gat.d")))
+
+    def ring(self) -> GuardRing:
+        box = self.device.keep_out().grown(self.clearance)
+        return GuardRing(float(um_text(box.width)), float(um_text(box.height)),
+                         RING_KIND[self.device.kind], self.ring_width, self.device.kit)
+
+    def instances(self) -> list:
+        box = self.device.keep_out().grown(self.clearance)
+        return [Instance("device", self.device, 0, 0),
+                Instance("ring", self.ring(), box.left, box.bottom, {"tap": "b"})]
+
+    def pins(self) -> list:
+        pins = []
+        for instance in self.instances():
+            for pin in instance.cell.pins():
+                pins.append(Pin(instance.net_of(pin.port), pin.layer, pin.box.moved(instance.x, instance.y)))
+        return pins

@@ -1,0 +1,62 @@
+"""Integer geometry on the manufacturing grid, in nanometres."""
+
+from dataclasses import dataclass
+
+NM_PER_UM = 1000
+
+
+def to_nm(value_um: float) -> int:
+    return round(value_um * NM_PER_UM)
+
+
+def on_grid(value_um: float, grid_um: float) -> bool:
+    steps = value_um / grid_um
+    return abs(steps - round(steps)) < 1e-6
+
+
+def um_text(value_nm: int) -> str:
+    """A length as SPICE and LEF write it, in um without trailing zeros."""
+    text = f"{value_nm / NM_PER_UM:.3f}".rstrip("0").rstrip(".")
+    return text or "0"
+
+
+@dataclass(frozen=True)
+class Box:
+    left: int
+    bottom: int
+    right: int
+    top: int
+
+    def __post_init__(self):
+        if self.right < self.left or self.top < self.bottom:
+            raise ValueError(f"box: corners {self} are out of order")
+
+    @property
+    def width(self) -> int:
+        return self.right - self.left
+
+    @property
+    def height(self) -> int:
+        return self.top - self.bottom
+
+    def grown(self, by: int) -> "Box":
+        return Box(self.left - by, self.bottom - by, self.right + by, self.top + by)
+
+    def moved(self, dx: int, dy: int) -> "Box":
+        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
+
+    def union(self, other: "Box") -> "Box":
+        return Box(min(self.left, other.left), min(self.bottom, other.bottom),
+                   max(self.right, other.right), max(self.top, other.top))
+
+
+def centred(x: int, y: int, width: int, height: int) -> Box:
+    return Box(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
+
+
+def bounding(boxes) -> Box:
+    boxes = list(boxes)
+    result = boxes[0]
+    for box in boxes[1:]:
+        result = result.union(box)
+    return result

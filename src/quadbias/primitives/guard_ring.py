@@ -1,0 +1,108 @@
+"""Closed tap ring with contacts and Metal1 all round and one labelled port."""
+
+from dataclasses import dataclass
+
+from ..cell import Cell, Pin
+from ..geometry import Box, on_grid, to_nm
+from ..tech import kit as kit_table
+from ..tech import sg13g2 as tech
+from ..tech.sg13g2 import rule
+
+KINDS = ("ptap", "ntap")
+
+
+def ring_boxes(inner: Box, width: int) -> list:
+    outer = inner.grown(width)
+    return [Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            Box(outer.left, inner.top, outer.right, outer.top),
+            Box(outer.left, inner.bottom, inner.left, inner.top),
+            Box(inner.right, inner.bottom, outer.right, inner.top)]
+
+
+def spread(first: int, last: int, pitch: int) -> list:
+    """Grid positions from first to last, both included, no closer than pitch."""
+    if last < first:
+        return []
+    gaps = max(1, (last - first) // pitch)
+    if last == first:
+        return [first]
+    step = (last - first) / gaps
+    points = [first + round(i * step / 5) * 5 for i in range(gaps)] + [last]
+    return points
+
+
+@dataclass(frozen=True)
+class GuardRing(Cell):
+    inner_width: float
+    inner_height: float
+    kind: str = "ptap"
+    width: float = 0.30
+    kit: str = tech.NAME
+
+    def __post_init__(self):
+        table = kit_table(self.kit)
+        if self.kind not in KINDS:
+            raise ValueError(f"kind: {self.kind!r} is not one of {', '.join(KINDS)}")
+        smallest = table.rule("Cnt.a") + 2 * table.rule("Cnt.c")
+        for field, value, minimum, why in (
+                ("width", self.width, smallest, "Cnt.a with Cnt.c on both sides"),
+                ("inner_width", self.inner_width, table.rule("Act.b"), "Act.b"),
+                ("inner_height", self.inner_height, table.rule("Act.b"), "Act.b")):
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise ValueError(f"{field}: {value!r} is not a number")
+            if value < minimum - 1e-9:
+                raise ValueError(f"{field}: {value} um is under {minimum:.2f} um ({why})")
+            if not on_grid(value, table.GRID_UM):
+                raise ValueError(f"{field}: {value} um is off the {table.GRID_UM} um manufacturing grid")
+
+    @property
+    def name(self) -> str:
+        def text(value):
+            return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+        return f"ring_{self.kind}_{text(self.inner_width)}x{text(self.inner_height)}_w{text(self.width)}"
+
+    @property
+    def ports(self) -> tuple:
+        return ("tap",)
+
+    @property
+    def inner(self) -> Box:
+        return Box(0, 0, to_nm(self.inner_width), to_nm(self.inner_height))
+
+    @property
+    def outer(self) -> Box:
+        return self.inner.grown(to_nm(self.width))
+
+    def contacts(self) -> list:
+        contact = to_nm(rule("Cnt.a"))
+        pitch = contact + to_nm(rule("Cnt.b"))
+        ring = to_nm(self.width)
+        offset = (ring - contact) // 2
+        offset -= offset % 5
+        outer = self.outer
+        left, right = outer.left + offset, outer.right - offset - contact
+        bottom, top = outer.bottom + offset, outer.top - offset - contact
+        boxes = []
+        for x in spread(left, right, pitch):
+            boxes.append(Box(x, bottom, x + contact, bottom + contact))
+            boxes.append(Box(x, top, x + contact, top + contact))
+        for y in spread(bottom, top, pitch)[1:-1]:
+            boxes.append(Box(left, y, left + contact, y + contact))
+            boxes.append(Box(right, y, right + contact, y + contact))
+        return boxes
+
+    def shapes(self) -> list:
+        ring = to_nm(self.width)
+        shapes = [(tech.ACTIV, box) for box in ring_boxes(self.inner, ring)]
+        shapes += [(tech.METAL1, box) for box in ring_boxes(self.inner, ring)]
+        shapes += [(tech.CONT, box) for box in self.contacts()]
+        if self.kind == "ptap":
+            enclosure = to_nm(rule("pSD.c1"))
+            shapes += [(tech.PSD, box) for box in ring_boxes(self.inner.grown(-enclosure), ring + 2 * enclosure)]
+        else:
+            shapes.append((tech.NWELL, self.outer.grown(to_nm(rule("NW.e")))))
+        return shapes
+
+    def pins(self) -> list:
+        bottom = ring_boxes(self.inner, to_nm(self.width))[0]
+        return [Pin("tap", tech.METAL1, bottom)]

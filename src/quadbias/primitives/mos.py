@@ -1,0 +1,263 @@
+"""Multi-finger sg13_hv MOS transistor drawn from the technology table.
+
+Gates run vertically over one Activ stripe. Every source and drain column
+carries a Metal1 strip with a Via1, sources rise on Metal2 to a bus above the
+device and drains fall to a bus below it. Gate contacts sit at the top, or at
+both ends, joined by a Metal1 strap. A device that stands alone needs a body
+tie within the kit's latch-up distance (LU.a, LU.b), so `body_tie` adds a tap
+stripe under the device; a device inside a guard ring goes without.
+"""
+
+from dataclasses import dataclass
+
+from ..cell import Cell, Device, Pin
+from ..geometry import Box, on_grid, to_nm, um_text
+from ..tech import kit as kit_table
+from ..tech import sg13g2 as tech
+from ..tech.sg13g2 import rule
+
+# drawn sizes beyond the bare rules
+SD_STRIP_WIDTH = 210
+BUS_WIDTH = 300
+BUS_CLEARANCE = 100
+
+
+def check_length(field: str, value: float, minimum: float, rule_name: str, grid: float):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ValueError(f"{field}: {value!r} is not a number")
+    if value < minimum - 1e-9:
+        raise ValueError(f"{field}: {value} um is under {minimum} um ({rule_name})")
+    if not on_grid(value, grid):
+        raise ValueError(f"{field}: {value} um is off the {grid} um manufacturing grid")
+
+
+@dataclass(frozen=True)
+class Mos(Cell):
+    kind: str
+    finger_width: float
+    length: float
+    fingers: int
+    gate_sides: int = 1
+    body_tie: bool = False
+    kit: str = tech.NAME
+
+    def __post_init__(self):
+        table = kit_table(self.kit)
+        if self.kind not in table.MOS_MODELS:
+            raise ValueError(f"kind: {self.kind!r} is not one of {', '.join(table.MOS_MODELS)}")
+        check_length("finger_width", self.finger_width, table.MOS_MIN_FINGER_WIDTH_UM,
+                     "the kit's smallest sg13_hv finger", table.GRID_UM)
+        length_rule = table.MOS_MIN_LENGTH_RULE[self.kind]
+        check_length("length", self.length, table.rule(length_rule), length_rule, table.GRID_UM)
+        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
+            raise ValueError(f"fingers: {self.fingers!r} is not a whole number of at least 1")
+        if self.gate_sides not in (1, 2):
+            raise ValueError(f"gate_sides: {self.gate_sides!r} is neither 1 (top) nor 2 (top and bottom)")
+        if not isinstance(self.body_tie, bool):
+            raise ValueError(f"body_tie: {self.body_tie!r} is neither True nor False")
+
+    @property
+    def name(self) -> str:
+        width = f"{self.finger_width:.2f}".replace(".", "p")
+        length = f"{self.length:.2f}".replace(".", "p")
+        sides = "top" if self.gate_sides == 1 else "both"
+        tie = "_tie" if self.body_tie else ""
+        return f"{self.kind}_w{width}_l{length}_nf{self.fingers}_{sides}{tie}"
+
+    @property
+    def ports(self) -> tuple:
+        return ("d", "g", "s", "b")
+
+    def devices(self) -> list:
+        width = to_nm(self.finger_width) * self.fingers
+        parameters = (("w", um_text(width) + "u"), ("l", um_text(to_nm(self.length)) + "u"),
+                      ("ng", str(self.fingers)))
+        return [Device("M1", ("d", "g", "s", "b"), tech.MOS_MODELS[self.kind], parameters)]
+
+    # geometry in nm, Activ from (0, 0)
+
+    @property
+    def _w(self) -> int:
+        return to_nm(self.finger_width)
+
+    @property
+    def _l(self) -> int:
+        return to_nm(self.length)
+
+    @property
+    def _inner_column(self) -> int:
+        return to_nm(rule("Cnt.f") * 2 + rule("Cnt.a"))
+
+    @property
+    def _end_column(self) -> int:
+        return to_nm(rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f"))
+
+    def gate_left(self, finger: int) -> int:
+        return self._end_column + finger * (self._l + self._inner_column)
+
+    def column_centre(self, column: int) -> int:
+        contact = to_nm(rule("Cnt.a"))
+        if column == 0:
+            return to_nm(rule("Cnt.c")) + contact // 2
+        return self.gate_left(column - 1) + self._l + to_nm(rule("Cnt.f")) + contact // 2
+
+    @property
+    def activ(self) -> Box:
+        right = 2 * self._end_column + self.fingers * self._l + (self.fingers - 1) * self._inner_column
+        return Box(0, 0, right, self._w)
+
+    def _contact_rows(self) -> list:
+        contact = to_nm(rule("Cnt.a"))
+        pitch = contact + to_nm(rule("Cnt.b"))
+        room = self._w - 2 * to_nm(rule("Cnt.c")) - contact
+        count = room // pitch + 1
+        first = (self._w - (count - 1) * pitch - contact) // 2
+        first -= first % 5
+        return [first + i * pitch for i in range(count)]
+
+    def _strip(self, column: int) -> Box:
+        rows = self._contact_rows()
+        endcap = to_nm(rule("M1.c1"))
+        via = to_nm(rule("V1.a"))
+        centre = self.column_centre(column)
+        middle = self._w // 2 - (self._w // 2) % 5
+        bottom = min(rows[0] - endcap, middle - via // 2 - endcap)
+        top = max(rows[-1] + to_nm(rule("Cnt.a")) + endcap, middle - via // 2 + via + endcap)
+        return Box(centre - SD_STRIP_WIDTH // 2, bottom, centre + SD_STRIP_WIDTH // 2, top)
+
+    def _via(self, column: int) -> Box:
+        via = to_nm(rule("V1.a"))
+        middle = self._w // 2 - (self._w // 2) % 5
+        centre = self.column_centre(column)
+        return Box(centre - via // 2, middle - via // 2, centre - via // 2 + via, middle - via // 2 + via)
+
+    def _gate_contact_bottom(self) -> int:
+        strip_top = self._strip(0).top
+        return max(self._w + to_nm(rule("Cnt.e")), strip_top + to_nm(rule("M1.b")))
+
+    def _gate_heads(self) -> list:
+        """(contact box, strap box) for each side that has gate contacts."""
+        contact = to_nm(rule("Cnt.a"))
+        endcap = to_nm(rule("M1.c1"))
+        top_bottom = self._gate_contact_bottom()
+        below = self._w - top_bottom
+        sides = [top_bottom]
+        if self.gate_sides == 2:
+            sides.append(below - contact)
+        heads = []
+        for bottom in sides:
+            contacts = []
+            for finger in range(self.fingers):
+                centre = self.gate_left(finger) + self._l // 2
+                left = centre - contact // 2
+                left -= left % 5
+                contacts.append(Box(left, bottom, left + contact, bottom + contact))
+            strap = Box(contacts[0].left - endcap, bottom, contacts[-1].right + endcap, bottom + contact)
+            heads.append((contacts, strap))
+        return heads
+
+    def _poly(self, finger: int) -> Box:
+        left = self.gate_left(finger)
+        enclosure = to_nm(rule("Cnt.d"))
+        contact = to_nm(rule("Cnt.a"))
+        top = self._gate_contact_bottom() + contact + enclosure
+        if self.gate_sides == 2:
+            bottom = self._w - self._gate_contact_bottom() - contact - enclosure
+        else:
+            bottom = -to_nm(rule("Gat.c"))
+        return Box(left, bottom, left + self._l, top)
+
+    def _poly_top(self) -> int:
+        return self._poly(0).top
+
+    def _poly_bottom(self) -> int:
+        return self._poly(0).bottom
+
+    def source_bus(self) -> Box:
+        bottom = self._poly_top() + BUS_CLEARANCE
+        return Box(self.column_centre(0) - SD_STRIP_WIDTH // 2, bottom,
+                   self.column_centre(self.fingers) + SD_STRIP_WIDTH // 2, bottom + BUS_WIDTH)
+
+    def drain_bus(self) -> Box:
+        top = self._poly_bottom() - BUS_CLEARANCE
+        return Box(self.column_centre(0) - SD_STRIP_WIDTH // 2, top - BUS_WIDTH,
+                   self.column_centre(self.fingers) + SD_STRIP_WIDTH // 2, top)
+
+    def _stub(self, column: int) -> Box:
+        via = self._via(column)
+        half = to_nm(rule("M2.a")) // 2
+        centre = self.column_centre(column)
+        endcap = to_nm(rule("M2.c1"))
+        if column % 2 == 0:
+            return Box(centre - half, via.bottom - endcap, centre + half, self.source_bus().bottom)
+        return Box(centre - half, self.drain_bus().top, centre + half, via.top + endcap)
+
+    def shapes(self) -> list:
+        shapes = [(tech.ACTIV, self.activ)]
+        contact = to_nm(rule("Cnt.a"))
+        for column in range(self.fingers + 1):
+            centre = self.column_centre(column)
+            for row in self._contact_rows():
+                shapes.append((tech.CONT, Box(centre - contact // 2, row, centre + contact // 2, row + contact)))
+            shapes.append((tech.METAL1, self._strip(column)))
+            shapes.append((tech.VIA1, self._via(column)))
+            shapes.append((tech.METAL2, self._stub(column)))
+        for finger in range(self.fingers):
+            shapes.append((tech.GATPOLY, self._poly(finger)))
+        for contacts, strap in self._gate_heads():
+            shapes.extend((tech.CONT, box) for box in contacts)
+            shapes.append((tech.METAL1, strap))
+        shapes.append((tech.METAL2, self.source_bus()))
+        shapes.append((tech.METAL2, self.drain_bus()))
+        shapes.append((tech.THICKGATEOX, self.activ.grown(to_nm(rule("TGO.c")))))
+        if self.kind == "pmos":
+            shapes.append((tech.PSD, self.activ.grown(to_nm(rule("pSD.i1")))))
+            shapes.append((tech.NWELL, self.activ.grown(to_nm(rule("NW.c1")))))
+        if self.body_tie:
+            shapes += self._tie_shapes()
+        return shapes
+
+    def pins(self) -> list:
+        strap = self._gate_heads()[0][1]
+        pins = [Pin("d", tech.METAL2, self.drain_bus()),
+                Pin("g", tech.METAL1, strap),
+                Pin("s", tech.METAL2, self.source_bus())]
+        if self.body_tie:
+            pins.append(Pin("b", tech.METAL1, self.tie()))
+        return pins
+
+    def tie(self) -> Box:
+        """Tap stripe under the device, clear of its ThickGateOx (TGO.b) and Metal1 (M1.b)."""
+        keep_out = self.keep_out()
+        clearance = max(to_nm(rule("TGO.b")), to_nm(rule("M1.b")))
+        height = to_nm(rule("Cnt.a") + 2 * rule("Cnt.c"))
+        top = keep_out.bottom - clearance
+        return Box(self.activ.left, top - height, self.activ.right, top)
+
+    def _tie_shapes(self) -> list:
+        from .guard_ring import spread
+
+        stripe = self.tie()
+        contact = to_nm(rule("Cnt.a"))
+        inset = to_nm(rule("Cnt.c"))
+        pitch = contact + to_nm(rule("Cnt.b"))
+        shapes = [(tech.ACTIV, stripe), (tech.METAL1, stripe)]
+        for x in spread(stripe.left + inset, stripe.right - inset - contact, pitch):
+            shapes.append((tech.CONT, Box(x, stripe.bottom + inset, x + contact, stripe.bottom + inset + contact)))
+        if self.kind == "nmos":
+            shapes.append((tech.PSD, stripe.grown(to_nm(rule("pSD.c1")))))
+        else:
+            well = self.activ.grown(to_nm(rule("NW.c1"))).union(stripe.grown(to_nm(rule("NW.e"))))
+            shapes.append((tech.NWELL, well))
+        return shapes
+
+    def keep_out(self) -> Box:
+        """Everything drawn but Metal2, which may cross a ring."""
+        box = self.activ.grown(to_nm(rule("TGO.c")))
+        if self.kind == "pmos":
+            box = box.union(self.activ.grown(to_nm(rule("NW.c1"))))
+        for finger in range(self.fingers):
+            box = box.union(self._poly(finger))
+        for _, strap in self._gate_heads():
+            box = box.union(strap)
+        return box

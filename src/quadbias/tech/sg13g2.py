@@ -1,0 +1,112 @@
+"""IHP SG13G2 layers and design rules used by the quadbias generators.
+
+Each rule carries its name from the kit's layout rules document (SG13G2
+Layout Rules, the rule tables of chapters 5 and 7). Lengths are in um and
+every one of them lies on the 5 nm manufacturing grid.
+"""
+
+from dataclasses import dataclass
+
+NAME = "ihp-sg13g2"
+GRID_UM = 0.005
+DBU_UM = 0.001
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    layer: int
+    datatype: int
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    value: float
+    text: str
+
+
+# layers
+ACTIV = Layer("Activ", 1, 0)
+GATPOLY = Layer("GatPoly", 5, 0)
+CONT = Layer("Cont", 6, 0)
+METAL1 = Layer("Metal1", 8, 0)
+METAL1_PIN = Layer("Metal1.pin", 8, 2)
+METAL1_TEXT = Layer("Metal1.text", 8, 25)
+METAL2 = Layer("Metal2", 10, 0)
+METAL2_PIN = Layer("Metal2.pin", 10, 2)
+VIA1 = Layer("Via1", 19, 0)
+PSD = Layer("pSD", 14, 0)
+NWELL = Layer("NWell", 31, 0)
+NWELL_PIN = Layer("NWell.pin", 31, 2)
+THICKGATEOX = Layer("ThickGateOx", 44, 0)
+PR_BOUNDARY = Layer("prBoundary", 189, 4)
+
+PIN_LAYERS = {METAL1.name: METAL1_PIN, METAL2.name: METAL2_PIN, NWELL.name: NWELL_PIN}
+
+# rules
+RULES = {
+    r.name: r
+    for r in (
+        Rule("NW.a", 0.62, "min. NWell width"),
+        Rule("NW.c1", 0.62, "min. NWell enclosure of P+Activ inside ThickGateOx"),
+        Rule("NW.d1", 0.62, "min. NWell space to external N+Activ inside ThickGateOx"),
+        Rule("NW.e", 0.24, "min. NWell enclosure of an NWell tie in N+Activ not inside ThickGateOx"),
+        Rule("NW.f", 0.24, "min. NWell space to a substrate tie in P+Activ not inside ThickGateOx"),
+        Rule("Act.a", 0.15, "min. Activ width"),
+        Rule("Act.b", 0.21, "min. Activ space or notch"),
+        Rule("Act.c", 0.23, "min. Activ drain/source extension"),
+        Rule("TGO.a", 0.27, "min. ThickGateOx extension over Activ"),
+        Rule("TGO.b", 0.27, "min. space between ThickGateOx and Activ outside it"),
+        Rule("TGO.c", 0.34, "min. ThickGateOx extension over GatPoly over Activ"),
+        Rule("TGO.f", 0.86, "min. ThickGateOx width"),
+        Rule("Gat.a3", 0.45, "min. GatPoly width for the channel length of a 3.3 V NFET"),
+        Rule("Gat.a4", 0.40, "min. GatPoly width for the channel length of a 3.3 V PFET"),
+        Rule("Gat.b", 0.18, "min. GatPoly space or notch"),
+        Rule("Gat.b1", 0.25, "min. space between unrelated 3.3 V GatPoly over Activ"),
+        Rule("Gat.c", 0.18, "min. GatPoly extension over Activ (end cap)"),
+        Rule("Gat.d", 0.07, "min. GatPoly space to Activ"),
+        Rule("pSD.a", 0.31, "min. pSD width"),
+        Rule("pSD.c", 0.18, "min. pSD enclosure of P+Activ in NWell"),
+        Rule("pSD.c1", 0.03, "min. pSD enclosure of P+Activ in PWell"),
+        Rule("pSD.d", 0.18, "min. pSD space to unrelated N+Activ in PWell"),
+        Rule("pSD.d1", 0.03, "min. pSD space to N+Activ in NWell"),
+        Rule("pSD.i1", 0.40, "min. pSD enclosure of a PFET gate inside ThickGateOx"),
+        Rule("pSD.j1", 0.40, "min. pSD space to an NFET gate inside ThickGateOx"),
+        Rule("Cnt.a", 0.16, "min. and max. Cont width"),
+        Rule("Cnt.b", 0.18, "min. Cont space"),
+        Rule("Cnt.b1", 0.20, "min. Cont space in an array of more than 4 rows and 4 columns"),
+        Rule("Cnt.c", 0.07, "min. Activ enclosure of Cont"),
+        Rule("Cnt.d", 0.07, "min. GatPoly enclosure of Cont"),
+        Rule("Cnt.e", 0.14, "min. Cont on GatPoly space to Activ"),
+        Rule("Cnt.f", 0.11, "min. Cont on Activ space to GatPoly"),
+        Rule("Cnt.g2", 0.09, "min. pSD overlap of Cont on pSD-Activ"),
+        Rule("M1.a", 0.16, "min. Metal1 width"),
+        Rule("M1.b", 0.18, "min. Metal1 space or notch"),
+        Rule("M1.c", 0.00, "min. Metal1 enclosure of Cont"),
+        Rule("M1.c1", 0.05, "min. Metal1 endcap enclosure of Cont"),
+        Rule("M1.d", 0.09, "min. Metal1 area in um2"),
+        Rule("V1.a", 0.19, "min. and max. Via1 width"),
+        Rule("V1.b", 0.22, "min. Via1 space"),
+        Rule("V1.c", 0.01, "min. Metal1 enclosure of Via1"),
+        Rule("V1.c1", 0.05, "min. Metal1 endcap enclosure of Via1"),
+        Rule("M2.a", 0.20, "min. Metal2 width"),
+        Rule("M2.b", 0.21, "min. Metal2 space or notch"),
+        Rule("M2.c", 0.005, "min. Metal2 enclosure of Via1"),
+        Rule("M2.c1", 0.05, "min. Metal2 endcap enclosure of Via1"),
+        Rule("M2.d", 0.144, "min. Metal2 area in um2"),
+        Rule("LU.b", 20.0, "max. space from any N+Activ in PWell to a pSD-PWell tie"),
+    )
+}
+
+
+def rule(name: str) -> float:
+    return RULES[name].value
+
+
+# kit devices
+MOS_MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+MOS_MIN_LENGTH_RULE = {"nmos": "Gat.a3", "pmos": "Gat.a4"}
+
+# The kit's sg13_hv models are fitted from 0.3 um of finger width upwards.
+MOS_MIN_FINGER_WIDTH_UM = 0.30
