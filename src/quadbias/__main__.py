@@ -1,4 +1,4 @@
-"""Command line: `python -m quadbias build [--views]`."""
+"""Command line: `python -m quadbias build [--views]` and `python -m quadbias check-layout`."""
 
 import argparse
 import shutil
@@ -35,6 +35,12 @@ def main(argv=None) -> int:
     build_command = commands.add_parser("build", help="write GDS, SPICE and LEF of every catalogue cell under build/")
     build_command.add_argument("--views", action="store_true", help="also renew the committed views/ from the build")
     build_command.add_argument("--root", type=Path, default=Path("."))
+    commands.add_parser("check-layout", help="the project's own layout checks on the built GDS", add_help=False)
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["check-layout"]:
+        from .checks import layout
+
+        return layout.main(argv[1:])
     arguments = parser.parse_args(argv)
     if arguments.command == "build":
         for name in build(arguments.root, arguments.views):

@@ -6,4 +6,5 @@ from .primitives import GuardRing, Mos
 
 def cells() -> list:
     ringed = [RingedMos(Mos(kind, width, 0.45, 4)) for kind in ("nmos", "pmos") for width in (1.0, 5.0)]
-    return ringed + [Mos("nmos", 1.0, 0.45, 4, gate_sides=2, body_tie=True), GuardRing(4.0, 3.0, "ptap")]
+    alone = [Mos("nmos", 1.0, 0.45, 4, gate_sides=2, body_tie=True), Mos("pmos", 0.30, 0.40, 1, body_tie=True)]
+    return ringed + alone + [GuardRing(4.0, 3.0, "ptap")]

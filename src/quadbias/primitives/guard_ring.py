@@ -54,6 +54,16 @@ class GuardRing(Cell):
                 raise ValueError(f"{field}: {value} um is under {minimum:.2f} um ({why})")
             if not on_grid(value, table.GRID_UM):
                 raise ValueError(f"{field}: {value} um is off the {table.GRID_UM} um manufacturing grid")
+        hole = self.inner_width * self.inner_height
+        if hole < table.rule("Act.e") - 1e-9:
+            raise ValueError(f"inner_width, inner_height: {self.inner_width} by {self.inner_height} um encloses "
+                             f"{hole:.4f} um2 of Activ, under {table.rule('Act.e')} um2 (Act.e)")
+        if self.kind == "ptap":
+            shrink = 2 * table.rule("pSD.c1")
+            hole = (self.inner_width - shrink) * (self.inner_height - shrink)
+            if hole < table.rule("pSD.l") - 1e-9:
+                raise ValueError(f"inner_width, inner_height: {self.inner_width} by {self.inner_height} um leaves "
+                                 f"{hole:.4f} um2 inside the pSD ring, under {table.rule('pSD.l')} um2 (pSD.l)")
 
     @property
     def name(self) -> str:

@@ -22,6 +22,18 @@ BUS_WIDTH = 300
 BUS_CLEARANCE = 100
 
 
+def shortest_for_area(rule_name: str, width: int) -> int:
+    """Length in nm that gives a shape of this width the rule's minimum area."""
+    length = -(-round(rule(rule_name) * 1e6) // width)
+    return length + (-length) % 5
+
+
+def grid_half(length: int) -> int:
+    """Half a length, rounded up to the grid."""
+    half = -(-length // 2)
+    return half + (-half) % 5
+
+
 def check_length(field: str, value: float, minimum: float, rule_name: str, grid: float):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise ValueError(f"{field}: {value!r} is not a number")
@@ -123,6 +135,10 @@ class Mos(Cell):
         middle = self._w // 2 - (self._w // 2) % 5
         bottom = min(rows[0] - endcap, middle - via // 2 - endcap)
         top = max(rows[-1] + to_nm(rule("Cnt.a")) + endcap, middle - via // 2 + via + endcap)
+        short = shortest_for_area("M1.d", SD_STRIP_WIDTH) - (top - bottom)
+        if short > 0:
+            bottom -= grid_half(short)
+            top += grid_half(short)
         return Box(centre - SD_STRIP_WIDTH // 2, bottom, centre + SD_STRIP_WIDTH // 2, top)
 
     def _via(self, column: int) -> Box:
@@ -153,6 +169,9 @@ class Mos(Cell):
                 left -= left % 5
                 contacts.append(Box(left, bottom, left + contact, bottom + contact))
             strap = Box(contacts[0].left - endcap, bottom, contacts[-1].right + endcap, bottom + contact)
+            short = shortest_for_area("M1.d", contact) - strap.width
+            if short > 0:
+                strap = Box(strap.left - grid_half(short), strap.bottom, strap.right + grid_half(short), strap.top)
             heads.append((contacts, strap))
         return heads
 

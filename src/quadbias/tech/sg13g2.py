@@ -2,7 +2,7 @@
 
 Each rule carries its name from the kit's layout rules document (SG13G2
 Layout Rules, the rule tables of chapters 5 and 7). Lengths are in um and
-every one of them lies on the 5 nm manufacturing grid.
+lie on the 5 nm manufacturing grid, areas are in um2.
 """
 
 from dataclasses import dataclass
@@ -24,6 +24,7 @@ class Rule:
     name: str
     value: float
     text: str
+    unit: str = "um"
 
 
 # layers
@@ -56,6 +57,7 @@ RULES = {
         Rule("Act.a", 0.15, "min. Activ width"),
         Rule("Act.b", 0.21, "min. Activ space or notch"),
         Rule("Act.c", 0.23, "min. Activ drain/source extension"),
+        Rule("Act.e", 0.15, "min. Activ enclosed area", "um2"),
         Rule("TGO.a", 0.27, "min. ThickGateOx extension over Activ"),
         Rule("TGO.b", 0.27, "min. space between ThickGateOx and Activ outside it"),
         Rule("TGO.c", 0.34, "min. ThickGateOx extension over GatPoly over Activ"),
@@ -73,6 +75,7 @@ RULES = {
         Rule("pSD.d1", 0.03, "min. pSD space to N+Activ in NWell"),
         Rule("pSD.i1", 0.40, "min. pSD enclosure of a PFET gate inside ThickGateOx"),
         Rule("pSD.j1", 0.40, "min. pSD space to an NFET gate inside ThickGateOx"),
+        Rule("pSD.l", 0.25, "min. pSD enclosed area", "um2"),
         Rule("Cnt.a", 0.16, "min. and max. Cont width"),
         Rule("Cnt.b", 0.18, "min. Cont space"),
         Rule("Cnt.b1", 0.20, "min. Cont space in an array of more than 4 rows and 4 columns"),
@@ -85,7 +88,7 @@ RULES = {
         Rule("M1.b", 0.18, "min. Metal1 space or notch"),
         Rule("M1.c", 0.00, "min. Metal1 enclosure of Cont"),
         Rule("M1.c1", 0.05, "min. Metal1 endcap enclosure of Cont"),
-        Rule("M1.d", 0.09, "min. Metal1 area in um2"),
+        Rule("M1.d", 0.09, "min. Metal1 area", "um2"),
         Rule("V1.a", 0.19, "min. and max. Via1 width"),
         Rule("V1.b", 0.22, "min. Via1 space"),
         Rule("V1.c", 0.01, "min. Metal1 enclosure of Via1"),
@@ -94,7 +97,7 @@ RULES = {
         Rule("M2.b", 0.21, "min. Metal2 space or notch"),
         Rule("M2.c", 0.005, "min. Metal2 enclosure of Via1"),
         Rule("M2.c1", 0.05, "min. Metal2 endcap enclosure of Via1"),
-        Rule("M2.d", 0.144, "min. Metal2 area in um2"),
+        Rule("M2.d", 0.144, "min. Metal2 area", "um2"),
         Rule("LU.b", 20.0, "max. space from any N+Activ in PWell to a pSD-PWell tie"),
     )
 }

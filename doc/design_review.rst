@@ -1,0 +1,212 @@
+Design review findings
+======================
+
+This is the project's own table of the thirteen findings of the design review
+of the first plan. Findings R1 to R10 come from the first round of that review,
+and R11 to R13 from one more reviewer of the collector-current servo that the
+first round introduced. The fixes are the ones the architecture plan now
+carries, and each row names the test or run that must cover its finding.
+
+Status
+------
+
+None of R1 to R13 is covered by a built test yet. The library so far holds the
+technology table, the Mos and GuardRing primitives, the RingedMos block and the
+SPICE, GDS and LEF writers, and no test of any finding belongs to them. In
+particular the Mirror of R10, the strap code of R8 and the pad check of R5 are
+not built. Each row therefore names the part that its test belongs to and the
+row of ``signoff/pending`` that lists that part, or says that it has no row of
+its own.
+
+The failing cases and their numbers are the review's own, from its schematic
+ngspice runs on the kit's models without layout or extraction. We have not
+rerun any of them, and nothing in this document has been run.
+
+Findings R1 to R13
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The open-loop replica sat at a VCB of 0.7 to 0.8 V while Q1 sat near
+       0 V, so weak avalanche cancelled most of the replica's base current.
+       With an ideal flat reference, Q1 carried 0.69, 0.81 and 0.92 of the
+       intended current at -40, 27 and 125 C. That gives an ic_drift of -15
+       and +13 percent and an ic_error of -19 percent.
+     - High
+     - The open-loop replica is dropped for the collector-current servo of R2.
+     - The bias bench at every corner with the ic_drift and ic_error rows.
+       Not built yet. Listed as ``gps_lna:spec:ic_drift`` and
+       ``gps_lna:spec:ic_error`` in signoff/pending.
+   * - R2
+     - The kit's mismatch library gives every npn13G2 instance its own area
+       factor with a 10 percent sigma, whatever its Nx. A 1 to 4 device copy
+       has about 11 percent sigma, and 4 to 7 of 16 seeds fell outside the
+       ic_error limit.
+     - High
+     - A slow DC loop compares the drop across RL with a reference-current
+       copy in a matched rppd and drives Q1's base through Riso. The PTAT
+       core uses many units (8 against 64).
+     - The 16-sample ic_error row, the servo_pm row and a loop step run in the
+       datasheet. Not built yet. The rows are listed as
+       ``gps_lna:spec:ic_error`` and ``gps_lna:spec:servo_pm``, and the
+       datasheet is not written.
+   * - R3
+     - The follower sat at a VCE of 1.68 V at tt and up to 2.06 V at 2.8 V,
+       and the replica at 1.71 V at -40 C. All of these exceed the 1.6 V
+       vce_max of npn13G2, and signoff does not check device voltages.
+     - Medium
+     - Every HBT stays under its own model card's vce_max, with an npn13G2V
+       where more is needed. The bias bench prints the smallest margin as the
+       vce_margin row.
+     - The vce_margin row at every corner, and a unit test of the margin
+       computation with a case just past the limit. Neither is built. The row
+       is listed as ``gps_lna:spec:vce_margin``, and the unit test has no row
+       of its own.
+   * - R4
+     - Riso was sized against its own thermal noise only, and the undecoupled
+       follower output put replica shot noise at its far end. NF at tt rose
+       from 0.98 to 2.07 dB, and slow_hot reached 2.86 dB against a 290 K
+       source, which fails the nf row.
+     - High
+     - At least 5 pF of cap_cmim decouples the servo amplifier's output, which
+       feeds Riso. The noise sizing code includes the bias node's noise.
+     - The nf row and the hand-versus-simulation NF comparison. Not built yet.
+       The row is listed as ``gps_lna:spec:nf``, and the comparison needs the
+       noise sizing code, listed as ``release1:study:noise_sizing``.
+   * - R5
+     - ngspice takes the source at the circuit temperature. A matched 3 dB pad
+       reads 3.00 dB at -40, 27 and 125 C, where a 290 K source gives 2.55,
+       3.07 and 3.74 dB. An LNA with a true 2.5 dB at slow_hot would print
+       1.95 dB and pass.
+     - Medium
+     - The sp bench prints nf_db = 10 log10(1 + (F_T - 1) T / 290 K), with F_T
+       the noise factor at the circuit temperature T.
+     - A check of the pad at 125 C in the sp bench's own test. The pad check
+       is not built and has no row of its own. The sp bench is listed under
+       ``gps_lna:spec:nf``.
+   * - R6
+     - At the preliminary point of 2.2 mA, slow_hot with rppd at wcs gave
+       15.09 dB of S21, and 14.58 dB with Ic at the drift limit, against the
+       specification's 15 dB. Constant Ic makes gm fall as 1/T.
+     - High
+     - The sizing code designs at the corners. S21 is sized at slow_hot with
+       Ic 10 percent low, near 3 mA (16.4 dB in the review's run), with a
+       schematic target of 17 dB.
+     - The s21 row at slow_hot and a sizing-code test against ngspice at that
+       corner. Not built yet. Listed as ``gps_lna:spec:s21`` and
+       ``release1:study:noise_sizing``.
+   * - R7
+     - With constant Ic, Re(Zin) = gm Ls / Ctot scales as 300 K / T, and the
+       bcs capacitor corner detunes the match. The preliminary LNA gave
+       58 - j16 ohm (-15.7 dB) at tt and 78 - j32 ohm (-9.8 dB) at fast_cold.
+     - Medium
+     - The sizing code centres the match over temperature and the capacitor
+       corners, with Re(Zin) a little under 50 ohm at 27 C and a schematic
+       target of -12 dB at fast_cold.
+     - The s11 row at fast_cold. Not built yet. Listed as
+       ``gps_lna:spec:s11``.
+   * - R8
+     - Magic extracts no resistance on wires to an npn13G2 and no inductance
+       anywhere. An extra 0.1 nH in the emitter, about 100 um of narrow line,
+       costs 0.7 dB of S21, and each 0.1 ohm lowers Ic.
+     - Medium
+     - Q1 sits at the emit pin. Our own code computes the strap's L and R from
+       the drawn shapes, and the sp bench adds them through a generated
+       include. The datasheet states what sign-off leaves out.
+     - A hand check of the strap formula against a textbook wire-inductance
+       value, and the sp bench. The strap code is not built and has no row of
+       its own. The sp bench is listed under ``gps_lna:spec:s21``.
+   * - R9
+     - A 25 percent error in the helper or stack copy moved Ic by under
+       0.02 percent, and ic_drift cannot see a constant ratio error.
+     - Medium
+     - The planted patch changes the servo's reference copy from 4 to 5 units,
+       which ic_error catches once the clean design passes with margin.
+     - The ``[[fault]]`` entry with ``fails = "spec:ic_error"``. Not written
+       yet. Listed as ``release1:fault:misratioed_mirror``.
+   * - R10
+     - Two groups of odd count cannot share a centroid in one row. With a
+       ratio of 1:3 the single unit sits half a pitch off, and no check would
+       notice.
+     - Medium
+     - Mirror raises ValueError for such ratios unless two rows are allowed,
+       with counts doubled and cross-placed. The own layout check compares the
+       centroids of each matched group named in the constraints file.
+     - Unit tests of both ratios, and the centroid check's test with a case
+       just past its tolerance. Mirror is not built and is listed as
+       ``release1:cell:mirror``. The centroid check is not written and has no
+       row of its own.
+   * - R11
+     - Riso and Q1's input resistance load the 5 pF to a pole near 2.7 MHz,
+       and the real first pole (0.2 to 0.6 MHz) comes from the off-tile 100 pF
+       DC block. A plain transconductance amplifier gave either 47 degrees
+       with a 4.9 percent error or a 1 percent error with 30 degrees. A 30 pF
+       capacitor gave 25 degrees, and with the source open the loop was
+       unstable.
+     - High
+     - The servo is an integrator crossing well below the base pole, a
+       two-stage amplifier with Miller compensation. In the review's run,
+       2 uS, 20 pF and 1 mS gave 50 to 86 degrees with an error under
+       0.05 percent. The 5 pF stays for noise only.
+     - The servo_pm row at every corner, with a 50 ohm source and with the
+       source open. Not built yet. Listed as ``gps_lna:spec:servo_pm``.
+   * - R12
+     - The amplifier output drives about 12 kohm from a higher impedance, so a
+       voltage break there removes the real load. At fast_cold it read 90 dB
+       and 9.5 degrees where the exact break read 46 dB and 47 degrees.
+     - Medium
+     - The servo bench breaks the loop at the amplifier's sense input, which is
+       a gate.
+     - A one-time comparison of that break with a Middlebrook two-injection
+       measurement, recorded in the datasheet. Not run, and it has no row of
+       its own. The servo bench is listed under ``gps_lna:spec:servo_pm``.
+   * - R13
+     - The amplifier inputs sit 0.75 V below vdd (1.45 to 2.05 V), and the
+       output must reach 0.75 to 0.87 V. A PMOS pair's source would need
+       2.45 V at 2.2 V, ss and -40 C. An NMOS five-transistor OTA's tail sat
+       at 0.96 to 1.37 V, above that output, and forced about 120 uA into Q1's
+       base at ff and 125 C.
+     - Medium
+     - An NMOS-input first stage with 0.37 V of tail room at that slow and cold
+       corner, and a second stage that swings the output down to the base
+       voltage.
+     - The bias bench's headroom figures at the crossings, and the ic_error
+       row. Not built or run yet. Listed as ``release1:run:crossings`` and
+       ``gps_lna:spec:ic_error``.
+
+Later review of the plan
+------------------------
+
+A later review read the plan and the specification again and simulated
+nothing. It has found one case so far, and that case held for the plan as
+written. We answer it as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Case
+     - Failing case
+     - What we do
+     - Status
+   * - S1
+     - No run starts the tile at ss, -40 C and 2.2 V, where the reference has
+       the least headroom. The startup row runs at tt, slow_hot and fast_cold
+       only, so no start-up run is both slow and cold. At the crossings only
+       the shortest bench of each block runs, an operating point or a DC sweep
+       for the reference. Such a run can carry a conducting solution from one
+       point to the next where a supply ramp would leave the reference at zero
+       current.
+     - When the startup bench is built, it runs both supply ramps at the
+       crossings as well, explicitly at ss, -40 C and 2.2 V. The servo and sp
+       benches run at that corner too.
+     - Not built yet. Listed in signoff/pending under
+       ``gps_lna:spec:startup`` and ``release1:run:crossings``.

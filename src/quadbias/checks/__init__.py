@@ -1,0 +1,1 @@
+"""Checks that read only the built views and the committed constraints files."""

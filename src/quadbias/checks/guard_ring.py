@@ -1,0 +1,316 @@
+"""Guard-ring check on the built GDS against `constraints/<cell>.toml`.
+
+The check reads only the layout file and the constraints file, never the
+generator's descriptions, so a generator bug that drops a ring cannot also
+drop the requirement for it. A ring passes when some merged tap polygon with
+a hole holds the named devices, Metal1 closes a loop over it, its contacts
+leave no stretch longer than the tolerance, and a label on its Metal1 names
+the required net.
+"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from ..tech import sg13g2 as tech
+
+KINDS = ("ptap", "ntap")
+TOP_KEYS = {"cell", "guard_ring"}
+RING_KEYS = {"net", "kind", "encloses", "max_contact_gap_um"}
+
+
+class InputError(ValueError):
+    """A constraints file or GDS that is missing or cannot be taken as written."""
+
+
+@dataclass(frozen=True)
+class RingRequirement:
+    net: str
+    kind: str
+    encloses: tuple
+    max_contact_gap_um: float
+
+
+@dataclass(frozen=True)
+class Constraints:
+    cell: str
+    rings: tuple
+
+
+@dataclass(frozen=True)
+class Outcome:
+    subject: str
+    passed: bool
+    detail: str
+
+    def line(self) -> str:
+        return f"{'pass' if self.passed else 'fail'} guard ring {self.subject}: {self.detail}"
+
+
+# constraints file
+
+def _text(value, where: str) -> str:
+    if not isinstance(value, str) or not value:
+        raise InputError(f"{where}: {value!r} is not a non-empty string")
+    return value
+
+
+def _requirement(entry, where: str) -> RingRequirement:
+    if not isinstance(entry, dict):
+        raise InputError(f"{where}: is not a table")
+    unknown = sorted(set(entry) - RING_KEYS)
+    if unknown:
+        raise InputError(f"{where}: unknown keys {', '.join(unknown)}")
+    missing = sorted(RING_KEYS - set(entry))
+    if missing:
+        raise InputError(f"{where}: missing keys {', '.join(missing)}")
+
+    net = _text(entry["net"], f"{where}.net")
+    kind = entry["kind"]
+    if kind not in KINDS:
+        raise InputError(f"{where}.kind: {kind!r} is not one of {', '.join(KINDS)}")
+    encloses = entry["encloses"]
+    if not isinstance(encloses, list):
+        raise InputError(f"{where}.encloses: {encloses!r} is not a list of cell names")
+    names = tuple(_text(name, f"{where}.encloses") for name in encloses)
+    gap = entry["max_contact_gap_um"]
+    if isinstance(gap, bool) or not isinstance(gap, (int, float)) or not math.isfinite(gap) or gap <= 0:
+        raise InputError(f"{where}.max_contact_gap_um: {gap!r} is not a positive length in um")
+    return RingRequirement(net, kind, names, float(gap))
+
+
+def load_constraints(path: Path) -> Constraints:
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"cannot be read: {error}") from None
+
+    unknown = sorted(set(data) - TOP_KEYS)
+    if unknown:
+        raise InputError(f"unknown keys {', '.join(unknown)}")
+    if "cell" not in data:
+        raise InputError("missing key cell")
+    cell = _text(data["cell"], "cell")
+    if Path(path).stem != cell:
+        raise InputError(f"cell: {cell!r} is not the cell that the file name gives")
+    entries = data.get("guard_ring")
+    if not isinstance(entries, list) or not entries:
+        raise InputError("no [[guard_ring]] entry")
+    rings = tuple(_requirement(entry, f"guard_ring[{index}]") for index, entry in enumerate(entries))
+    return Constraints(cell, rings)
+
+
+# layout
+
+def _region(layout, cell, layer, trans=None) -> db.Region:
+    index = layout.find_layer(layer.layer, layer.datatype)
+    if index is None:
+        return db.Region()
+    region = db.Region(cell.begin_shapes_rec(index))
+    return region.transformed(trans) if trans is not None else region
+
+
+def _tap_region(layout, top, kind: str) -> db.Region:
+    activ = _region(layout, top, tech.ACTIV)
+    psd = _region(layout, top, tech.PSD)
+    nwell = _region(layout, top, tech.NWELL)
+    if kind == "ptap":
+        return (activ & psd) - nwell
+    return (activ & nwell) - psd
+
+
+def _placements(layout, top, names) -> dict:
+    """Every placement of each named cell below the top cell, with its transformation."""
+    found = {name: [] for name in names}
+
+    def walk(cell, trans):
+        for instance in cell.each_inst():
+            child = layout.cell(instance.cell_index)
+            for member in instance.cell_inst.each_cplx_trans():
+                placed = trans * member
+                if child.name in found:
+                    found[child.name].append(placed)
+                walk(child, placed)
+
+    walk(top, db.ICplxTrans())
+    return found
+
+
+def _hull(polygon) -> db.Polygon:
+    return db.Polygon(list(polygon.each_point_hull()))
+
+
+def _hole(polygon, index: int) -> db.Polygon:
+    return db.Polygon(list(polygon.each_point_hole(index)))
+
+
+def _inside(shapes: db.Region, area: db.Polygon) -> bool:
+    return (shapes - db.Region(area)).is_empty()
+
+
+def _loops(region: db.Region, contents: db.Region, opening=None) -> list:
+    """(polygon, hole) pairs of the merged region whose hole holds the contents.
+
+    With no contents, a loop must go round the given opening instead: its hole
+    overlaps the opening and its outline covers it.
+    """
+    loops = []
+    for polygon in region.merged().each():
+        for index in range(polygon.holes()):
+            hole = _hole(polygon, index)
+            if not contents.is_empty():
+                holds = _inside(contents, hole)
+            elif opening is None:
+                holds = True
+            else:
+                overlaps = not (db.Region(hole) & db.Region(opening)).is_empty()
+                holds = overlaps and _inside(db.Region(opening), _hull(polygon))
+            if holds:
+                loops.append((polygon, hole))
+    return loops
+
+
+def _um(value: float) -> str:
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def _uncovered_stretch(ring, hole, contacts: db.Region, gap_um: float, dbu: float):
+    """Centre in um of a piece of ring that cuts across it with no contact in reach, else None.
+
+    Work at twice the database resolution so that half of a tolerance with an
+    odd number of nm is still a whole step; sizing by half a unit would round.
+    """
+    double = db.ICplxTrans(2.0)
+    reach = round(gap_um / dbu)
+    ring_region = db.Region(ring).transformed(double)
+    outline = db.Region(_hull(ring)).transformed(double)
+    opening = db.Region(hole).transformed(double)
+    covered = (contacts & db.Region(ring)).transformed(double).sized(reach, reach, 2)
+    for piece in (ring_region - covered).each():
+        touching = db.Region(piece).sized(1)
+        if not (touching & opening).is_empty() and not (touching - outline).is_empty():
+            centre = piece.bbox().center()
+            return f"({_um(centre.x * dbu / 2)}, {_um(centre.y * dbu / 2)}) um"
+    return None
+
+
+def _labels(layout, top) -> list:
+    """(text, position) of every label on the Metal1 pin and text layers of the top cell."""
+    labels = []
+    for layer in (tech.METAL1_PIN, tech.METAL1_TEXT):
+        index = layout.find_layer(layer.layer, layer.datatype)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.append((shape.text.string, shape.text.trans.disp))
+    return labels
+
+
+def _ring_fault(ring, hole, metal_loops, contacts, labels, requirement, dbu):
+    """Why the tap ring falls short of the requirement, or None when it meets it."""
+    metals = [metal for metal, _ in metal_loops if not (db.Region(metal) & db.Region(ring)).is_empty()]
+    if not metals:
+        return f"no closed Metal1 loop over the {requirement.kind} guard ring"
+
+    # Count only contacts under the Metal1 loop, so that a loop beside the ring joined by a stub fails.
+    under_metal = contacts & db.Region(metals)
+    stretch = _uncovered_stretch(ring, hole, under_metal, requirement.max_contact_gap_um, dbu)
+    if stretch is not None:
+        return (f"the {requirement.kind} guard ring has a stretch longer than "
+                f"{_um(requirement.max_contact_gap_um)} um with no contact near {stretch}")
+
+    texts = sorted({text for text, point in labels if any(metal.inside(point) for metal in metals)})
+    if texts == [requirement.net]:
+        return None
+    if not texts:
+        return f"the {requirement.kind} guard ring's Metal1 carries no label"
+    others = [text for text in texts if text != requirement.net]
+    if requirement.net in texts:
+        return f"the {requirement.kind} guard ring on {requirement.net} is shorted to {', '.join(others)}"
+    return f"the {requirement.kind} guard ring is on the wrong net: its Metal1 is labelled {', '.join(texts)}"
+
+
+def check_ring(layout, top, requirement: RingRequirement):
+    """Why the top cell's layout fails the requirement, or None when it passes."""
+    placements = _placements(layout, top, requirement.encloses)
+    devices = {}
+    for name in requirement.encloses:
+        if not placements[name]:
+            return f"the guard ring should enclose {name}, but the layout has no instance of it"
+        child = layout.cell(name)
+        devices[name] = db.Region()
+        for trans in placements[name]:
+            shapes = _region(layout, child, tech.ACTIV, trans) + _region(layout, child, tech.GATPOLY, trans)
+            if shapes.is_empty():
+                return f"the guard ring should enclose {name}, but it draws no Activ or GatPoly"
+            devices[name] += shapes
+    contents = db.Region()
+    for shapes in devices.values():
+        contents += shapes
+
+    tap = _tap_region(layout, top, requirement.kind)
+    rings = _loops(tap, contents)
+    if not rings:
+        holes = [_hole(polygon, index) for polygon in tap.merged().each() for index in range(polygon.holes())]
+        if not holes:
+            return f"no closed {requirement.kind} guard ring in Activ"
+        outside = [name for name, shapes in devices.items() if not any(_inside(shapes, hole) for hole in holes)]
+        if outside:
+            return f"{', '.join(outside)} lies outside every closed {requirement.kind} guard ring"
+        return f"no single closed {requirement.kind} guard ring holds all of {', '.join(devices)}"
+
+    metal = _region(layout, top, tech.METAL1)
+    contacts = _region(layout, top, tech.CONT)
+    labels = _labels(layout, top)
+    faults = []
+    for ring, hole in rings:
+        metal_loops = _loops(metal, contents, opening=hole)
+        fault = _ring_fault(ring, hole, metal_loops, contacts, labels, requirement, layout.dbu)
+        if fault is None:
+            return None
+        faults.append(fault)
+    return "; ".join(dict.fromkeys(faults))
+
+
+def _read_layout(path: Path, cell: str):
+    if not path.is_file():
+        raise InputError(f"no GDS {path} to check the guard ring in")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"GDS {path} cannot be read for the guard ring check: {error}") from None
+    top = layout.cell(cell)
+    if top is None or not top.is_top():
+        raise InputError(f"GDS {path} has no top cell {cell} to check the guard ring in")
+    return layout, top
+
+
+def check_file(path: Path, gds_dir: Path) -> list:
+    """One outcome for each [[guard_ring]] entry, or one failure when the inputs cannot be read."""
+    try:
+        constraints = load_constraints(path)
+    except InputError as error:
+        return [Outcome(str(path), False, str(error))]
+
+    subjects = [f"{constraints.cell} net {ring.net}" for ring in constraints.rings]
+    try:
+        layout, top = _read_layout(Path(gds_dir) / f"{constraints.cell}.gds", constraints.cell)
+    except InputError as error:
+        return [Outcome(subject, False, str(error)) for subject in subjects]
+
+    outcomes = []
+    for subject, requirement in zip(subjects, constraints.rings):
+        fault = check_ring(layout, top, requirement)
+        if fault is None:
+            detail = f"closed {requirement.kind} ring"
+            if requirement.encloses:
+                detail += f" round {', '.join(requirement.encloses)}"
+            outcomes.append(Outcome(subject, True, detail))
+        else:
+            outcomes.append(Outcome(subject, False, fault))
+    return outcomes

@@ -1,0 +1,18 @@
+"""The sign-off configuration lists exactly the catalogue cells."""
+
+import tomllib
+from pathlib import Path
+
+from quadbias import catalogue
+
+ROOT = Path(__file__).parents[1]
+
+
+def test_signoff_lists_every_catalogue_cell():
+    config = tomllib.loads((ROOT / "signoff/gps_lna.toml").read_text())
+    assert config["library"]["cells"] == [cell.name for cell in catalogue.cells()]
+
+
+def test_catalogue_names_are_unique():
+    names = [cell.name for cell in catalogue.cells()]
+    assert len(names) == len(set(names))

@@ -1,0 +1,414 @@
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from quadbias.__main__ import build
+from quadbias.checks import guard_ring
+from quadbias.checks.layout import main
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# layers as the constraints format states them, not as the technology table has them
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+VIA1 = (19, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+CONTACT = 160
+WIDTH = 300
+INSET = (WIDTH - CONTACT) // 2
+DEVICE = [(ACTIV, db.Box(0, 0, 600, 400)), (GATPOLY, db.Box(200, -100, 400, 500))]
+OUTSIDE = (-1500, 0)
+WRAPPER_OFFSET = (3000, 2000)
+
+
+@dataclass
+class Drawing:
+    outer: db.Box
+    shapes: list
+    texts: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    wrapped: bool = False
+
+    def left_side(self) -> tuple:
+        return self.outer.left + WIDTH // 2, self.outer.center().y
+
+    def right_side(self) -> tuple:
+        return self.outer.right - WIDTH // 2, self.outer.center().y
+
+    def centre(self) -> tuple:
+        return self.outer.center().x, self.outer.center().y
+
+    def inside(self) -> tuple:
+        """Where the device sits in the middle of the ring."""
+        x, y = self.centre()
+        return x - x % 5 - 300, y - y % 5 - 200
+
+
+def ring_boxes(outer: db.Box, width: int) -> list:
+    inner = outer.enlarged(-width, -width)
+    return [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            db.Box(outer.left, inner.top, outer.right, outer.top),
+            db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            db.Box(inner.right, inner.bottom, outer.right, inner.top)]
+
+
+def ring(along: int = 400, across: int = 400, kind: str = "ptap") -> Drawing:
+    """Closed tap ring with Metal1 over it, labelled b on its left side.
+
+    Contacts sit on the centre line, `along` apart on the bottom and top sides
+    and `across` apart on the left and right sides, edge to edge.
+    """
+    columns = [INSET + i * (CONTACT + along) for i in range(9)]
+    rows = [INSET + j * (CONTACT + across) for j in range(7)]
+    outer = db.Box(0, 0, columns[-1] + CONTACT + INSET, rows[-1] + CONTACT + INSET)
+
+    shapes = [(ACTIV, box) for box in ring_boxes(outer, WIDTH)]
+    shapes += [(METAL1, box) for box in ring_boxes(outer, WIDTH)]
+    places = {(x, y) for x in columns for y in (rows[0], rows[-1])}
+    places |= {(x, y) for x in (columns[0], columns[-1]) for y in rows}
+    shapes += [(CONT, db.Box(x, y, x + CONTACT, y + CONTACT)) for x, y in sorted(places)]
+    if kind == "ptap":
+        shapes += [(PSD, box) for box in ring_boxes(outer.enlarged(30, 30), WIDTH + 60)]
+    else:
+        shapes.append((NWELL, outer.enlarged(240, 240)))
+    drawing = Drawing(outer, shapes)
+    drawing.texts = [(METAL1_PIN, "b", *drawing.left_side())]
+    drawing.devices = [drawing.inside()]
+    return drawing
+
+
+def write_gds(directory: Path, drawing: Drawing, cell: str = "ringed") -> Path:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    device = layout.create_cell("device")
+    for layer, box in DEVICE:
+        device.shapes(layout.layer(*layer)).insert(box)
+    parent, offset = top, (0, 0)
+    if drawing.wrapped:
+        parent, offset = layout.create_cell("wrapper"), WRAPPER_OFFSET
+        top.insert(db.CellInstArray(parent.cell_index(), db.Trans(*offset)))
+    for x, y in drawing.devices:
+        parent.insert(db.CellInstArray(device.cell_index(), db.Trans(x - offset[0], y - offset[1])))
+    for layer, box in drawing.shapes:
+        top.shapes(layout.layer(*layer)).insert(box)
+    for layer, text, x, y in drawing.texts:
+        top.shapes(layout.layer(*layer)).insert(db.Text(text, db.Trans(x, y)))
+    path = directory / f"{cell}.gds"
+    layout.write(str(path))
+    return path
+
+
+def constraints(cell="ringed", net="b", kind="ptap", encloses=("device",), gap="0.5") -> str:
+    names = ", ".join(f'"{name}"' for name in encloses)
+    return (f'cell = "{cell}"\n\n[[guard_ring]]\nnet = "{net}"\nkind = "{kind}"\n'
+            f"encloses = [{names}]\nmax_contact_gap_um = {gap}\n")
+
+
+def check(directory: Path, drawing: Drawing, text: str = None, cell: str = "ringed"):
+    write_gds(directory, drawing, cell)
+    path = directory / f"{cell}.toml"
+    path.write_text(text if text is not None else constraints(cell))
+    outcomes = guard_ring.check_file(path, directory)
+    assert len(outcomes) == 1
+    return outcomes[0]
+
+
+def assert_fails(outcome, words: str):
+    assert not outcome.passed, outcome.line()
+    assert outcome.line().startswith("fail guard ring")
+    assert words in outcome.detail, outcome.line()
+
+
+def replace_layer(drawing: Drawing, old, new) -> Drawing:
+    drawing.shapes = [(new if layer == old else layer, box) for layer, box in drawing.shapes]
+    return drawing
+
+
+def shifted(drawing: Drawing, dx: int, dy: int) -> Drawing:
+    move = db.Trans(dx, dy)
+    return Drawing(drawing.outer.transformed(move),
+                   [(layer, box.transformed(move)) for layer, box in drawing.shapes],
+                   [(layer, text, x + dx, y + dy) for layer, text, x, y in drawing.texts],
+                   [(x + dx, y + dy) for x, y in drawing.devices])
+
+
+def cut_bottom(drawing: Drawing, layer) -> Drawing:
+    """Split the bottom side of the ring on one layer by a single 5 nm grid step."""
+    index = next(i for i, (each, _) in enumerate(drawing.shapes) if each == layer)
+    box = drawing.shapes[index][1]
+    middle = box.center().x
+    drawing.shapes[index:index + 1] = [(layer, db.Box(box.left, box.bottom, middle, box.top)),
+                                       (layer, db.Box(middle + 5, box.bottom, box.right, box.top))]
+    return drawing
+
+
+@pytest.fixture(scope="module")
+def catalogue_gds(tmp_path_factory) -> Path:
+    root = tmp_path_factory.mktemp("catalogue")
+    build(root, views=False)
+    return root / "build/gds"
+
+
+def test_catalogue_ring_passes(catalogue_gds):
+    path = ROOT / "constraints/nmos_w1p00_l0p45_nf4_top_ring.toml"
+    [outcome] = guard_ring.check_file(path, catalogue_gds)
+    assert outcome.passed, outcome.line()
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_drawn_ring_passes(tmp_path, kind):
+    outcome = check(tmp_path, ring(kind=kind), constraints(kind=kind))
+    assert outcome.passed, outcome.line()
+    assert outcome.line().startswith("pass guard ring ringed net b")
+
+
+def test_ring_enclosing_nothing_passes(tmp_path):
+    drawing = ring()
+    drawing.devices = []
+    outcome = check(tmp_path, drawing, constraints(encloses=()))
+    assert outcome.passed, outcome.line()
+
+
+@pytest.mark.parametrize("gap", ["0.1", "0.5", "0.505"])
+@pytest.mark.parametrize("side", ["along", "across"])
+@pytest.mark.parametrize("extra", [0, 5])
+def test_contact_gap_against_tolerance(tmp_path, gap, side, extra):
+    tolerance = round(float(gap) * 1000)
+    drawing = ring(**{"along": tolerance - 50, "across": tolerance - 50, side: tolerance + extra})
+    outcome = check(tmp_path, drawing, constraints(gap=gap))
+    if extra:
+        assert_fails(outcome, "no contact")
+    else:
+        assert outcome.passed, outcome.line()
+
+
+def test_ring_without_contacts_fails(tmp_path):
+    drawing = ring()
+    drawing.shapes = [(layer, box) for layer, box in drawing.shapes if layer != CONT]
+    assert_fails(check(tmp_path, drawing), "no contact")
+
+
+@pytest.mark.parametrize("layer, words", [(ACTIV, "no closed ptap guard ring"), (METAL1, "no closed Metal1 loop")])
+def test_ring_cut_open_by_one_grid_step_fails(tmp_path, layer, words):
+    assert_fails(check(tmp_path, cut_bottom(ring(), layer)), words)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda drawing: replace_layer(drawing, METAL1, METAL2), "no closed Metal1 loop"),
+    (lambda drawing: replace_layer(drawing, PSD, (15, 0)), "no closed ptap guard ring"),
+    (lambda drawing: replace_layer(drawing, CONT, VIA1), "no contact"),
+    (lambda drawing: drawing.shapes.append((NWELL, drawing.outer.enlarged(500, 500))), "no closed ptap guard ring"),
+])
+def test_ring_on_wrong_layer_fails(tmp_path, change, words):
+    drawing = ring()
+    change(drawing)
+    assert_fails(check(tmp_path, drawing), words)
+
+
+@pytest.mark.parametrize("encloses", [("device",), ()])
+def test_metal_loop_not_following_the_ring_fails(tmp_path, encloses):
+    outer = ring().outer
+    for loop in (ring_boxes(outer.enlarged(600, 600), WIDTH), ring_boxes(db.Box(1000, -200, 1600, 500), 100)):
+        drawing = ring()
+        drawing.shapes = [(layer, box) for layer, box in drawing.shapes if layer != METAL1]
+        drawing.shapes += [(METAL1, box) for box in loop]
+        assert_fails(check(tmp_path, drawing, constraints(encloses=encloses)), "no closed Metal1 loop")
+
+
+def test_metal_loop_touching_the_ring_through_one_stub_fails(tmp_path):
+    drawing = ring()
+    outer = drawing.outer
+    stub = db.Box(outer.left - 600, outer.center().y - 150, outer.left + WIDTH, outer.center().y + 150)
+    drawing.shapes = [(layer, box) for layer, box in drawing.shapes if layer != METAL1]
+    drawing.shapes += [(METAL1, box) for box in ring_boxes(outer.enlarged(900, 900), WIDTH) + [stub]]
+    assert_fails(check(tmp_path, drawing), "with no contact")
+
+
+def test_ptap_ring_checked_as_ntap_fails(tmp_path):
+    assert_fails(check(tmp_path, ring(), constraints(kind="ntap")), "no closed ntap guard ring")
+
+
+@pytest.mark.parametrize("labels, words", [
+    ([("x", METAL1_PIN, "left_side")], "wrong net"),
+    ([], "no label"),
+    ([("b", METAL1_PIN, "centre")], "no label"),
+    ([("b", METAL2_PIN, "left_side")], "no label"),
+])
+def test_ring_label_not_naming_the_net_fails(tmp_path, labels, words):
+    drawing = ring()
+    drawing.texts = [(layer, text, *getattr(drawing, place)()) for text, layer, place in labels]
+    assert_fails(check(tmp_path, drawing), words)
+
+
+@pytest.mark.parametrize("labels", [
+    [("b", METAL1_TEXT, "left_side")],
+    [("b", METAL1_PIN, "left_side"), ("b", METAL1_PIN, "right_side")],
+])
+def test_ring_label_naming_the_net_passes(tmp_path, labels):
+    drawing = ring()
+    drawing.texts = [(layer, text, *getattr(drawing, place)()) for text, layer, place in labels]
+    outcome = check(tmp_path, drawing)
+    assert outcome.passed, outcome.line()
+
+
+@pytest.mark.parametrize("labels", [
+    [("x", METAL1_PIN, "left_side"), ("b", METAL1_PIN, "right_side")],
+    [("b", METAL1_PIN, "left_side"), ("x", METAL1_PIN, "right_side")],
+])
+def test_ring_labelled_with_the_net_and_another_fails(tmp_path, labels):
+    drawing = ring()
+    drawing.texts = [(layer, text, *getattr(drawing, place)()) for text, layer, place in labels]
+    assert_fails(check(tmp_path, drawing), "shorted to x")
+
+
+@pytest.mark.parametrize("places", [["outside"], ["inside", "outside"], ["outside", "inside"], ["straddling"]])
+def test_enclosed_device_outside_the_ring_fails(tmp_path, places):
+    drawing = ring()
+    straddling = (drawing.outer.left + WIDTH // 2, drawing.inside()[1])
+    where = {"inside": drawing.inside(), "outside": OUTSIDE, "straddling": straddling}
+    drawing.devices = [where[place] for place in places]
+    assert_fails(check(tmp_path, drawing), "device lies outside every closed ptap guard ring")
+
+
+@pytest.mark.parametrize("places, passes", [(["inside"], True), (["inside", "outside"], False)])
+def test_device_placed_below_another_cell_is_found(tmp_path, places, passes):
+    drawing = ring()
+    drawing.wrapped = True
+    drawing.devices = [drawing.inside() if place == "inside" else OUTSIDE for place in places]
+    outcome = check(tmp_path, drawing)
+    assert outcome.passed == passes, outcome.line()
+
+
+def test_named_cell_without_activ_or_gatpoly_fails(tmp_path):
+    drawing = ring()
+    path = write_gds(tmp_path, drawing)
+    layout = db.Layout()
+    layout.read(str(path))
+    marker = layout.create_cell("marker")
+    marker.shapes(layout.layer(*METAL2)).insert(db.Box(0, 0, 200, 200))
+    layout.cell("ringed").insert(db.CellInstArray(marker.cell_index(), db.Trans(*drawing.inside())))
+    layout.write(str(path))
+
+    constraints_path = tmp_path / "ringed.toml"
+    constraints_path.write_text(constraints(encloses=("device", "marker")))
+    [outcome] = guard_ring.check_file(constraints_path, tmp_path)
+    assert_fails(outcome, "draws no Activ or GatPoly")
+
+
+def test_named_device_missing_from_layout_fails(tmp_path):
+    assert_fails(check(tmp_path, ring(), constraints(encloses=("device", "other"))), "no instance of it")
+
+
+def nested_rings(broken: tuple) -> Drawing:
+    """A ring inside a wider one, with the contacts of the rings named in `broken` left out."""
+    inner = ring()
+    wide = ring(along=800, across=800)
+    wide = shifted(wide, inner.centre()[0] - wide.centre()[0], inner.centre()[1] - wide.centre()[1])
+    shapes = []
+    for name, each in (("inner", inner), ("outer", wide)):
+        shapes += [(layer, box) for layer, box in each.shapes if layer != CONT or name not in broken]
+    return Drawing(wide.outer, shapes, inner.texts + wide.texts, inner.devices)
+
+
+@pytest.mark.parametrize("broken", ["inner", "outer"])
+def test_one_good_ring_of_two_nested_passes(tmp_path, broken):
+    outcome = check(tmp_path, nested_rings((broken,)), constraints(gap="1.0"))
+    assert outcome.passed, outcome.line()
+
+
+def test_two_nested_rings_without_contacts_fail(tmp_path):
+    assert_fails(check(tmp_path, nested_rings(("inner", "outer")), constraints(gap="1.0")), "no contact")
+
+
+def test_missing_gds_fails(tmp_path):
+    path = tmp_path / "ringed.toml"
+    path.write_text(constraints())
+    [outcome] = guard_ring.check_file(path, tmp_path)
+    assert_fails(outcome, "no GDS")
+
+
+def test_garbled_gds_fails(tmp_path):
+    (tmp_path / "ringed.gds").write_bytes(b"not a layout")
+    path = tmp_path / "ringed.toml"
+    path.write_text(constraints())
+    [outcome] = guard_ring.check_file(path, tmp_path)
+    assert_fails(outcome, "cannot be read")
+
+
+def test_cell_not_in_gds_fails(tmp_path):
+    write_gds(tmp_path, ring(), "ringed")
+    shutil.copyfile(tmp_path / "ringed.gds", tmp_path / "other.gds")
+    path = tmp_path / "other.toml"
+    path.write_text(constraints(cell="other"))
+    [outcome] = guard_ring.check_file(path, tmp_path)
+    assert_fails(outcome, "no top cell other")
+
+
+@pytest.mark.parametrize("text, words", [
+    ('cell = "ringed\n', "cannot be read"),
+    (constraints().replace("max_contact_gap_um = 0.5\n", ""), "missing keys max_contact_gap_um"),
+    (constraints().replace('cell = "ringed"\n', ""), "missing key cell"),
+    (constraints() + 'colour = "red"\n', "unknown keys colour"),
+    ('layer = "Metal1"\n' + constraints(), "unknown keys layer"),
+    (constraints(gap='"0.5"'), "max_contact_gap_um"),
+    (constraints(gap="true"), "max_contact_gap_um"),
+    (constraints(gap="0"), "max_contact_gap_um"),
+    (constraints().replace('encloses = ["device"]', 'encloses = "device"'), "encloses"),
+    (constraints().replace('net = "b"', "net = 3"), "net"),
+    (constraints(kind="pwell"), "kind"),
+    ('cell = "ringed"\n', "no [[guard_ring]] entry"),
+    (constraints(cell="other"), "file name"),
+])
+def test_garbled_constraints_fail(tmp_path, text, words):
+    assert_fails(check(tmp_path, ring(), text), words)
+
+
+def test_constraints_not_text_fail(tmp_path):
+    write_gds(tmp_path, ring())
+    path = tmp_path / "ringed.toml"
+    path.write_bytes(b"\xff\xfe\x00cell")
+    [outcome] = guard_ring.check_file(path, tmp_path)
+    assert_fails(outcome, "cannot be read")
+
+
+def test_main_passes_the_catalogue(catalogue_gds, capsys):
+    assert main(["--gds-dir", str(catalogue_gds), "--constraints-dir", str(ROOT / "constraints")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 5
+    assert all(line.startswith("pass guard ring") for line in lines)
+
+
+def test_main_fails_a_relabelled_ring(catalogue_gds, tmp_path, capsys):
+    gds = tmp_path / "gds"
+    shutil.copytree(catalogue_gds, gds)
+    name = "pmos_w1p00_l0p45_nf4_top_ring"
+    layout = db.Layout()
+    layout.read(str(gds / f"{name}.gds"))
+    top = layout.cell(name)
+    pins = top.shapes(layout.find_layer(*METAL1_PIN))
+    [label] = [shape for shape in pins.each() if shape.is_text() and shape.text.string == "b"]
+    label.text = db.Text("x", label.text.trans)
+    layout.write(str(gds / f"{name}.gds"))
+
+    assert main(["--gds-dir", str(gds), "--constraints-dir", str(ROOT / "constraints")]) == 1
+    failures = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("pass")]
+    assert len(failures) == 1
+    assert failures[0].startswith(f"fail guard ring {name} net b: ")
+    assert "wrong net" in failures[0]
+
+
+def test_main_fails_without_constraints(tmp_path, capsys):
+    assert main(["--gds-dir", str(tmp_path), "--constraints-dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out.startswith("fail guard ring")
