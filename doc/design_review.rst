@@ -11,8 +11,9 @@ Status
 ------
 
 None of R1 to R13 is covered by a built test yet. The library so far holds the
-technology table, the Mos and GuardRing primitives, the RingedMos block and the
-SPICE, GDS and LEF writers, and no test of any finding belongs to them. In
+technology table, the Mos and GuardRing primitives, the RingedMos block, the
+SPICE, GDS and LEF writers and the own guard-ring check, and no test of any
+finding belongs to them. In
 particular the Mirror of R10, the strap code of R8 and the pad check of R5 are
 not built. Each row therefore names the part that its test belongs to and the
 row of ``signoff/pending`` that lists that part, or says that it has no row of
@@ -209,4 +210,5 @@ written. We answer it as follows.
        crossings as well, explicitly at ss, -40 C and 2.2 V. The servo and sp
        benches run at that corner too.
      - Not built yet. Listed in signoff/pending under
-       ``gps_lna:spec:startup`` and ``release1:run:crossings``.
+       ``gps_lna:spec:startup`` and ``release1:run:crossings``, whose reasons
+       name the slow and cold ramp.
