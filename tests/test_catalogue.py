@@ -4,6 +4,8 @@ import tomllib
 from pathlib import Path
 
 from quadbias import catalogue
+from quadbias.blocks import RingedMos
+from quadbias.primitives import GuardRing
 
 ROOT = Path(__file__).parents[1]
 
@@ -16,3 +18,9 @@ def test_signoff_lists_every_catalogue_cell():
 def test_catalogue_names_are_unique():
     names = [cell.name for cell in catalogue.cells()]
     assert len(names) == len(set(names))
+
+
+def test_every_ringed_cell_has_its_constraints():
+    ringed = {cell.name for cell in catalogue.cells() if isinstance(cell, (RingedMos, GuardRing))}
+    files = {path.stem for path in (ROOT / "constraints").glob("*.toml")}
+    assert ringed == files

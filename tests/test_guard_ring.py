@@ -54,3 +54,14 @@ def test_contacts_stay_on_the_ring_and_apart(width, height):
         for other in contacts[index + 1:]:
             gap = max(other.left - one.right, one.left - other.right, other.bottom - one.top, one.bottom - other.top)
             assert gap >= 180
+
+
+def test_ringed_mos_validates_its_ring_on_construction():
+    from quadbias.blocks import RingedMos
+    from quadbias.primitives import Mos
+
+    assert RingedMos(Mos("nmos", 1.0, 0.45, 4), 0.30).ring().width == 0.30
+    with pytest.raises(ValueError, match=r"width: 0\.295 um is under"):
+        RingedMos(Mos("nmos", 1.0, 0.45, 4), 0.295)
+    with pytest.raises(ValueError, match="device: 'nmos' is not a Mos"):
+        RingedMos("nmos")

@@ -386,7 +386,7 @@ def test_constraints_not_text_fail(tmp_path):
 def test_main_passes_the_catalogue(catalogue_gds, capsys):
     assert main(["--gds-dir", str(catalogue_gds), "--constraints-dir", str(ROOT / "constraints")]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 5
+    assert len(lines) == len(list((ROOT / "constraints").glob("*.toml")))
     assert all(line.startswith("pass guard ring") for line in lines)
 
 

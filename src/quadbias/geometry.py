@@ -50,13 +50,20 @@ class Box:
                    max(self.right, other.right), max(self.top, other.top))
 
 
-def centred(x: int, y: int, width: int, height: int) -> Box:
-    return Box(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
-
-
 def bounding(boxes) -> Box:
     boxes = list(boxes)
     result = boxes[0]
     for box in boxes[1:]:
         result = result.union(box)
     return result
+
+
+def spread(first: int, last: int, pitch: int) -> list:
+    """Grid positions from first to last, both included, no closer than pitch."""
+    if last < first:
+        return []
+    if last == first:
+        return [first]
+    gaps = max(1, (last - first) // pitch)
+    step = (last - first) / gaps
+    return [first + round(i * step / 5) * 5 for i in range(gaps)] + [last]

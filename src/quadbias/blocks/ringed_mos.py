@@ -15,6 +15,11 @@ class RingedMos(Cell):
     device: Mos
     ring_width: float = 0.30
 
+    def __post_init__(self):
+        if not isinstance(self.device, Mos):
+            raise ValueError(f"device: {self.device!r} is not a Mos")
+        self.ring()
+
     @property
     def name(self) -> str:
         return f"{self.device.name}_ring"

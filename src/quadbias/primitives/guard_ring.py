@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ..cell import Cell, Pin
-from ..geometry import Box, on_grid, to_nm
+from ..geometry import Box, on_grid, spread, to_nm
 from ..tech import kit as kit_table
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import rule
@@ -17,18 +17,6 @@ def ring_boxes(inner: Box, width: int) -> list:
             Box(outer.left, inner.top, outer.right, outer.top),
             Box(outer.left, inner.bottom, inner.left, inner.top),
             Box(inner.right, inner.bottom, outer.right, inner.top)]
-
-
-def spread(first: int, last: int, pitch: int) -> list:
-    """Grid positions from first to last, both included, no closer than pitch."""
-    if last < first:
-        return []
-    gaps = max(1, (last - first) // pitch)
-    if last == first:
-        return [first]
-    step = (last - first) / gaps
-    points = [first + round(i * step / 5) * 5 for i in range(gaps)] + [last]
-    return points
 
 
 @dataclass(frozen=True)

@@ -11,7 +11,7 @@ stripe under the device; a device inside a guard ring goes without.
 from dataclasses import dataclass
 
 from ..cell import Cell, Device, Pin
-from ..geometry import Box, on_grid, to_nm, um_text
+from ..geometry import Box, on_grid, spread, to_nm, um_text
 from ..tech import kit as kit_table
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import rule
@@ -34,7 +34,7 @@ def grid_half(length: int) -> int:
     return half + (-half) % 5
 
 
-def check_length(field: str, value: float, minimum: float, rule_name: str, grid: float):
+def validate_length(field: str, value: float, minimum: float, rule_name: str, grid: float):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise ValueError(f"{field}: {value!r} is not a number")
     if value < minimum - 1e-9:
@@ -57,10 +57,10 @@ class Mos(Cell):
         table = kit_table(self.kit)
         if self.kind not in table.MOS_MODELS:
             raise ValueError(f"kind: {self.kind!r} is not one of {', '.join(table.MOS_MODELS)}")
-        check_length("finger_width", self.finger_width, table.MOS_MIN_FINGER_WIDTH_UM,
+        validate_length("finger_width", self.finger_width, table.MOS_MIN_FINGER_WIDTH_UM,
                      "the kit's smallest sg13_hv finger", table.GRID_UM)
         length_rule = table.MOS_MIN_LENGTH_RULE[self.kind]
-        check_length("length", self.length, table.rule(length_rule), length_rule, table.GRID_UM)
+        validate_length("length", self.length, table.rule(length_rule), length_rule, table.GRID_UM)
         if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
             raise ValueError(f"fingers: {self.fingers!r} is not a whole number of at least 1")
         if self.gate_sides not in (1, 2):
@@ -127,12 +127,17 @@ class Mos(Cell):
         first -= first % 5
         return [first + i * pitch for i in range(count)]
 
+    @property
+    def _middle(self) -> int:
+        half = self._w // 2
+        return half - half % 5
+
     def _strip(self, column: int) -> Box:
         rows = self._contact_rows()
         endcap = to_nm(rule("M1.c1"))
         via = to_nm(rule("V1.a"))
         centre = self.column_centre(column)
-        middle = self._w // 2 - (self._w // 2) % 5
+        middle = self._middle
         bottom = min(rows[0] - endcap, middle - via // 2 - endcap)
         top = max(rows[-1] + to_nm(rule("Cnt.a")) + endcap, middle - via // 2 + via + endcap)
         short = shortest_for_area("M1.d", SD_STRIP_WIDTH) - (top - bottom)
@@ -143,9 +148,9 @@ class Mos(Cell):
 
     def _via(self, column: int) -> Box:
         via = to_nm(rule("V1.a"))
-        middle = self._w // 2 - (self._w // 2) % 5
-        centre = self.column_centre(column)
-        return Box(centre - via // 2, middle - via // 2, centre - via // 2 + via, middle - via // 2 + via)
+        left = self.column_centre(column) - via // 2
+        bottom = self._middle - via // 2
+        return Box(left, bottom, left + via, bottom + via)
 
     def _gate_contact_bottom(self) -> int:
         strip_top = self._strip(0).top
@@ -254,8 +259,6 @@ class Mos(Cell):
         return Box(self.activ.left, top - height, self.activ.right, top)
 
     def _tie_shapes(self) -> list:
-        from .guard_ring import spread
-
         stripe = self.tie()
         contact = to_nm(rule("Cnt.a"))
         inset = to_nm(rule("Cnt.c"))

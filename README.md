@@ -14,6 +14,8 @@ The catalogue of example cells, built by `python -m quadbias build`, is the foll
 | `nmos_w5p00_l0p45_nf4_top_ring` | nmos, four 5 um fingers of 0.45 um, inside a ptap ring |
 | `pmos_w1p00_l0p45_nf4_top_ring` | pmos, four 1 um fingers of 0.45 um, inside an ntap ring |
 | `pmos_w5p00_l0p45_nf4_top_ring` | pmos, four 5 um fingers of 0.45 um, inside an ntap ring |
+| `nmos_w0p30_l0p45_nf1_both_ring` | the smallest nmos, one 0.3 um finger of 0.45 um with gate contacts at both ends, inside a ptap ring |
+| `pmos_w0p35_l0p50_nf7_both_ring` | pmos, seven 0.35 um fingers of 0.5 um with gate contacts at both ends, inside an ntap ring |
 | `nmos_w1p00_l0p45_nf4_both_tie` | a lone nmos with gate contacts at both ends and its own body tie |
 | `pmos_w0p30_l0p40_nf1_top_tie` | the smallest lone pmos, one 0.3 um finger of 0.4 um, with its body tie |
 | `ring_ptap_4x3_w0p3` | a bare ptap ring around a 4 um by 3 um box |
