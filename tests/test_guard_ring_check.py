@@ -1,3 +1,5 @@
+"""The own guard-ring check on drawn rings and on the catalogue build."""
+
 import shutil
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from quadbias import catalogue
 from quadbias.blocks import RingedMos
 from quadbias.primitives import Mos
 from quadbias.views import gds, lef, spice
@@ -66,10 +67,10 @@ def test_lef_pins_lie_on_the_labelled_pin_shapes(built):
         assert any(shape.dbox == box for shape in top.shapes(index).each() if shape.is_box()), port
 
 
-def test_every_coordinate_lies_on_the_grid(built):
-    cell, path, text = built
-    layout, top = _reread(path)
+@pytest.mark.parametrize("cell", catalogue.cells(), ids=lambda cell: cell.name)
+def test_every_coordinate_lies_on_the_grid(cell):
+    layout, top = gds.draw(cell)
     for index in layout.layer_indexes():
         for shape in top.begin_shapes_rec(index).each():
             box = shape.shape().bbox().transformed(shape.trans())
-            assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
+            assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top)), cell.name

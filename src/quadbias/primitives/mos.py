@@ -16,8 +16,10 @@ from ..tech import kit as kit_table
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import rule
 
-# drawn sizes beyond the bare rules
-SD_STRIP_WIDTH = 210
+# Source and drain strips are as wide as a Via1 with its Metal1 enclosure (V1.a, V1.c).
+SD_STRIP_WIDTH = to_nm(rule("V1.a") + 2 * rule("V1.c"))
+
+# chosen bus sizes
 BUS_WIDTH = 300
 BUS_CLEARANCE = 100
 
