@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ..cell import Cell, Instance, Pin
-from ..geometry import to_nm, um_text
+from ..geometry import Box, to_nm, um_text
 from ..primitives import GuardRing, Mos
 from ..tech.sg13g2 import rule
 
@@ -29,17 +29,18 @@ class RingedMos(Cell):
         return ("d", "g", "s", "b")
 
     @property
-    def clearance(self) -> int:
-        # Keep the ring out of ThickGateOx (TGO.b) and clear of the device's Metal1 (M1.b).
-        return max(to_nm(rule("TGO.b")), to_nm(rule("M1.b")), to_nm(rule("Gat.d")))
+    def opening(self) -> Box:
+        """The box inside the ring, clear of the device's ThickGateOx (TGO.b), Metal1 (M1.b) and GatPoly (Gat.d)."""
+        clearance = max(to_nm(rule("TGO.b")), to_nm(rule("M1.b")), to_nm(rule("Gat.d")))
+        return self.device.keep_out().grown(clearance)
 
     def ring(self) -> GuardRing:
-        box = self.device.keep_out().grown(self.clearance)
+        box = self.opening
         return GuardRing(float(um_text(box.width)), float(um_text(box.height)),
                          RING_KIND[self.device.kind], self.ring_width, self.device.kit)
 
     def instances(self) -> list:
-        box = self.device.keep_out().grown(self.clearance)
+        box = self.opening
         return [Instance("device", self.device, 0, 0),
                 Instance("ring", self.ring(), box.left, box.bottom, {"tap": "b"})]
 
