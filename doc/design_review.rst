@@ -13,11 +13,10 @@ Status
 None of R1 to R13 is covered by a built test yet. The library so far holds the
 technology table, the Mos and GuardRing primitives, the RingedMos block, the
 SPICE, GDS and LEF writers and the own guard-ring check, and no test of any
-finding belongs to them. In
-particular the Mirror of R10, the strap code of R8 and the pad check of R5 are
-not built. Each row therefore names the part that its test belongs to and the
-row of ``signoff/pending`` that lists that part, or says that it has no row of
-its own.
+finding belongs to them. In particular the Mirror of R10, the strap code of R8
+and the pad check of R5 are not built. Each row therefore names the part that
+its test belongs to and the row of ``signoff/pending`` that lists that part, or
+says that it has no row of its own.
 
 The failing cases and their numbers are the review's own, from its schematic
 ngspice runs on the kit's models without layout or extraction. We have not
