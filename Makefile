@@ -32,8 +32,8 @@ signoff: build
 
 # Print the pending list whatever the sign-off said, then fail where it failed.
 test: build
-	PYTHONPATH=src $(VENV)/bin/python -m pytest -q
-	$(MAKE) --no-print-directory check-layout
+	$(PY) -m pytest -q
+	$(PY) -m quadbias check-layout
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -7,9 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from quadbias.__main__ import build
+from quadbias.__main__ import build, main
 from quadbias.checks import guard_ring
-from quadbias.checks.layout import main
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -386,7 +385,7 @@ def test_constraints_not_text_fail(tmp_path):
 
 
 def test_main_passes_the_catalogue(catalogue_gds, capsys):
-    assert main(["--gds-dir", str(catalogue_gds), "--constraints-dir", str(ROOT / "constraints")]) == 0
+    assert main(["check-layout", "--gds-dir", str(catalogue_gds), "--constraints-dir", str(ROOT / "constraints")]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == len(list((ROOT / "constraints").glob("*.toml")))
     assert all(line.startswith("pass guard ring") for line in lines)
@@ -404,7 +403,7 @@ def test_main_fails_a_relabelled_ring(catalogue_gds, tmp_path, capsys):
     label.text = db.Text("x", label.text.trans)
     layout.write(str(gds / f"{name}.gds"))
 
-    assert main(["--gds-dir", str(gds), "--constraints-dir", str(ROOT / "constraints")]) == 1
+    assert main(["check-layout", "--gds-dir", str(gds), "--constraints-dir", str(ROOT / "constraints")]) == 1
     failures = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("pass")]
     assert len(failures) == 1
     assert failures[0].startswith(f"fail guard ring {name} net b: ")
@@ -412,5 +411,5 @@ def test_main_fails_a_relabelled_ring(catalogue_gds, tmp_path, capsys):
 
 
 def test_main_fails_without_constraints(tmp_path, capsys):
-    assert main(["--gds-dir", str(tmp_path), "--constraints-dir", str(tmp_path)]) == 1
+    assert main(["check-layout", "--gds-dir", str(tmp_path), "--constraints-dir", str(tmp_path)]) == 1
     assert capsys.readouterr().out.startswith("fail guard ring")

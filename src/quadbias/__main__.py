@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import catalogue
+from .checks import layout
 from .views import gds, lef, spice
 
 GENERATOR = "python -m quadbias build"
@@ -35,16 +36,15 @@ def main(argv=None) -> int:
     build_command = commands.add_parser("build", help="write GDS, SPICE and LEF of every catalogue cell under build/")
     build_command.add_argument("--views", action="store_true", help="also renew the committed views/ from the build")
     build_command.add_argument("--root", type=Path, default=Path("."))
-    commands.add_parser("check-layout", help="the project's own layout checks on the built GDS", add_help=False)
-    argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["check-layout"]:
-        from .checks import layout
+    check_command = commands.add_parser("check-layout", help="the project's own layout checks on the built GDS")
+    check_command.add_argument("--gds-dir", type=Path, default=Path("build/gds"))
+    check_command.add_argument("--constraints-dir", type=Path, default=Path("constraints"))
 
-        return layout.main(argv[1:])
     arguments = parser.parse_args(argv)
-    if arguments.command == "build":
-        for name in build(arguments.root, arguments.views):
-            print(f"built {name}")
+    if arguments.command == "check-layout":
+        return layout.run(arguments.gds_dir, arguments.constraints_dir)
+    for name in build(arguments.root, arguments.views):
+        print(f"built {name}")
     return 0
 
 

@@ -2,11 +2,24 @@
 
 from dataclasses import dataclass
 
+from .tech.sg13g2 import GRID_UM
+
 NM_PER_UM = 1000
 
 
 def to_nm(value_um: float) -> int:
     return round(value_um * NM_PER_UM)
+
+
+GRID_NM = to_nm(GRID_UM)
+
+
+def snap_down(value_nm: int) -> int:
+    return value_nm - value_nm % GRID_NM
+
+
+def snap_up(value_nm: int) -> int:
+    return value_nm + (-value_nm) % GRID_NM
 
 
 def on_grid(value_um: float, grid_um: float) -> bool:
@@ -66,4 +79,4 @@ def spread(first: int, last: int, pitch: int) -> list:
         return [first]
     gaps = max(1, (last - first) // pitch)
     step = (last - first) / gaps
-    return [first + round(i * step / 5) * 5 for i in range(gaps)] + [last]
+    return [first + round(i * step / GRID_NM) * GRID_NM for i in range(gaps)] + [last]

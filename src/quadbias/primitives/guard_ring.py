@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ..cell import Cell, Pin
-from ..geometry import Box, on_grid, spread, to_nm
+from ..geometry import Box, on_grid, snap_down, spread, to_nm
 from ..tech import kit as kit_table
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import rule
@@ -75,8 +75,7 @@ class GuardRing(Cell):
         contact = to_nm(rule("Cnt.a"))
         pitch = contact + to_nm(rule("Cnt.b"))
         ring = to_nm(self.width)
-        offset = (ring - contact) // 2
-        offset -= offset % 5
+        offset = snap_down((ring - contact) // 2)
         outer = self.outer
         left, right = outer.left + offset, outer.right - offset - contact
         bottom, top = outer.bottom + offset, outer.top - offset - contact

@@ -11,7 +11,7 @@ stripe under the device; a device inside a guard ring goes without.
 from dataclasses import dataclass
 
 from ..cell import Cell, Device, Pin
-from ..geometry import Box, on_grid, spread, to_nm, um_text
+from ..geometry import Box, on_grid, snap_down, snap_up, spread, to_nm, um_text
 from ..tech import kit as kit_table
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import rule
@@ -26,14 +26,12 @@ BUS_CLEARANCE = 100
 
 def shortest_for_area(rule_name: str, width: int) -> int:
     """Length in nm that gives a shape of this width the rule's minimum area."""
-    length = -(-round(rule(rule_name) * 1e6) // width)
-    return length + (-length) % 5
+    return snap_up(-(-round(rule(rule_name) * 1e6) // width))
 
 
 def grid_half(length: int) -> int:
     """Half a length, rounded up to the grid."""
-    half = -(-length // 2)
-    return half + (-half) % 5
+    return snap_up(-(-length // 2))
 
 
 def validate_length(field: str, value: float, minimum: float, rule_name: str, grid: float):
@@ -125,14 +123,12 @@ class Mos(Cell):
         pitch = contact + to_nm(rule("Cnt.b"))
         room = self._w - 2 * to_nm(rule("Cnt.c")) - contact
         count = room // pitch + 1
-        first = (self._w - (count - 1) * pitch - contact) // 2
-        first -= first % 5
+        first = snap_down((self._w - (count - 1) * pitch - contact) // 2)
         return [first + i * pitch for i in range(count)]
 
     @property
     def _middle(self) -> int:
-        half = self._w // 2
-        return half - half % 5
+        return snap_down(self._w // 2)
 
     def _strip(self, column: int) -> Box:
         rows = self._contact_rows()
@@ -172,8 +168,7 @@ class Mos(Cell):
             contacts = []
             for finger in range(self.fingers):
                 centre = self.gate_left(finger) + self._l // 2
-                left = centre - contact // 2
-                left -= left % 5
+                left = snap_down(centre - contact // 2)
                 contacts.append(Box(left, bottom, left + contact, bottom + contact))
             strap = Box(contacts[0].left - endcap, bottom, contacts[-1].right + endcap, bottom + contact)
             short = shortest_for_area("M1.d", contact) - strap.width
