@@ -163,7 +163,7 @@ def catalogue_gds(tmp_path_factory) -> Path:
 
 
 def test_catalogue_ring_passes(catalogue_gds):
-    path = ROOT / "constraints/nmos_w1p00_l0p45_nf4_top_ring.toml"
+    path = ROOT / "constraints/nmos_w1_l0p45_nf4_top_ring_w0p3.toml"
     [outcome] = guard_ring.check_file(path, catalogue_gds)
     assert outcome.passed, outcome.line()
 
@@ -195,10 +195,73 @@ def test_contact_gap_against_tolerance(tmp_path, gap, side, extra):
         assert outcome.passed, outcome.line()
 
 
+def test_contact_gap_is_reported_where_it_lies(tmp_path):
+    drawing = ring()
+    place = db.Point(INSET + 4 * (CONTACT + 400), INSET)
+    drawing.shapes = [(layer, box) for layer, box in drawing.shapes if layer != CONT or box.p1 != place]
+    outcome = check(tmp_path, drawing)
+    assert_fails(outcome, "no contact near (2.39, 0.15) um")
+
+
+def without_corner_contact(drawing: Drawing, corner: str) -> Drawing:
+    """Leave out the contact in the bottom right or top left corner of the ring."""
+    outer = drawing.outer
+    if corner == "bottom right":
+        place = db.Point(outer.right - INSET - CONTACT, outer.bottom + INSET)
+    else:
+        place = db.Point(outer.left + INSET, outer.top - INSET - CONTACT)
+    kept = [(layer, box) for layer, box in drawing.shapes if layer != CONT or box.p1 != place]
+    assert len(kept) == len(drawing.shapes) - 1
+    drawing.shapes = kept
+    return drawing
+
+
+@pytest.mark.parametrize("corner", ["bottom right", "top left"])
+@pytest.mark.parametrize("across, passes", [(795, True), (805, False)])
+def test_contact_gap_round_a_corner_is_measured_straight(tmp_path, corner, across, passes):
+    # Gaps of 600 and 795 nm leave the neighbours round the corner 996 nm apart, 600 and 805 nm leave 1004 nm.
+    drawing = without_corner_contact(ring(along=600, across=across), corner)
+    outcome = check(tmp_path, drawing, constraints(gap="1.0"))
+    if passes:
+        assert outcome.passed, outcome.line()
+    else:
+        assert_fails(outcome, "no contact")
+
+
 def test_ring_without_contacts_fails(tmp_path):
     drawing = ring()
     drawing.shapes = [(layer, box) for layer, box in drawing.shapes if layer != CONT]
     assert_fails(check(tmp_path, drawing), "no contact")
+
+
+def narrow_left_implant(drawing: Drawing, kind: str, covered: int) -> Drawing:
+    """Let the implant of the tap cover only `covered` nm of the Activ width on the left side.
+
+    pSD keeps to the outer edge of the side and NWell to the inner edge, so at
+    75 nm the contacts on the centre line overlap the tap by 5 nm.
+    """
+    outer = drawing.outer
+    drawing.shapes = [(layer, box) for layer, box in drawing.shapes if layer not in (PSD, NWELL)]
+    if kind == "ptap":
+        boxes = ring_boxes(outer.enlarged(30, 30), WIDTH + 60)
+        left = boxes[2]
+        boxes[2] = db.Box(left.left, left.bottom, outer.left + covered, left.top)
+        drawing.shapes += [(PSD, box) for box in boxes]
+    else:
+        well = outer.enlarged(240, 240)
+        drawing.shapes.append((NWELL, db.Box(outer.left + WIDTH - covered, well.bottom, well.right, well.top)))
+    return drawing
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+@pytest.mark.parametrize("covered, passes", [(75, False), (WIDTH, True)])
+def test_contact_only_overlapping_the_tap_does_not_count(tmp_path, kind, covered, passes):
+    drawing = narrow_left_implant(ring(kind=kind), kind, covered)
+    outcome = check(tmp_path, drawing, constraints(kind=kind))
+    if passes:
+        assert outcome.passed, outcome.line()
+    else:
+        assert_fails(outcome, "no contact")
 
 
 @pytest.mark.parametrize("layer, words", [(ACTIV, "no closed ptap guard ring"), (METAL1, "no closed Metal1 loop")])
@@ -394,12 +457,12 @@ def test_main_passes_the_catalogue(catalogue_gds, capsys):
 def test_main_fails_a_relabelled_ring(catalogue_gds, tmp_path, capsys):
     gds = tmp_path / "gds"
     shutil.copytree(catalogue_gds, gds)
-    name = "pmos_w1p00_l0p45_nf4_top_ring"
+    name = "pmos_w1_l0p45_nf4_top_ring_w0p3"
     layout = db.Layout()
     layout.read(str(gds / f"{name}.gds"))
     top = layout.cell(name)
-    pins = top.shapes(layout.find_layer(*METAL1_PIN))
-    [label] = [shape for shape in pins.each() if shape.is_text() and shape.text.string == "b"]
+    texts = top.shapes(layout.find_layer(*METAL1_TEXT))
+    [label] = [shape for shape in texts.each() if shape.is_text() and shape.text.string == "b"]
     label.text = db.Text("x", label.text.trans)
     layout.write(str(gds / f"{name}.gds"))
 

@@ -64,3 +64,52 @@ def test_equal_descriptions_give_equal_cells():
              Mos("pmos", 5.0, 0.50, 4).name, Mos("pmos", 5.0, 0.45, 2).name, Mos("pmos", 5.0, 0.45, 4, 2).name,
              Mos("pmos", 5.0, 0.45, 4, body_tie=True).name}
     assert len(names) == 7
+
+
+def metal1_gaps(device):
+    """Vertical gaps in nm between each gate strap and each source or drain strip below or above it."""
+    straps = [strap for _, strap in device._gate_heads()]
+    strips = [device._strip(column) for column in range(device.fingers + 1)]
+    return [max(strap.bottom - strip.top, strip.bottom - strap.top) for strap in straps for strip in strips]
+
+
+def test_both_gate_heads_keep_metal1_spacing_at_every_width():
+    # Odd multiples of 5 nm once put the lower head 175 nm from the strips, under M1.b.
+    for steps in range(60, 2001):
+        device = Mos("nmos", steps * 0.005, 0.45, 2, gate_sides=2)
+        assert min(metal1_gaps(device)) >= 180, device.name
+
+
+@pytest.mark.parametrize("width", [0.455, 1.345, 4.055])
+def test_lower_gate_head_is_placed_from_the_strips_it_clears(width):
+    device = Mos("nmos", width, 0.45, 3, gate_sides=2)
+    lower = device._gate_heads()[1][1]
+    assert lower.top == min(-140, device._strip(0).bottom - 180)
+
+
+@pytest.mark.parametrize("kind, length, sides, widest, rule", [
+    ("nmos", 0.45, 1, 19.39, "LU.b"),
+    ("nmos", 0.45, 2, 19.34, "LU.b"),
+    ("pmos", 0.40, 1, 19.11, "LU.a"),
+    ("pmos", 0.40, 2, 19.11, "LU.a"),
+])
+def test_body_tie_within_latch_up_distance(kind, length, sides, widest, rule):
+    assert Mos(kind, widest, length, 2, sides, True).finger_width == widest
+    with pytest.raises(ValueError, match=rf"20\.005 um from its body tie, over 20\.0 um \({rule}\)"):
+        Mos(kind, round(widest + 0.005, 3), length, 2, sides, True)
+
+
+def test_wide_device_without_tie_is_accepted():
+    assert Mos("pmos", 25.0, 0.4, 2).finger_width == 25.0
+    with pytest.raises(ValueError, match=r"\(LU\.a\)"):
+        Mos("pmos", 25.0, 0.4, 2, body_tie=True)
+
+
+def test_lengths_are_held_to_the_whole_nm():
+    assert Mos("nmos", 0.1 * 6.2, 0.45, 1) == Mos("nmos", 0.62, 0.45, 1)
+
+
+@pytest.mark.parametrize("width, name", [(3.995, "pmos_w3p995_l1p01_nf7_top"), (4.0, "pmos_w4_l1p01_nf7_top"),
+                                         (0.625, "pmos_w0p625_l1p01_nf7_top")])
+def test_names_carry_the_exact_size(width, name):
+    assert Mos("pmos", width, 1.01, 7).name == name

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import catalogue
 from .checks import layout
-from .views import gds, lef, spice
+from .views import cdl, gds, lef, spice
 
 GENERATOR = "python -m quadbias build"
 
@@ -17,10 +17,11 @@ def build(root: Path, views: bool) -> list:
     for cell in catalogue.cells():
         layout, top = gds.write(cell, root / "build/gds" / f"{cell.name}.gds")
         spice.write(cell, root / "build/spice" / f"{cell.name}.spice", GENERATOR)
+        cdl.write(cell, root / "build/cdl" / f"{cell.name}.cdl", GENERATOR)
         lef.write(cell, layout, top, root / "build/lef" / f"{cell.name}.lef", GENERATOR)
         names.append(cell.name)
     if views:
-        for kind, suffix in (("spice", "spice"), ("lef", "lef")):
+        for kind, suffix in (("spice", "spice"), ("cdl", "cdl"), ("lef", "lef")):
             target = root / "views" / kind
             if target.exists():
                 shutil.rmtree(target)
@@ -33,7 +34,7 @@ def build(root: Path, views: bool) -> list:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m quadbias")
     commands = parser.add_subparsers(dest="command", required=True)
-    build_command = commands.add_parser("build", help="write GDS, SPICE and LEF of every catalogue cell under build/")
+    build_command = commands.add_parser("build", help="write GDS, SPICE, CDL and LEF of every catalogue cell under build/")
     build_command.add_argument("--views", action="store_true", help="also renew the committed views/ from the build")
     build_command.add_argument("--root", type=Path, default=Path("."))
     check_command = commands.add_parser("check-layout", help="the project's own layout checks on the built GDS")

@@ -33,6 +33,16 @@ def um_text(value_nm: int) -> str:
     return text or "0"
 
 
+def name_text(value_um: float) -> str:
+    """A length in um as a cell name carries it, exact to the nm: 0.625 gives 0p625."""
+    return um_text(to_nm(value_um)).replace(".", "p")
+
+
+def on_nm(value_um: float) -> float:
+    """The length in um that the nearest whole nm gives, so that equal lengths compare equal."""
+    return to_nm(value_um) / NM_PER_UM
+
+
 @dataclass(frozen=True)
 class Box:
     left: int

@@ -177,9 +177,34 @@ def _um(value: float) -> str:
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def _uncovered_stretch(ring, hole, contacts: db.Region, gap_um: float, dbu: float):
-    """Centre in um of a piece of ring that cuts across it with no contact in reach, else None.
+def _disc(radius: int, sides: int = 64) -> db.Polygon:
+    """Regular polygon circumscribed about a circle, with flat edges facing the four axes."""
+    def outward(value):
+        # Round away from the centre, allowing for float noise so that the flat edges land on the radius.
+        return math.ceil(value - 1e-6) if value > 0 else math.floor(value + 1e-6)
 
+    corner = radius / math.cos(math.pi / sides)
+    angles = [(index + 0.5) * 2 * math.pi / sides for index in range(sides)]
+    return db.Polygon([db.Point(outward(corner * math.cos(angle)), outward(corner * math.sin(angle)))
+                       for angle in angles])
+
+
+def _spans(part, outline: db.Region, opening: db.Region) -> bool:
+    """Whether a piece reaches from outside the ring's outline to the given part of its hole."""
+    touching = db.Region(part).sized(1)
+    return not (touching & opening).is_empty() and not (touching - outline).is_empty()
+
+
+def _uncovered_stretch(ring, hole, contacts: db.Region, gap_um: float, dbu: float):
+    """Centre in um of a gap in the ring's chain of contacts, else None.
+
+    Each contact is grown by half the tolerance with round corners, so two
+    contacts join only when their edges are within the tolerance of each
+    other, straight or round a corner. The chain is broken when some path
+    clear of every grown contact leads from outside the ring into the hole.
+    Round a corner the joined chain cuts across the hole's corner, so only
+    the part of the hole beyond half the tolerance from the ring counts,
+    unless the hole is too small to have one.
     Work at twice the database resolution so that half of a tolerance with an
     odd number of nm is still a whole step; sizing by half a unit would round.
     """
@@ -188,11 +213,14 @@ def _uncovered_stretch(ring, hole, contacts: db.Region, gap_um: float, dbu: floa
     ring_region = db.Region(ring).transformed(double)
     outline = db.Region(_hull(ring)).transformed(double)
     opening = db.Region(hole).transformed(double)
-    covered = (contacts & db.Region(ring)).transformed(double).sized(reach, reach, 2)
-    for piece in (ring_region - covered).each():
-        touching = db.Region(piece).sized(1)
-        if not (touching & opening).is_empty() and not (touching - outline).is_empty():
-            centre = piece.bbox().center()
+    core = opening.sized(-reach)
+    target = core if not core.is_empty() else opening
+    covered = contacts.transformed(double).minkowski_sum(_disc(reach)).merged()
+    plane = db.Region(outline.bbox().enlarged(2 * reach + 2, 2 * reach + 2))
+    for piece in (plane - covered).each():
+        if _spans(piece, outline, target):
+            crossings = [part for part in (db.Region(piece) & ring_region).each() if _spans(part, outline, opening)]
+            centre = (crossings[0] if crossings else piece).bbox().center()
             return f"({_um(centre.x * dbu / 2)}, {_um(centre.y * dbu / 2)}) um"
     return None
 
@@ -216,8 +244,10 @@ def _ring_fault(ring, hole, metal_loops, contacts, labels, requirement, dbu):
     if not metals:
         return f"no closed Metal1 loop over the {requirement.kind} guard ring"
 
-    # Count only contacts under the Metal1 loop, so that a loop beside the ring joined by a stub fails.
-    under_metal = contacts & db.Region(metals)
+    # Count only contacts wholly on the tap and under the Metal1 loop.
+    # A contact that only overlaps the tap may sit on Activ of the wrong implant,
+    # and a loop beside the ring joined by a stub must fail.
+    under_metal = contacts.inside(db.Region(ring)) & db.Region(metals)
     stretch = _uncovered_stretch(ring, hole, under_metal, requirement.max_contact_gap_um, dbu)
     if stretch is not None:
         return (f"the {requirement.kind} guard ring has a stretch longer than "

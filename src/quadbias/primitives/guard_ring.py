@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ..cell import Cell, Pin
-from ..geometry import Box, on_grid, snap_down, spread, to_nm
+from ..geometry import Box, name_text, on_grid, on_nm, snap_down, spread, to_nm
 from ..tech import kit as kit_table
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import rule
@@ -46,18 +46,13 @@ class GuardRing(Cell):
         if hole < table.rule("Act.e") - 1e-9:
             raise ValueError(f"inner_width, inner_height: {self.inner_width} by {self.inner_height} um encloses "
                              f"{hole:.4f} um2 of Activ, under {table.rule('Act.e')} um2 (Act.e)")
-        if self.kind == "ptap":
-            shrink = 2 * table.rule("pSD.c1")
-            hole = (self.inner_width - shrink) * (self.inner_height - shrink)
-            if hole < table.rule("pSD.l") - 1e-9:
-                raise ValueError(f"inner_width, inner_height: {self.inner_width} by {self.inner_height} um leaves "
-                                 f"{hole:.4f} um2 inside the pSD ring, under {table.rule('pSD.l')} um2 (pSD.l)")
+        for field in ("inner_width", "inner_height", "width"):
+            object.__setattr__(self, field, on_nm(getattr(self, field)))
 
     @property
     def name(self) -> str:
-        def text(value):
-            return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
-        return f"ring_{self.kind}_{text(self.inner_width)}x{text(self.inner_height)}_w{text(self.width)}"
+        size = f"{name_text(self.inner_width)}x{name_text(self.inner_height)}"
+        return f"ring_{self.kind}_{size}_w{name_text(self.width)}"
 
     @property
     def ports(self) -> tuple:
@@ -94,11 +89,25 @@ class GuardRing(Cell):
         shapes += [(tech.METAL1, box) for box in ring_boxes(self.inner, ring)]
         shapes += [(tech.CONT, box) for box in self.contacts()]
         if self.kind == "ptap":
-            enclosure = to_nm(rule("pSD.c1"))
-            shapes += [(tech.PSD, box) for box in ring_boxes(self.inner.grown(-enclosure), ring + 2 * enclosure)]
+            shapes += self._implant()
         else:
             shapes.append((tech.NWELL, self.outer.grown(to_nm(rule("NW.e")))))
         return shapes
+
+    def implant_hole(self) -> Box:
+        return self.inner.grown(-to_nm(rule("pSD.c1")))
+
+    def hole_filled(self) -> bool:
+        """Whether the hole in the pSD ring is too narrow (pSD.b) or too small (pSD.l) to be drawn."""
+        hole = self.implant_hole()
+        narrowest = min(hole.width, hole.height)
+        return narrowest < to_nm(rule("pSD.b")) or hole.width * hole.height < round(rule("pSD.l") * 1e6)
+
+    def _implant(self) -> list:
+        enclosure = to_nm(rule("pSD.c1"))
+        if self.hole_filled():
+            return [(tech.PSD, self.outer.grown(enclosure))]
+        return [(tech.PSD, box) for box in ring_boxes(self.implant_hole(), to_nm(self.width) + 2 * enclosure)]
 
     def pins(self) -> list:
         bottom = ring_boxes(self.inner, to_nm(self.width))[0]

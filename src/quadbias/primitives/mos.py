@@ -11,7 +11,7 @@ stripe under the device; a device inside a guard ring goes without.
 from dataclasses import dataclass
 
 from ..cell import Cell, Device, Pin
-from ..geometry import Box, on_grid, snap_down, snap_up, spread, to_nm, um_text
+from ..geometry import Box, name_text, on_grid, on_nm, snap_down, snap_up, spread, to_nm, um_text
 from ..tech import kit as kit_table
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import rule
@@ -22,6 +22,9 @@ SD_STRIP_WIDTH = to_nm(rule("V1.a") + 2 * rule("V1.c"))
 # chosen bus sizes
 BUS_WIDTH = 300
 BUS_CLEARANCE = 100
+
+# Latch-up rule on the device's own diffusion: N+ in PWell for nmos, P+ in NWell for pmos.
+LATCH_UP_RULE = {"nmos": "LU.b", "pmos": "LU.a"}
 
 
 def shortest_for_area(rule_name: str, width: int) -> int:
@@ -67,14 +70,25 @@ class Mos(Cell):
             raise ValueError(f"gate_sides: {self.gate_sides!r} is neither 1 (top) nor 2 (top and bottom)")
         if not isinstance(self.body_tie, bool):
             raise ValueError(f"body_tie: {self.body_tie!r} is neither True nor False")
+        object.__setattr__(self, "finger_width", on_nm(self.finger_width))
+        object.__setattr__(self, "length", on_nm(self.length))
+        if self.body_tie:
+            self._validate_tie_distance()
+
+    def _validate_tie_distance(self):
+        """Refuse a lone device whose far Activ edge lies beyond the latch-up distance from its tie."""
+        rule_name = LATCH_UP_RULE[self.kind]
+        farthest = self.activ.top - self.tie().top
+        if farthest > to_nm(rule(rule_name)):
+            raise ValueError(f"finger_width: {self.finger_width} um puts the far edge of the {self.kind}'s Activ "
+                             f"{um_text(farthest)} um from its body tie, over {rule(rule_name)} um ({rule_name}); "
+                             f"draw it inside a guard ring instead")
 
     @property
     def name(self) -> str:
-        width = f"{self.finger_width:.2f}".replace(".", "p")
-        length = f"{self.length:.2f}".replace(".", "p")
         sides = "top" if self.gate_sides == 1 else "both"
         tie = "_tie" if self.body_tie else ""
-        return f"{self.kind}_w{width}_l{length}_nf{self.fingers}_{sides}{tie}"
+        return f"{self.kind}_w{name_text(self.finger_width)}_l{name_text(self.length)}_nf{self.fingers}_{sides}{tie}"
 
     @property
     def ports(self) -> tuple:
@@ -154,15 +168,17 @@ class Mos(Cell):
         strip_top = self._strip(0).top
         return max(self._w + to_nm(rule("Cnt.e")), strip_top + to_nm(rule("M1.b")))
 
+    def _lower_gate_contact_top(self) -> int:
+        strip_bottom = self._strip(0).bottom
+        return min(-to_nm(rule("Cnt.e")), strip_bottom - to_nm(rule("M1.b")))
+
     def _gate_heads(self) -> list:
-        """(contact box, strap box) for each side that has gate contacts."""
+        """(contacts, strap box) for each side that has gate contacts, top first."""
         contact = to_nm(rule("Cnt.a"))
         endcap = to_nm(rule("M1.c1"))
-        top_bottom = self._gate_contact_bottom()
-        below = self._w - top_bottom
-        sides = [top_bottom]
+        sides = [self._gate_contact_bottom()]
         if self.gate_sides == 2:
-            sides.append(below - contact)
+            sides.append(self._lower_gate_contact_top() - contact)
         heads = []
         for bottom in sides:
             contacts = []
@@ -183,7 +199,7 @@ class Mos(Cell):
         contact = to_nm(rule("Cnt.a"))
         top = self._gate_contact_bottom() + contact + enclosure
         if self.gate_sides == 2:
-            bottom = self._w - self._gate_contact_bottom() - contact - enclosure
+            bottom = self._lower_gate_contact_top() - contact - enclosure
         else:
             bottom = -to_nm(rule("Gat.c"))
         return Box(left, bottom, left + self._l, top)

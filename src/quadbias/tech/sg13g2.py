@@ -36,6 +36,7 @@ METAL1_PIN = Layer("Metal1.pin", 8, 2)
 METAL1_TEXT = Layer("Metal1.text", 8, 25)
 METAL2 = Layer("Metal2", 10, 0)
 METAL2_PIN = Layer("Metal2.pin", 10, 2)
+METAL2_TEXT = Layer("Metal2.text", 10, 25)
 VIA1 = Layer("Via1", 19, 0)
 PSD = Layer("pSD", 14, 0)
 NWELL = Layer("NWell", 31, 0)
@@ -44,6 +45,7 @@ THICKGATEOX = Layer("ThickGateOx", 44, 0)
 PR_BOUNDARY = Layer("prBoundary", 189, 4)
 
 PIN_LAYERS = {METAL1.name: METAL1_PIN, METAL2.name: METAL2_PIN, NWELL.name: NWELL_PIN}
+TEXT_LAYERS = {METAL1.name: METAL1_TEXT, METAL2.name: METAL2_TEXT}
 
 # rules
 RULES = {
@@ -69,6 +71,7 @@ RULES = {
         Rule("Gat.c", 0.18, "min. GatPoly extension over Activ (end cap)"),
         Rule("Gat.d", 0.07, "min. GatPoly space to Activ"),
         Rule("pSD.a", 0.31, "min. pSD width"),
+        Rule("pSD.b", 0.31, "min. pSD space or notch"),
         Rule("pSD.c", 0.18, "min. pSD enclosure of P+Activ in NWell"),
         Rule("pSD.c1", 0.03, "min. pSD enclosure of P+Activ in PWell"),
         Rule("pSD.d", 0.18, "min. pSD space to unrelated N+Activ in PWell"),
@@ -98,6 +101,7 @@ RULES = {
         Rule("M2.c", 0.005, "min. Metal2 enclosure of Via1"),
         Rule("M2.c1", 0.05, "min. Metal2 endcap enclosure of Via1"),
         Rule("M2.d", 0.144, "min. Metal2 area", "um2"),
+        Rule("LU.a", 20.0, "max. space from any P+Activ in NWell to an nSD-NWell tie"),
         Rule("LU.b", 20.0, "max. space from any N+Activ in PWell to a pSD-PWell tie"),
     )
 }

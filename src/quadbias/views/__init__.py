@@ -1,14 +1,6 @@
-"""Writers that walk a cell description: SPICE, GDS and LEF."""
+"""Writers that walk a cell description: SPICE, CDL, GDS and LEF."""
 
-from . import gds, lef, spice
+from . import cdl, gds, lef, spice
+from .hierarchy import walk
 
-__all__ = ["gds", "lef", "spice"]
-
-
-def walk(cell, seen=None):
-    """The cell and every cell below it, children first, each once."""
-    seen = {} if seen is None else seen
-    for instance in cell.instances():
-        walk(instance.cell, seen)
-    seen.setdefault(cell.name, cell)
-    return list(seen.values())
+__all__ = ["cdl", "gds", "lef", "spice", "walk"]

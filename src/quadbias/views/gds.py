@@ -2,8 +2,9 @@
 
 import klayout.db as db
 
-from ..geometry import Box, bounding
+from ..geometry import Box, bounding, snap_down
 from ..tech import sg13g2 as tech
+from .hierarchy import walk
 
 
 def _layer(layout, layer):
@@ -21,36 +22,35 @@ def extent(cell) -> Box:
     return bounding(boxes)
 
 
-def draw(cell, layout=None):
-    """The layout cell of a description, with its children drawn once each.
+def draw(cell):
+    """A layout holding the description's cell and one layout cell for each description below it.
 
     Every layout cell is moved so that its bounding box starts at (0, 0), the
-    frame that LEF and the sign-off assume.
+    frame that LEF and the sign-off assume. Each label is a text on the kit's
+    text purpose at the grid point nearest below the centre of its pin shape,
+    as the kit's own cells carry it.
     """
-    if layout is None:
-        layout = db.Layout()
-        layout.dbu = tech.DBU_UM
-    existing = layout.cell(cell.name)
-    if existing is not None:
-        return layout, existing
-    own = extent(cell)
-    dx, dy = -own.left, -own.bottom
-    target = layout.create_cell(cell.name)
-    for instance in cell.instances():
-        _, child = draw(instance.cell, layout)
-        child_extent = extent(instance.cell)
-        x = instance.x + dx + child_extent.left
-        y = instance.y + dy + child_extent.bottom
-        target.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
-    for layer, box in cell.shapes():
-        target.shapes(_layer(layout, layer)).insert(_box(box.moved(dx, dy)))
-    for pin in cell.pins():
-        box = pin.box.moved(dx, dy)
-        pin_layer = _layer(layout, tech.PIN_LAYERS[pin.layer.name])
-        target.shapes(pin_layer).insert(_box(box))
-        centre = db.Point((box.left + box.right) // 2, (box.bottom + box.top) // 2)
-        target.shapes(pin_layer).insert(db.Text(pin.port, db.Trans(centre)))
-    return layout, target
+    layout = db.Layout()
+    layout.dbu = tech.DBU_UM
+    for each in walk(cell):
+        target = layout.create_cell(each.name)
+        own = extent(each)
+        dx, dy = -own.left, -own.bottom
+        for instance in each.instances():
+            child = layout.cell(instance.cell.name)
+            child_extent = extent(instance.cell)
+            x = instance.x + dx + child_extent.left
+            y = instance.y + dy + child_extent.bottom
+            target.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
+        for layer, box in each.shapes():
+            target.shapes(_layer(layout, layer)).insert(_box(box.moved(dx, dy)))
+        for pin in each.pins():
+            box = pin.box.moved(dx, dy)
+            target.shapes(_layer(layout, tech.PIN_LAYERS[pin.layer.name])).insert(_box(box))
+            centre = db.Point(snap_down((box.left + box.right) // 2), snap_down((box.bottom + box.top) // 2))
+            text_layer = _layer(layout, tech.TEXT_LAYERS[pin.layer.name])
+            target.shapes(text_layer).insert(db.Text(pin.port, db.Trans(centre)))
+    return layout, layout.cell(cell.name)
 
 
 def write(cell, path):

@@ -13,16 +13,17 @@ def _rect(box):
 
 
 def pin_boxes(layout, top, port):
-    """Boxes on the pin layers of the top cell that carry the port's label, by metal."""
+    """Boxes on the pin layers of the top cell under a label of the port on the text layer, by metal."""
     found = {}
     for metal in METALS:
-        pin_layer = tech.PIN_LAYERS[metal.name]
-        index = layout.find_layer(pin_layer.layer, pin_layer.datatype)
-        if index is None:
+        pin_layer, text_layer = tech.PIN_LAYERS[metal.name], tech.TEXT_LAYERS[metal.name]
+        pin_index = layout.find_layer(pin_layer.layer, pin_layer.datatype)
+        text_index = layout.find_layer(text_layer.layer, text_layer.datatype)
+        if pin_index is None or text_index is None:
             continue
-        shapes = top.shapes(index)
-        labels = [shape.text.trans.disp for shape in shapes.each() if shape.is_text() and shape.text.string == port]
-        for shape in shapes.each():
+        labels = [shape.text.trans.disp for shape in top.shapes(text_index).each()
+                  if shape.is_text() and shape.text.string == port]
+        for shape in top.shapes(pin_index).each():
             if shape.is_box() and any(shape.box.contains(point) for point in labels):
                 found.setdefault(metal.name, []).append(shape.box)
     return found
