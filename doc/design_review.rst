@@ -10,13 +10,14 @@ carries, and each row names the test or run that must cover its finding.
 Status
 ------
 
-None of R1 to R13 is covered by a built test yet. The library so far holds the
-technology table, the Mos and GuardRing primitives, the RingedMos block, the
-SPICE, GDS and LEF writers and the own guard-ring check, and no test of any
-finding belongs to them. In particular the Mirror of R10, the strap code of R8
-and the pad check of R5 are not built. Each row therefore names the part that
-its test belongs to and the row of ``signoff/pending`` that lists that part, or
-says that it has no row of its own.
+R10 is covered by built tests, and none of R1 to R9 or R11 to R13 is yet. The
+library so far holds the technology table, the Mos and GuardRing primitives,
+the RingedMos, Pair and Mirror blocks, the SPICE, CDL, GDS and LEF writers, the
+own guard-ring, symmetry, dummy and centroid checks and the mirror bench. The
+strap code of R8 and the pad check of R5 are not built. Each row that is not
+covered names the part that its test belongs to and the row of
+``signoff/pending`` that lists that part, or says that it has no row of its
+own.
 
 The failing cases and their numbers are the review's own, from its schematic
 ngspice runs on the kit's models without layout or extraction. We have not
@@ -140,10 +141,12 @@ Findings R1 to R13
      - Mirror raises ValueError for such ratios unless two rows are allowed,
        with counts doubled and cross-placed. The own layout check compares the
        centroids of each matched group named in the constraints file.
-     - Unit tests of both ratios, and the centroid check's test with a case
-       just past its tolerance. Mirror is not built and is listed as
-       ``release1:cell:mirror``. The centroid check is not written and has no
-       row of its own.
+     - ``test_one_row_refuses_two_groups_of_odd_count`` and
+       ``test_two_rows_double_every_group`` in ``tests/test_matched.py`` cover
+       both ratios. The centroid check's tests in
+       ``tests/test_matching_check.py`` include an offset at its tolerance and one
+       just past it, and the catalogue's (3, 5) mirror in two rows passes
+       it in ``make check-layout``.
    * - R11
      - Riso and Q1's input resistance load the 5 pF to a pole near 2.7 MHz,
        and the real first pole (0.2 to 0.6 MHz) comes from the off-tile 100 pF

@@ -450,8 +450,9 @@ def test_constraints_not_text_fail(tmp_path):
 def test_main_passes_the_catalogue(catalogue_gds, capsys):
     assert main(["check-layout", "--gds-dir", str(catalogue_gds), "--constraints-dir", str(ROOT / "constraints")]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == len(list((ROOT / "constraints").glob("*.toml")))
-    assert all(line.startswith("pass guard ring") for line in lines)
+    rings = [line for line in lines if line.startswith("pass guard ring")]
+    assert len(rings) == len(list((ROOT / "constraints").glob("*.toml")))
+    assert all(line.startswith("pass ") for line in lines)
 
 
 def test_main_fails_a_relabelled_ring(catalogue_gds, tmp_path, capsys):

@@ -6,9 +6,11 @@ from pathlib import Path
 
 from quadbias.tech import sg13g2
 
-# The deck's table names Metal2 rules Mn_*, and has no entry for M2.c1.
-DECK_NAMES = {"M2.a": "Mn_a", "M2.b": "Mn_b", "M2.c": "Mn_c", "M2.d": "Mn_d"}
-NOT_IN_DECK_TABLE = {"M2.c1"}
+# The deck's table names the Metal2 and Metal3 rules Mn_* and the Via2 rules Vn_*, and has no entry for M2.c1 or M3.c1.
+DECK_NAMES = {"M2.a": "Mn_a", "M2.b": "Mn_b", "M2.c": "Mn_c", "M2.d": "Mn_d", "M2.e": "Mn_e",
+              "M3.a": "Mn_a", "M3.b": "Mn_b", "M3.c": "Mn_c", "M3.d": "Mn_d", "M3.e": "Mn_e",
+              "V2.a": "Vn_a", "V2.b": "Vn_b", "V2.c": "Vn_c", "V2.c1": "Vn_c1"}
+NOT_IN_DECK_TABLE = {"M2.c1", "M3.c1"}
 
 
 def test_every_rule_equals_the_kit_deck_value():

@@ -1,6 +1,6 @@
 """The signed-off example cells, built by `python -m quadbias build`."""
 
-from .blocks import RingedMos
+from .blocks import Mirror, Pair, RingedMos
 from .primitives import GuardRing, Mos
 
 
@@ -9,6 +9,23 @@ def examples() -> list:
     ringed += [RingedMos(Mos("nmos", 0.30, 0.45, 1, gate_sides=2)), RingedMos(Mos("pmos", 0.35, 0.50, 7, gate_sides=2))]
     alone = [Mos("nmos", 1.0, 0.45, 4, gate_sides=2, body_tie=True), Mos("pmos", 0.30, 0.40, 1, body_tie=True)]
     return ringed + alone + [GuardRing(4.0, 3.0, "ptap")]
+
+
+def matched() -> list:
+    """Pairs and mirrors for the servo's input pair and the bias tree, each in its ring."""
+    pair_unit = Mos("nmos", 2.0, 1.0, 2)
+    mirror_unit = Mos("nmos", 1.0, 1.0, 2)
+    return [
+        Pair(pair_unit),
+        Pair(pair_unit, "interdigitated"),
+        Pair(pair_unit, "interdigitated", common_source=False),
+        Pair(Mos("pmos", 2.0, 1.0, 2)),
+        Mirror(Mos("nmos", 2.0, 2.0, 2), (1, 4)),
+        Mirror(mirror_unit, (1, 4, 2)),
+        Mirror(mirror_unit, (2, 3)),
+        Mirror(mirror_unit, (3, 5), rows=2),
+        Mirror(Mos("pmos", 1.0, 1.0, 2), (1, 1, 1), rows=2),
+    ]
 
 
 def size_sweep() -> list:
@@ -59,8 +76,14 @@ def size_sweep() -> list:
         GuardRing(2.005, 1.335, "ptap", 0.305),
         GuardRing(4.0, 3.0, "ntap", 2.0),
     ]
-    return tied + ringed + rings
+    matched_edges = [
+        Pair(Mos("pmos", 0.30, 0.40, 1), common_source=False, dummies=2),
+        Pair(Mos("nmos", 0.305, 0.455, 3, gate_sides=2), "interdigitated", ring_width=0.305),
+        Mirror(Mos("nmos", 0.30, 0.45, 1), (1, 2), dummies=2),
+        Mirror(Mos("pmos", 0.335, 0.405, 3, gate_sides=2), (2, 1), rows=2),
+    ]
+    return tied + ringed + rings + matched_edges
 
 
 def cells() -> list:
-    return examples() + size_sweep()
+    return examples() + matched() + size_sweep()

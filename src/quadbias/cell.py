@@ -29,18 +29,39 @@ class Pin:
     box: Box
 
 
+# Orientations of a placed child: as drawn, mirrored about its y axis, or turned half round.
+ORIENTATIONS = ("R0", "MY", "R180")
+
+
 @dataclass(frozen=True)
 class Instance:
-    """A child cell placed at an offset, with its ports tied to nets of the parent."""
+    """A child cell placed at an offset, with its ports tied to nets of the parent.
+
+    The child's own origin lands on (x, y), and its coordinates are first
+    mirrored or turned about that origin as the orientation says.
+    """
 
     name: str
     cell: object
     x: int
     y: int
     nets: dict = field(default_factory=dict)
+    orientation: str = "R0"
+
+    def __post_init__(self):
+        if self.orientation not in ORIENTATIONS:
+            raise ValueError(f"orientation: {self.orientation!r} is not one of {', '.join(ORIENTATIONS)}")
 
     def net_of(self, port: str) -> str:
         return self.nets.get(port, port)
+
+    def place(self, box: Box) -> Box:
+        """A box of the child in the parent's coordinates."""
+        if self.orientation == "R0":
+            return box.moved(self.x, self.y)
+        if self.orientation == "MY":
+            return Box(self.x - box.right, self.y + box.bottom, self.x - box.left, self.y + box.top)
+        return Box(self.x - box.right, self.y - box.top, self.x - box.left, self.y - box.bottom)
 
 
 class Cell:

@@ -82,11 +82,22 @@ def bounding(boxes) -> Box:
 
 
 def spread(first: int, last: int, pitch: int) -> list:
-    """Grid positions from first to last, both included, no closer than pitch."""
+    """Grid positions from first to last, both included, no closer than pitch, mirror-symmetric about the middle.
+
+    A middle position lies on the grid only when half the span does. Otherwise
+    an even number of gaps loses one, unless that would leave a single gap,
+    and then the middle position rounds down by half a grid step.
+    """
     if last < first:
         return []
     if last == first:
         return [first]
-    gaps = max(1, (last - first) // pitch)
-    step = (last - first) / gaps
-    return [first + round(i * step / GRID_NM) * GRID_NM for i in range(gaps)] + [last]
+    span = last - first
+    gaps = max(1, span // pitch)
+    odd_span = (span // GRID_NM) % 2 == 1
+    if gaps % 2 == 0 and odd_span and gaps > 2:
+        gaps -= 1
+    offsets = [snap_down(index * span // gaps) for index in range(gaps // 2 + 1)]
+    outer = offsets[:-1] if gaps % 2 == 0 else offsets
+    mirrored = [span - offset for offset in reversed(outer)]
+    return [first + offset for offset in offsets] + [first + offset for offset in mirrored]

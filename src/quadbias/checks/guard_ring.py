@@ -18,7 +18,9 @@ import klayout.db as db
 from ..tech import sg13g2 as tech
 
 KINDS = ("ptap", "ntap")
-TOP_KEYS = {"cell", "guard_ring"}
+TOP_KEYS = {"cell", "guard_ring", "pair", "mirror"}
+# entries of the matching checks, which read them on their own
+MATCHING_KEYS = ("pair", "mirror")
 RING_KEYS = {"net", "kind", "encloses", "max_contact_gap_um"}
 
 
@@ -97,6 +99,9 @@ def load_constraints(path: Path) -> Constraints:
     if Path(path).stem != cell:
         raise InputError(f"cell: {cell!r} is not the cell that the file name gives")
     entries = data.get("guard_ring")
+    matching = any(isinstance(data.get(key), list) and data[key] for key in MATCHING_KEYS)
+    if entries is None and matching:
+        return Constraints(cell, ())
     if not isinstance(entries, list) or not entries:
         raise InputError("no [[guard_ring]] entry")
     rings = tuple(_requirement(entry, f"guard_ring[{index}]") for index, entry in enumerate(entries))

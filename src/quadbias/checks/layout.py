@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from . import guard_ring
+from . import guard_ring, matching
 
 
 def run(gds_dir: Path, constraints_dir: Path) -> int:
@@ -13,7 +13,7 @@ def run(gds_dir: Path, constraints_dir: Path) -> int:
 
     failed = False
     for path in paths:
-        for outcome in guard_ring.check_file(path, gds_dir):
+        for outcome in guard_ring.check_file(path, gds_dir) + matching.check_file(path, gds_dir):
             print(outcome.line())
             failed = failed or not outcome.passed
     return 1 if failed else 0

@@ -38,14 +38,18 @@ METAL2 = Layer("Metal2", 10, 0)
 METAL2_PIN = Layer("Metal2.pin", 10, 2)
 METAL2_TEXT = Layer("Metal2.text", 10, 25)
 VIA1 = Layer("Via1", 19, 0)
+VIA2 = Layer("Via2", 29, 0)
+METAL3 = Layer("Metal3", 30, 0)
+METAL3_PIN = Layer("Metal3.pin", 30, 2)
+METAL3_TEXT = Layer("Metal3.text", 30, 25)
 PSD = Layer("pSD", 14, 0)
 NWELL = Layer("NWell", 31, 0)
 NWELL_PIN = Layer("NWell.pin", 31, 2)
 THICKGATEOX = Layer("ThickGateOx", 44, 0)
 PR_BOUNDARY = Layer("prBoundary", 189, 4)
 
-PIN_LAYERS = {METAL1.name: METAL1_PIN, METAL2.name: METAL2_PIN, NWELL.name: NWELL_PIN}
-TEXT_LAYERS = {METAL1.name: METAL1_TEXT, METAL2.name: METAL2_TEXT}
+PIN_LAYERS = {METAL1.name: METAL1_PIN, METAL2.name: METAL2_PIN, METAL3.name: METAL3_PIN, NWELL.name: NWELL_PIN}
+TEXT_LAYERS = {METAL1.name: METAL1_TEXT, METAL2.name: METAL2_TEXT, METAL3.name: METAL3_TEXT}
 
 # rules
 RULES = {
@@ -101,6 +105,17 @@ RULES = {
         Rule("M2.c", 0.005, "min. Metal2 enclosure of Via1"),
         Rule("M2.c1", 0.05, "min. Metal2 endcap enclosure of Via1"),
         Rule("M2.d", 0.144, "min. Metal2 area", "um2"),
+        Rule("M2.e", 0.24, "min. Metal2 space beside a line wider than 0.39 um over a run above 1 um"),
+        Rule("V2.a", 0.19, "min. and max. Via2 width"),
+        Rule("V2.b", 0.22, "min. Via2 space"),
+        Rule("V2.c", 0.005, "min. Metal2 enclosure of Via2"),
+        Rule("V2.c1", 0.05, "min. Metal2 endcap enclosure of Via2"),
+        Rule("M3.a", 0.20, "min. Metal3 width"),
+        Rule("M3.b", 0.21, "min. Metal3 space or notch"),
+        Rule("M3.c", 0.005, "min. Metal3 enclosure of Via2"),
+        Rule("M3.c1", 0.05, "min. Metal3 endcap enclosure of Via2"),
+        Rule("M3.d", 0.144, "min. Metal3 area", "um2"),
+        Rule("M3.e", 0.24, "min. Metal3 space beside a line wider than 0.39 um over a run above 1 um"),
         Rule("LU.a", 20.0, "max. space from any P+Activ in NWell to an nSD-NWell tie"),
         Rule("LU.b", 20.0, "max. space from any N+Activ in PWell to a pSD-PWell tie"),
     )

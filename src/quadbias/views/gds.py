@@ -7,6 +7,9 @@ from ..tech import sg13g2 as tech
 from .hierarchy import walk
 
 
+ORIENTATIONS = {"R0": db.Trans.R0, "MY": db.Trans.M90, "R180": db.Trans.R180}
+
+
 def _layer(layout, layer):
     return layout.layer(layer.layer, layer.datatype)
 
@@ -18,7 +21,7 @@ def _box(box):
 def extent(cell) -> Box:
     """Bounding box of everything a description draws, in its own coordinates."""
     boxes = [box for _, box in cell.shapes()] + [pin.box for pin in cell.pins()]
-    boxes += [extent(instance.cell).moved(instance.x, instance.y) for instance in cell.instances()]
+    boxes += [instance.place(extent(instance.cell)) for instance in cell.instances()]
     return bounding(boxes)
 
 
@@ -37,11 +40,12 @@ def draw(cell):
         own = extent(each)
         dx, dy = -own.left, -own.bottom
         for instance in each.instances():
+            # The child's layout cell starts at its extent's lower left corner, so place that corner.
             child = layout.cell(instance.cell.name)
-            child_extent = extent(instance.cell)
-            x = instance.x + dx + child_extent.left
-            y = instance.y + dy + child_extent.bottom
-            target.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
+            corner = extent(instance.cell)
+            placed = instance.place(Box(corner.left, corner.bottom, corner.left, corner.bottom))
+            trans = db.Trans(db.Vector(placed.left + dx, placed.bottom + dy)) * ORIENTATIONS[instance.orientation]
+            target.insert(db.CellInstArray(child.cell_index(), trans))
         for layer, box in each.shapes():
             target.shapes(_layer(layout, layer)).insert(_box(box.moved(dx, dy)))
         for pin in each.pins():

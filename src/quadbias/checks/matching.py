@@ -1,0 +1,537 @@
+"""Matching checks on the built GDS against the [[pair]] and [[mirror]] entries of `constraints/<cell>.toml`.
+
+Like the guard-ring check, these read only the layout file and the constraints
+file. A device is a gate of the flattened layout, nets are traced from
+diffusion and GatPoly through the contacts and vias up to Metal3, and only the
+labels of the top cell name them, so the port labels of a unit cell name
+nothing at the top level.
+"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from ..tech import sg13g2 as tech
+from .guard_ring import InputError
+
+TOP_KEYS = {"cell", "guard_ring", "pair", "mirror"}
+PAIR_KEYS = {"name", "devices", "rail", "margin_um"}
+MIRROR_KEYS = {"name", "groups", "rail", "tolerance_um"}
+
+LABEL_LAYERS = {
+    tech.METAL1: (tech.METAL1_TEXT, tech.METAL1_PIN),
+    tech.METAL2: (tech.METAL2_TEXT, tech.METAL2_PIN),
+    tech.METAL3: (tech.METAL3_TEXT, tech.METAL3_PIN),
+}
+LAYER_NAMES = {(value.layer, value.datatype): value.name
+               for value in vars(tech).values() if isinstance(value, tech.Layer)}
+
+
+@dataclass(frozen=True)
+class PairRequirement:
+    name: str
+    devices: tuple
+    rail: str
+    margin_um: float
+
+
+@dataclass(frozen=True)
+class MirrorRequirement:
+    name: str
+    groups: tuple
+    rail: str
+    tolerance_um: float
+
+
+@dataclass(frozen=True)
+class Constraints:
+    cell: str
+    pairs: tuple
+    mirrors: tuple
+
+
+@dataclass(frozen=True)
+class Outcome:
+    check: str
+    subject: str
+    passed: bool
+    detail: str
+
+    def line(self) -> str:
+        return f"{'pass' if self.passed else 'fail'} {self.check} {self.subject}: {self.detail}"
+
+
+class EntryError(ValueError):
+    """A constraints entry that the layout cannot answer, such as a net that no device carries."""
+
+
+# constraints file
+
+def _text(value, where: str) -> str:
+    if not isinstance(value, str) or not value:
+        raise InputError(f"{where}: {value!r} is not a non-empty string")
+    return value
+
+
+def _length(value, where: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise InputError(f"{where}: {value!r} is not a positive length in um")
+    return float(value)
+
+
+def _nets(value, where: str, exactly=None) -> tuple:
+    wanted = f"exactly {exactly}" if exactly else "at least 2"
+    if not isinstance(value, list) or len(value) < 2 or (exactly and len(value) != exactly):
+        raise InputError(f"{where}: {value!r} is not a list of {wanted} nets")
+    nets = tuple(_text(net, where) for net in value)
+    if len(set(nets)) != len(nets):
+        raise InputError(f"{where}: {value!r} names a net twice")
+    return nets
+
+
+def _table(entry, keys: set, where: str) -> dict:
+    if not isinstance(entry, dict):
+        raise InputError(f"{where}: is not a table")
+    unknown = sorted(set(entry) - keys)
+    if unknown:
+        raise InputError(f"{where}: unknown keys {', '.join(unknown)}")
+    missing = sorted(keys - set(entry))
+    if missing:
+        raise InputError(f"{where}: missing keys {', '.join(missing)}")
+    return entry
+
+
+def _rail(entry, nets: tuple, where: str) -> str:
+    rail = _text(entry["rail"], f"{where}.rail")
+    if rail in nets:
+        raise InputError(f"{where}.rail: {rail!r} is also one of the matched nets")
+    return rail
+
+
+def _pair(entry, where: str) -> PairRequirement:
+    entry = _table(entry, PAIR_KEYS, where)
+    devices = _nets(entry["devices"], f"{where}.devices", exactly=2)
+    return PairRequirement(_text(entry["name"], f"{where}.name"), devices, _rail(entry, devices, where),
+                           _length(entry["margin_um"], f"{where}.margin_um"))
+
+
+def _mirror(entry, where: str) -> MirrorRequirement:
+    entry = _table(entry, MIRROR_KEYS, where)
+    groups = _nets(entry["groups"], f"{where}.groups")
+    return MirrorRequirement(_text(entry["name"], f"{where}.name"), groups, _rail(entry, groups, where),
+                             _length(entry["tolerance_um"], f"{where}.tolerance_um"))
+
+
+def _entries(data: dict, key: str, parse) -> tuple:
+    if key not in data:
+        return ()
+    entries = data[key]
+    if not isinstance(entries, list):
+        raise InputError(f"{key}: is not an array of [[{key}]] tables")
+    parsed = tuple(parse(entry, f"{key}[{index}]") for index, entry in enumerate(entries))
+    names = [each.name for each in parsed]
+    for index, name in enumerate(names):
+        if name in names[:index]:
+            raise InputError(f"{key}[{index}].name: {name!r} is used by an earlier [[{key}]] entry")
+    return parsed
+
+
+def load_constraints(path: Path) -> Constraints:
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"cannot be read: {error}") from None
+
+    unknown = sorted(set(data) - TOP_KEYS)
+    if unknown:
+        raise InputError(f"unknown keys {', '.join(unknown)}")
+    if "cell" not in data:
+        raise InputError("missing key cell")
+    cell = _text(data["cell"], "cell")
+    if Path(path).stem != cell:
+        raise InputError(f"cell: {cell!r} is not the cell that the file name gives")
+
+    pairs = _entries(data, "pair", _pair)
+    mirrors = _entries(data, "mirror", _mirror)
+    rings = data.get("guard_ring")
+    if not pairs and not mirrors and not (isinstance(rings, list) and rings):
+        raise InputError("no [[guard_ring]], [[pair]] or [[mirror]] entry")
+    return Constraints(cell, pairs, mirrors)
+
+
+# layout
+
+@dataclass(frozen=True, eq=False)
+class Device:
+    """One gate of the flattened layout, in database units.
+
+    `twice_area` and the moments are whole numbers, so that centroids come
+    out exact: the centroid is (moment_x, moment_y) / (3 * twice_area).
+    """
+    box: db.Box
+    twice_area: int
+    moment_x: int
+    moment_y: int
+    width: Fraction
+    length: Fraction
+    gate_net: int | None
+    diffusion_nets: tuple
+
+    @property
+    def centre(self) -> tuple:
+        return (Fraction(self.moment_x, 3 * self.twice_area), Fraction(self.moment_y, 3 * self.twice_area))
+
+
+@dataclass
+class Extraction:
+    layout: db.Layout
+    top: db.Cell
+    devices: list
+    names: dict
+    labels: set
+
+    @property
+    def unit(self) -> Fraction:
+        """The database unit in um, exact."""
+        return Fraction(str(self.layout.dbu))
+
+    def names_of(self, net) -> frozenset:
+        return self.names.get(net, frozenset())
+
+    def diffusion_names(self, device) -> frozenset:
+        return frozenset().union(*(self.names_of(net) for net in device.diffusion_nets))
+
+    def is_dummy(self, device, rail: str) -> bool:
+        return (bool(device.diffusion_nets) and rail in self.names_of(device.gate_net)
+                and all(rail in self.names_of(net) for net in device.diffusion_nets))
+
+    def is_tied(self, device, rail: str) -> bool:
+        return rail in self.names_of(device.gate_net) or rail in self.diffusion_names(device)
+
+
+def _region(layout, top, layer) -> db.Region:
+    index = layout.find_layer(layer.layer, layer.datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def _inside_point(polygon) -> db.Point:
+    """A point inside the polygon: the mean corner of its first trapezoid, which is convex."""
+    points = list(polygon.decompose_trapezoids()[0].each_point())
+    return db.Point(round(sum(point.x for point in points) / len(points)),
+                    round(sum(point.y for point in points) / len(points)))
+
+
+def _moments(points) -> tuple:
+    """Twice the signed area and the first moments (times six) of one closed outline."""
+    area = moment_x = moment_y = 0
+    for here, there in zip(points, points[1:] + points[:1]):
+        cross = here.x * there.y - there.x * here.y
+        area += cross
+        moment_x += (here.x + there.x) * cross
+        moment_y += (here.y + there.y) * cross
+    return area, moment_x, moment_y
+
+
+def _gate_moments(polygon) -> tuple:
+    area, moment_x, moment_y = _moments(list(polygon.each_point_hull()))
+    sign = 1 if area > 0 else -1
+    area, moment_x, moment_y = sign * area, sign * moment_x, sign * moment_y
+    for index in range(polygon.holes()):
+        hole = _moments(list(polygon.each_point_hole(index)))
+        hole_sign = 1 if hole[0] > 0 else -1
+        area -= hole_sign * hole[0]
+        moment_x -= hole_sign * hole[1]
+        moment_y -= hole_sign * hole[2]
+    return area, moment_x, moment_y
+
+
+def _net(l2n, region, point):
+    net = l2n.probe_net(region, point)
+    return None if net is None else net.cluster_id
+
+
+def extract(layout, top) -> Extraction:
+    regions = {layer.name: _region(layout, top, layer) for layer in
+               (tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3)}
+    poly = regions.pop(tech.GATPOLY.name)
+    activ = regions.pop(tech.ACTIV.name)
+    gates = activ & poly
+    diffusion = activ - poly
+
+    # connectivity
+    l2n = db.LayoutToNetlist(top.name, layout.dbu)
+    conductors = {"diffusion": diffusion, "poly": poly, **regions}
+    for name, region in conductors.items():
+        l2n.register(region, name)
+        l2n.connect(region)
+    for lower, upper in (("diffusion", tech.CONT.name), ("poly", tech.CONT.name),
+                         (tech.CONT.name, tech.METAL1.name), (tech.METAL1.name, tech.VIA1.name),
+                         (tech.VIA1.name, tech.METAL2.name), (tech.METAL2.name, tech.VIA2.name),
+                         (tech.VIA2.name, tech.METAL3.name)):
+        l2n.connect(conductors[lower], conductors[upper])
+    l2n.extract_netlist()
+
+    # net names from the top cell's own labels
+    names = {}
+    labels = set()
+    for metal, label_layers in LABEL_LAYERS.items():
+        for label_layer in label_layers:
+            index = layout.find_layer(label_layer.layer, label_layer.datatype)
+            if index is None:
+                continue
+            for shape in top.shapes(index).each():
+                if not shape.is_text():
+                    continue
+                labels.add(shape.text.string)
+                net = _net(l2n, conductors[metal.name], shape.text.trans.disp)
+                if net is not None:
+                    names.setdefault(net, set()).add(shape.text.string)
+    names = {net: frozenset(texts) for net, texts in names.items()}
+
+    # devices
+    diffusion_edges = diffusion.edges()
+    devices = []
+    for gate in gates.each():
+        sides = diffusion.interacting(db.Region(gate))
+        nets = tuple(dict.fromkeys(_net(l2n, diffusion, _inside_point(side)) for side in sides.each()))
+        twice_area, moment_x, moment_y = _gate_moments(gate)
+        width = Fraction(round((db.Region(gate).edges() & diffusion_edges).length()), 2)
+        length = Fraction(twice_area, 2) / width if width else Fraction(0)
+        devices.append(Device(gate.bbox(), twice_area, moment_x, moment_y, width, length,
+                              _net(l2n, poly, _inside_point(gate)), nets))
+    devices.sort(key=lambda device: (device.centre[1], device.centre[0]))
+    return Extraction(layout, top, devices, names, labels)
+
+
+def read_layout(path: Path, cell: str):
+    if not path.is_file():
+        raise InputError(f"no GDS {path} to check matching in")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"GDS {path} cannot be read for the matching checks: {error}") from None
+    top = layout.cell(cell)
+    if top is None or not top.is_top():
+        raise InputError(f"GDS {path} has no top cell {cell} to check matching in")
+    return layout, top
+
+
+# wording
+
+def _um(value) -> str:
+    return f"{float(value):.4f}".rstrip("0").rstrip(".")
+
+
+def _at(extraction, device) -> str:
+    x, y = device.centre
+    return f"({_um(x * extraction.unit)}, {_um(y * extraction.unit)}) um"
+
+
+def _net_text(extraction, net) -> str:
+    names = sorted(extraction.names_of(net))
+    if not names:
+        return "an unnamed net"
+    return " and ".join(names)
+
+
+# entries
+
+def _groups(extraction, nets: tuple, rail: str) -> list:
+    """The devices of each named net, in the order of the names; EntryError when the layout cannot answer."""
+    watched = set(nets) | {rail}
+    for net, texts in sorted(extraction.names.items(), key=lambda item: sorted(item[1])):
+        shorted = sorted(texts & watched)
+        if len(shorted) > 1:
+            raise EntryError(f"{' and '.join(shorted)} are one net in the layout")
+
+    groups = [[] for _ in nets]
+    for device in extraction.devices:
+        carried = [index for index, net in enumerate(nets) if net in extraction.diffusion_names(device)]
+        if len(carried) > 1:
+            both = " and ".join(nets[index] for index in carried)
+            raise EntryError(f"the device at {_at(extraction, device)} has diffusions on both {both}")
+        for index in carried:
+            groups[index].append(device)
+
+    for net, members in zip(nets, groups):
+        if not members:
+            unlabelled = "" if net in extraction.labels else ", and no label of the top cell names it"
+            raise EntryError(f"no device has a diffusion on net {net}{unlabelled}")
+    return groups
+
+
+def _overlap(bottom, top, box) -> bool:
+    return box.bottom < top and bottom < box.top
+
+
+def _rows(devices) -> list:
+    """(bottom, top, devices) of each row, bottom first: devices joined by overlapping gate y ranges."""
+    rows = []
+    for device in sorted(devices, key=lambda each: each.box.bottom):
+        if rows and device.box.bottom < rows[-1][1]:
+            bottom, top, members = rows[-1]
+            rows[-1] = (bottom, max(top, device.box.top), members + [device])
+        else:
+            rows.append((device.box.bottom, device.box.top, [device]))
+    return rows
+
+
+def _centroid(devices) -> tuple:
+    twice_area = sum(device.twice_area for device in devices)
+    return (Fraction(sum(device.moment_x for device in devices), 3 * twice_area),
+            Fraction(sum(device.moment_y for device in devices), 3 * twice_area))
+
+
+def _end_fault(extraction, device, neighbour, member_net, rail: str, kind: str) -> str:
+    """Why the outermost device of a row is not a dummy beside the given group device, or None."""
+    unit = extraction.unit
+    where = f"the outermost device at {_at(extraction, device)}"
+    if device in member_net:
+        return f"{where} is one of the {member_net[device]} devices, not a {kind} dummy"
+    if not extraction.is_dummy(device, rail):
+        gate = extraction.names_of(device.gate_net)
+        if rail not in gate:
+            return f"{where} is no {kind} dummy, its gate is on {_net_text(extraction, device.gate_net)}"
+        if not device.diffusion_nets:
+            return f"{where} is no {kind} dummy, it has no diffusion"
+        off = next(net for net in device.diffusion_nets if rail not in extraction.names_of(net))
+        return f"{where} is no {kind} dummy, a diffusion is on {_net_text(extraction, off)}"
+    if (device.width, device.length) != (neighbour.width, neighbour.length):
+        return (f"{where} is a {kind} dummy of width {_um(device.width * unit)} um and length "
+                f"{_um(device.length * unit)} um, but the {member_net[neighbour]} device next to it "
+                f"has width {_um(neighbour.width * unit)} um and length {_um(neighbour.length * unit)} um")
+    return None
+
+
+def check_dummies(extraction, nets: tuple, rail: str, kind: str):
+    """(passed, detail) for the dummies on the rail at both ends of each row of the named devices."""
+    groups = _groups(extraction, nets, rail)
+    member_net = {device: net for net, members in zip(nets, groups) for device in members}
+    rows = _rows(member_net)
+    unit = extraction.unit
+    faults = []
+    for number, (bottom, top, members) in enumerate(rows, 1):
+        tied = [device for device in extraction.devices if device not in member_net
+                and _overlap(bottom, top, device.box) and extraction.is_tied(device, rail)]
+        line = sorted(members + tied, key=lambda device: device.centre[0])
+        ordered = sorted(members, key=lambda device: device.centre[0])
+        for end, device, neighbour in (("left", line[0], ordered[0]), ("right", line[-1], ordered[-1])):
+            fault = _end_fault(extraction, device, neighbour, member_net, rail, kind)
+            if fault is not None:
+                span = f"gates at y {_um(bottom * unit)} to {_um(top * unit)} um"
+                faults.append(f"row {number} of {len(rows)} ({span}) has no {kind} dummy on {rail} "
+                              f"at its {end} end: {fault}")
+    if faults:
+        return False, "; ".join(faults)
+    plural = "s" if len(rows) != 1 else ""
+    return True, f"dummies on {rail} at both ends of {len(rows)} row{plural} of matched devices"
+
+
+def check_symmetry(extraction, requirement: PairRequirement):
+    """(passed, detail) for the pair's mirror symmetry about the axis between its two devices."""
+    first, second = _groups(extraction, requirement.devices, requirement.rail)
+    layout, top = extraction.layout, extraction.top
+    dbu = layout.dbu
+    rows = _rows(first + second)
+    dummies = [device for device in extraction.devices if device not in first and device not in second
+               and extraction.is_dummy(device, requirement.rail)
+               and any(_overlap(bottom, row_top, device.box) for bottom, row_top, _ in rows)]
+
+    # Work at twice the database resolution so that an axis on half a unit is a whole coordinate.
+    axis = round(_centroid(first)[0] + _centroid(second)[0])
+    extent = db.Box()
+    for device in first + second + dummies:
+        extent += device.box
+    margin = round(2 * requirement.margin_um / dbu)
+    doubled = extent.transformed(db.ICplxTrans(2.0)).enlarged(margin, margin)
+    left = min(doubled.left, 2 * axis - doubled.right)
+    right = max(doubled.right, 2 * axis - doubled.left)
+    window = db.Box(left, doubled.bottom, right, doubled.top)
+    window_region = db.Region(window)
+    near = db.Region(db.Box(left // 2 - 1, doubled.bottom // 2 - 1, right // 2 + 1, doubled.top // 2 + 1))
+    mirror = db.Trans(db.Trans.M90, db.Vector(2 * axis, 0))
+
+    axis_text = f"x = {_um(axis * dbu / 2)} um"
+    layers = sorted((layout.get_info(index).layer, layout.get_info(index).datatype, index)
+                    for index in layout.layer_indexes() if layout.get_info(index).datatype == 0)
+    for number, datatype, index in layers:
+        shapes = (db.Region(top.begin_shapes_rec(index)) & near).transformed(db.ICplxTrans(2.0)) & window_region
+        difference = shapes ^ shapes.transformed(mirror)
+        if not difference.is_empty():
+            first_box = min((polygon.bbox() for polygon in difference.each()), key=lambda box: (box.left, box.bottom))
+            centre = first_box.center()
+            name = LAYER_NAMES.get((number, datatype), "layer")
+            return False, (f"asymmetric pair about {axis_text}: {name} ({number}/{datatype}) differs from its "
+                           f"mirror image near ({_um(centre.x * dbu / 2)}, {_um(centre.y * dbu / 2)}) um")
+    corners = (f"({_um(left * dbu / 2)}, {_um(window.bottom * dbu / 2)}) "
+               f"to ({_um(right * dbu / 2)}, {_um(window.top * dbu / 2)}) um")
+    return True, (f"{requirement.devices[0]} and {requirement.devices[1]} mirror about {axis_text} "
+                  f"on {len(layers)} layers from {corners}")
+
+
+def check_centroid(extraction, requirement: MirrorRequirement):
+    """(passed, detail) for the distance of each group's gate centroid from the common one."""
+    groups = _groups(extraction, requirement.groups, requirement.rail)
+    common = _centroid([device for members in groups for device in members])
+    squares = []
+    for net, members in zip(requirement.groups, groups):
+        x, y = _centroid(members)
+        squares.append(((x - common[0]) ** 2 + (y - common[1]) ** 2, net))
+
+    # Compare in exact fractions so that a distance equal to the tolerance passes.
+    square, worst = max(squares, key=lambda item: item[0])
+    tolerance = Fraction(str(requirement.tolerance_um)) / extraction.unit
+    distance = _um(math.sqrt(square) * extraction.unit)
+    tolerance_text = _um(requirement.tolerance_um)
+    if square <= tolerance ** 2:
+        return True, (f"every group's centroid within {tolerance_text} um of the common centroid, "
+                      f"worst {worst} at {distance} um")
+    return False, (f"the centroid of {worst} lies {distance} um from the common centroid of "
+                   f"{', '.join(requirement.groups)}, over {tolerance_text} um")
+
+
+def _outcome(check: str, subject: str, work, *arguments) -> Outcome:
+    try:
+        passed, detail = work(*arguments)
+    except EntryError as error:
+        return Outcome(check, subject, False, str(error))
+    return Outcome(check, subject, passed, detail)
+
+
+def check_file(path: Path, gds_dir: Path) -> list:
+    """One outcome for each check of each [[pair]] and [[mirror]] entry.
+
+    A constraints file that cannot be read gives one failure of its own, and a
+    GDS that cannot be read fails every check.
+    """
+    try:
+        constraints = load_constraints(path)
+    except InputError as error:
+        return [Outcome("matching", str(path), False, str(error))]
+
+    cell = constraints.cell
+    work = []
+    for pair in constraints.pairs:
+        subject = f"{cell} pair {pair.name}"
+        work.append(("symmetry", subject, check_symmetry, (pair,)))
+        work.append(("dummies", subject, check_dummies, (pair.devices, pair.rail, "pair")))
+    for mirror in constraints.mirrors:
+        subject = f"{cell} mirror {mirror.name}"
+        work.append(("dummies", subject, check_dummies, (mirror.groups, mirror.rail, "mirror")))
+        work.append(("centroid", subject, check_centroid, (mirror,)))
+    if not work:
+        return []
+
+    try:
+        layout, top = read_layout(Path(gds_dir) / f"{cell}.gds", cell)
+    except InputError as error:
+        return [Outcome(check, subject, False, str(error)) for check, subject, _, _ in work]
+    extraction = extract(layout, top)
+    return [_outcome(check, subject, each, extraction, *arguments) for check, subject, each, arguments in work]

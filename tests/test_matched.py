@@ -1,0 +1,186 @@
+"""Pair and Mirror descriptions: validation, order, netlist and placement."""
+
+import re
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from quadbias.blocks import Mirror, Pair
+from quadbias.blocks.mirror import centroid_order, interleave
+from quadbias.cell import Instance
+from quadbias.geometry import Box
+from quadbias.primitives import Mos
+from quadbias.views import cdl, gds, spice
+
+UNIT = Mos("nmos", 1.0, 1.0, 2)
+
+
+def device_rows(cell):
+    return [line.split() for line in spice.text(cell, "test").splitlines() if re.match(r"Xr\d+c\d+ ", line)]
+
+
+@pytest.mark.parametrize("arrangement, per_device", [("side", 1), ("interdigitated", 2)])
+def test_pair_netlist_holds_each_device_and_its_dummies(arrangement, per_device):
+    pair = Pair(UNIT, arrangement, dummies=2)
+    rows = device_rows(pair)
+    drains = Counter(row[1] for row in rows)
+    assert drains == {"d1": per_device, "d2": per_device, "b": 4}
+    for row in rows:
+        if row[1] == "b":
+            assert row[1:5] == ["b", "b", "b", "b"]
+    assert pair.ports == ("d1", "g1", "d2", "g2", "s", "b")
+
+
+def test_pair_with_split_sources_has_two_source_ports():
+    pair = Pair(UNIT, "interdigitated", common_source=False)
+    assert pair.ports == ("d1", "g1", "d2", "g2", "s1", "s2", "b")
+    sources = {row[1]: row[3] for row in device_rows(pair) if row[1] != "b"}
+    assert sources == {"d1": "s1", "d2": "s2"}
+
+
+@pytest.mark.parametrize("arrangement", ["side", "interdigitated"])
+def test_pair_units_are_placed_mirror_symmetric(arrangement):
+    pair = Pair(UNIT, arrangement, dummies=2)
+    units = [instance for instance in pair.instances() if instance.name != "ring"]
+    boxes = {(instance.nets["d"], instance.place(UNIT.activ)) for instance in units}
+    axis_twice = min(box.left for _, box in boxes) + max(box.right for _, box in boxes)
+    # Side by side the mirror image of one device is the other, interdigitated each device is its own.
+    swapped = {"d1": "d2", "d2": "d1", "b": "b"} if arrangement == "side" else {"d1": "d1", "d2": "d2", "b": "b"}
+    mirrored = {(swapped[net], Box(axis_twice - box.right, box.bottom, axis_twice - box.left, box.top))
+                for net, box in boxes}
+    assert mirrored == boxes
+    orientations = [instance.orientation for instance in sorted(units, key=lambda each: each.x)]
+    assert orientations == ["R0"] * (len(units) // 2) + ["MY"] * (len(units) // 2)
+
+
+@pytest.mark.parametrize("field, value, words", [
+    ("arrangement", "stacked", "arrangement: 'stacked'"),
+    ("common_source", 1, "common_source: 1"),
+    ("dummies", 0, "dummies: 0"),
+    ("dummies", True, "dummies: True"),
+])
+def test_pair_refuses_bad_fields(field, value, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        Pair(UNIT, **{field: value})
+
+
+def test_matched_units_take_no_tie_of_their_own():
+    with pytest.raises(ValueError, match="no body tie"):
+        Pair(Mos("nmos", 1.0, 1.0, 2, body_tie=True))
+    with pytest.raises(ValueError, match="unit: 'nmos' is not a Mos"):
+        Mirror("nmos", (1, 4))
+
+
+@pytest.mark.parametrize("counts", [(1, 4), (1, 4, 2), (2, 3), (2, 2), (5, 2, 4), (3,) * 1 + (2, 6)])
+def test_one_row_order_reads_the_same_from_both_ends(counts):
+    order = centroid_order(list(counts))
+    assert order == list(reversed(order))
+    assert Counter(order) == dict(enumerate(counts))
+
+
+def test_interleave_spreads_each_group_evenly():
+    assert interleave([2, 2]) == [0, 1, 0, 1]
+    assert centroid_order([1, 4]) == [1, 1, 0, 1, 1]
+    assert centroid_order([1, 4, 2]) == [1, 2, 1, 0, 1, 2, 1]
+
+
+@pytest.mark.parametrize("ratio", [(3, 5), (1, 3), (1, 1, 1)])
+def test_one_row_refuses_two_groups_of_odd_count(ratio):
+    with pytest.raises(ValueError, match=r"groups of odd count, and a common centroid in one row allows at most one "
+                                         r"group of odd count; use rows=2"):
+        Mirror(UNIT, ratio)
+
+
+@pytest.mark.parametrize("ratio", [(1, 4), (2, 3), (1, 4, 2)])
+def test_one_odd_group_is_accepted_in_one_row(ratio):
+    assert Mirror(UNIT, ratio).rows == 1
+
+
+@pytest.mark.parametrize("ratio", [(3, 5), (1, 1, 1), (1, 4)])
+def test_two_rows_double_every_group(ratio):
+    mirror = Mirror(UNIT, ratio, rows=2)
+    drains = Counter(row[1] for row in device_rows(mirror))
+    names = ["in"] + [f"out{index}" for index in range(1, len(ratio))]
+    assert drains == {**{name: 2 * count for name, count in zip(names, ratio)}, "b": 4}
+    first, second = mirror.layout_rows()
+    assert [slot.group for slot in second] == [slot.group for slot in reversed(first)]
+    assert {slot.orientation for slot in first} == {"R0"} and {slot.orientation for slot in second} == {"R180"}
+
+
+def test_mirror_netlist_repeats_the_unit_and_ties_the_input_as_a_diode():
+    mirror = Mirror(UNIT, (1, 4, 2))
+    rows = device_rows(mirror)
+    assert Counter(row[1] for row in rows) == {"in": 1, "out1": 4, "out2": 2, "b": 2}
+    for row in rows:
+        if row[1] != "b":
+            assert row[2:5] == ["in", "s", "b"]
+    assert mirror.ports == ("in", "out1", "out2", "s", "b")
+    for writer in (spice, cdl):
+        assert not re.search(r"\bm=", writer.text(mirror, "test"))
+
+
+@pytest.mark.parametrize("ratio", [(1,), (1, 0), (1, 2.0), "14", (True, 2)])
+def test_mirror_refuses_a_garbled_ratio(ratio):
+    with pytest.raises(ValueError, match="ratio"):
+        Mirror(UNIT, ratio)
+
+
+def test_mirror_refuses_more_than_two_rows():
+    with pytest.raises(ValueError, match="rows: 3"):
+        Mirror(UNIT, (1, 2), rows=3)
+
+
+@pytest.mark.parametrize("make, widest, rule", [
+    (lambda width: Mirror(Mos("nmos", width, 0.45, 8), (6, 6)), 35.71, "LU.b"),
+    (lambda width: Pair(Mos("pmos", width, 0.4, 40), "interdigitated"), 35.11, "LU.a"),
+])
+def test_matched_block_within_latch_up_distance_of_its_ring(make, widest, rule):
+    assert make(widest).unit.finger_width == widest
+    with pytest.raises(ValueError, match=rf"20\.002 um from the guard ring, over 20\.0 um \({rule}\)"):
+        make(round(widest + 0.005, 3))
+
+
+def test_names_carry_every_field():
+    names = {Pair(UNIT).name, Pair(UNIT, "interdigitated").name, Pair(UNIT, common_source=False).name,
+             Pair(UNIT, dummies=2).name, Pair(UNIT, ring_width=0.305).name,
+             Mirror(UNIT, (1, 4)).name, Mirror(UNIT, (4, 1)).name, Mirror(UNIT, (1, 4), rows=2).name,
+             Mirror(UNIT, (1, 4), dummies=2).name, Mirror(UNIT, (1, 4), ring_width=0.9).name}
+    assert len(names) == 10
+    assert Mirror(UNIT, (1, 4, 2)).name == "mirror_nmos_w1_l1_nf2_top_1x4x2_rows1_dummies1_ring_w0p3"
+
+
+@pytest.mark.parametrize("orientation", ["R0", "MY", "R180"])
+def test_gds_places_a_turned_child_where_the_description_does(orientation):
+    instance = Instance("unit", UNIT, 7000, 3000, {}, orientation)
+    layout, top = gds.draw(Holder(instance))
+    index = layout.find_layer(1, 0)
+    drawn = sorted(shape.shape().bbox().transformed(shape.trans()) for shape in top.begin_shapes_rec(index).each())
+    own = gds.extent(Holder(instance))
+    expected = instance.place(UNIT.activ).moved(-own.left, -own.bottom)
+    assert drawn == [db.Box(expected.left, expected.bottom, expected.right, expected.top)]
+
+
+class Holder:
+    """A test block that holds one placed child and nothing else."""
+
+    def __init__(self, instance):
+        self.instance = instance
+
+    name = "holder"
+    ports = ()
+
+    def instances(self):
+        return [self.instance]
+
+    def shapes(self):
+        return []
+
+    def pins(self):
+        return []
+
+    def devices(self):
+        return []
+
+    def __eq__(self, other):
+        return isinstance(other, Holder) and other.instance == self.instance

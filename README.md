@@ -4,7 +4,7 @@ quadbias is a Python library of layout primitives for IHP SG13G2, and the GPS fr
 
 ## What is built
 
-So far the library has the sg13_hv `Mos` and the `GuardRing` primitives, and a `RingedMos` block that puts one device inside the ring that ties its body. The technology table `src/quadbias/tech/sg13g2.py` holds every layer and rule number that the generators use, each with its rule name from the kit's layout rules. The LNA core, the reference, the tree and their benches are not built yet, and `signoff/pending` lists them with every other part of the specification that is still open.
+So far the library has the sg13_hv `Mos` and the `GuardRing` primitives, a `RingedMos` block that puts one device inside the ring that ties its body, and the matched blocks `Pair` and `Mirror`. A `Pair` places two equal devices mirror-symmetric about one vertical axis, side by side or interdigitated, and a `Mirror` places the units of a current mirror in common-centroid order, in one row or in two. Both carry a tied-off dummy unit at each row end, route every net on Metal3 tracks and sit inside a `GuardRing` that ties the body and the dummies. The technology table `src/quadbias/tech/sg13g2.py` holds every layer and rule number that the generators use, each with its rule name from the kit's layout rules. The LNA core, the reference, the tree and their benches are not built yet, and `signoff/pending` lists them with every other part of the specification that is still open.
 
 The catalogue, built by `python -m quadbias build`, starts with these example cells.
 
@@ -20,7 +20,21 @@ The catalogue, built by `python -m quadbias build`, starts with these example ce
 | `pmos_w0p3_l0p4_nf1_top_tie` | the smallest lone pmos, one 0.3 um finger of 0.4 um, with its body tie |
 | `ring_ptap_4x3_w0p3` | a bare ptap ring around a 4 um by 3 um box |
 
-After them comes a fixed size sweep of 35 cells (`size_sweep()` in `src/quadbias/catalogue.py`) that signs off like the rest. It holds the smallest device of each kind, finger widths and lengths at odd multiples of 5 nm with one and two gate sides, the widest lone devices whose far Activ edge still lies within the latch-up distance of their tie, a ringed device at that limit of its ring, rings up to 2 um wide and the smallest ptap and ntap rings that Act.b and Act.e allow.
+Then come the matched blocks.
+
+| cell | what it is |
+|---|---|
+| `pair_nmos_w2_l1_nf2_top_side_common_dummies1_ring_w0p3` | nmos pair side by side with a common source, each device one unit of two 2 um fingers of 1 um |
+| `pair_nmos_w2_l1_nf2_top_interdigitated_common_dummies1_ring_w0p3` | the same pair interdigitated as A B B A, each device two units |
+| `pair_nmos_w2_l1_nf2_top_interdigitated_split_dummies1_ring_w0p3` | the interdigitated pair with separate sources `s1` and `s2` |
+| `pair_pmos_w2_l1_nf2_top_side_common_dummies1_ring_w0p3` | pmos pair side by side in an ntap ring |
+| `mirror_nmos_w2_l2_nf2_top_1x4_rows1_dummies1_ring_w0p3` | 1:4 nmos mirror of 4 um by 2 um units, the one the mirror bench measures |
+| `mirror_nmos_w1_l1_nf2_top_1x4x2_rows1_dummies1_ring_w0p3` | 1:4:2 nmos mirror in one row |
+| `mirror_nmos_w1_l1_nf2_top_2x3_rows1_dummies1_ring_w0p3` | 2:3 nmos mirror in one row |
+| `mirror_nmos_w1_l1_nf2_top_3x5_rows2_dummies1_ring_w0p3` | 3:5 nmos mirror in two rows, the second the point image of the first |
+| `mirror_pmos_w1_l1_nf2_top_1x1x1_rows2_dummies1_ring_w0p3` | 1:1:1 pmos mirror in two rows |
+
+After them comes a fixed size sweep of 39 cells (`size_sweep()` in `src/quadbias/catalogue.py`) that signs off like the rest. It holds the smallest device of each kind, finger widths and lengths at odd multiples of 5 nm with one and two gate sides, the widest lone devices whose far Activ edge still lies within the latch-up distance of their tie, a ringed device at that limit of its ring, rings up to 2 um wide, the smallest ptap and ntap rings that Act.b and Act.e allow, and pairs and mirrors of the smallest units with two dummies at each end.
 
 A device standing alone needs a tie within the kit's latch-up distance (LU.a, LU.b), so a `Mos` without a ring is drawn with `body_tie=True`. A lone device too wide for one tie stripe, or a ringed device whose middle lies too far from its ring, is refused when it is described.
 
@@ -47,14 +61,31 @@ lef.write(cell, layout, top, Path("mine") / f"{cell.name}.lef", "my script")
 | `Mos` | `kind` (`"nmos"` or `"pmos"`, the sg13_hv devices), `finger_width`, `length`, `fingers`, `gate_sides` (1 for gate contacts at the top, 2 for both ends), `body_tie` |
 | `RingedMos` | `device` (a `Mos`), `ring_width` |
 | `GuardRing` | `inner_width`, `inner_height`, `kind` (`"ptap"` or `"ntap"`), `width` |
+| `Pair` | `unit` (a `Mos`), `arrangement` (`"side"` or `"interdigitated"`), `common_source`, `dummies` (per row end), `ring_width` |
+| `Mirror` | `unit`, `ratio` (unit counts, the diode-connected input first), `rows` (1 or 2), `dummies`, `ring_width` |
+
+A `Pair` has the ports `d1 g1 d2 g2 s b`, or `s1 s2` in place of `s` with `common_source=False`. A `Mirror` has `in` (the input's drain and gate), one drain `out1`, `out2` and so on per output group, `s` and `b`. In one row only one group may have an odd count, or the groups cannot share a centroid, so a ratio such as (3, 5) is refused unless `rows=2`, which places the doubled counts with the second row the point image of the first. Every unit is a repeated instance in the netlist, never `m=`.
 
 The name of a cell carries every field that changes its geometry or netlist, exact to the nm, with `p` for the decimal point and no trailing zeros. The cell above is `pmos_w2p345_l0p5_nf6_both_ring_w0p45`, and a lone tied device ends in `_tie` instead. The writers refuse two different descriptions under one name with a `ValueError` that shows both.
 
-The SPICE view calls the kit's devices as subcircuits, as ngspice needs them. The CDL view writes the same netlist with the devices as `M` elements, in the kit's own CDL style, for LVS. Ports are labelled on the kit's text purpose (Metal1 on 8/25, Metal2 on 10/25) beside their pin shapes on 8/2 and 10/2.
+The SPICE view calls the kit's devices as subcircuits, as ngspice needs them. The CDL view writes the same netlist with the devices as `M` elements, in the kit's own CDL style, for LVS. Ports are labelled on the kit's text purpose (Metal1 on 8/25, Metal2 on 10/25, Metal3 on 30/25) beside their pin shapes on the pin purpose (8/2, 10/2, 30/2).
 
-To sign off a new cell, we add its description to `cells()` in `src/quadbias/catalogue.py` and its name to `cells` in `signoff/gps_lna.toml` (a test holds the two lists equal), then run `make views` to renew the committed views. A `RingedMos` or bare `GuardRing` also needs `constraints/<cell>.toml`, which names the ring's net, kind, the cells it encloses and the largest contact gap, so that `make check-layout` checks its ring. Sign-off writes its verdict, figures and every item to `build/signoff/gps_lna/report.json`, beside each tool's script and log.
+To sign off a new cell, we add its description to `cells()` in `src/quadbias/catalogue.py` and its name to `cells` in `signoff/gps_lna.toml` (a test holds the two lists equal), then run `make views` to renew the committed views. A `RingedMos`, a bare `GuardRing`, a `Pair` or a `Mirror` also needs `constraints/<cell>.toml`, so that `make check-layout` checks it. A `[[guard_ring]]` entry names the ring's net, kind, the cells it encloses and the largest contact gap. A `[[pair]]` entry names the two drain nets, the dummies' rail and the margin round the devices inside which the layout must be mirror-symmetric, layer by layer. A `[[mirror]]` entry names the groups by their drain nets, the rail and how far any group's gate-area centroid may lie from the common one. The dummy check reads both kinds of entry. Sign-off writes its verdict, figures and every item to `build/signoff/gps_lna/report.json`, beside each tool's script and log.
 
 The Makefile builds `.venv` with `python3`. Another Python runs the same way with `make PYTHON=python3.11` or `make test PYTHON=python3.11`. The environment is made anew only when `pyproject.toml` changes, so we remove `.venv` before switching to another Python.
+
+## The mirror bench
+
+`benches/mirror.sp` drives the input of the 1:4 mirror with 20 uA and holds its output drain at the input's drain voltage, and prints the copy error in percent. Sign-off holds it within 2 percent at every corner (`mirror_copy`) and within 5 percent in each of 16 mismatch samples at tt (`mirror_copy_mismatch`). The `make test` run of this commit's sign-off gave the following on the extracted netlist.
+
+| corner | copy error |
+|---|---|
+| tt | 1.4e-10 % |
+| slow_hot | 1.2e-10 % |
+| fast_cold | 1.1e-10 % |
+| tt, worst of 16 mismatch samples | 2.38 % (sample 5) |
+
+Without mismatch the ratio is exactly four, so the 2 percent row only catches a wiring or ratio fault, and the mismatch row carries the real margin. `tests/test_mirror_bench.py` runs the same deck once in plain ngspice at tt and compares the printed ratio with the unit count ratio.
 
 ## Running it
 
@@ -73,4 +104,4 @@ We need Python 3.11 with venv, make, patch, ngspice, Magic, Netgen, KLayout and 
 
 ## What is committed
 
-We commit the sources under `src/`, the matching constraints under `constraints/`, the sign-off configuration under `signoff/` (with the locked limits and pending list copied from the lock), the generated SPICE, CDL and LEF views under `views/`, documents under `doc/` and the tests under `tests/`. GDS, extraction output, waveforms, logs and everything under `build/` are never committed.
+We commit the sources under `src/`, the matching constraints under `constraints/`, the sign-off configuration under `signoff/` (with the locked limits and pending list copied from the lock), the generated SPICE, CDL and LEF views under `views/`, the ngspice benches under `benches/`, documents under `doc/` and the tests under `tests/`. GDS, extraction output, waveforms, logs and everything under `build/` are never committed.
