@@ -11,10 +11,13 @@ Status
 ------
 
 R10 is covered by built tests, and none of R1 to R9 or R11 to R13 is yet. The
-library so far holds the technology table, the Mos and GuardRing primitives,
-the RingedMos, Pair and Mirror blocks, the SPICE, CDL, GDS and LEF writers, the
-own guard-ring, symmetry, dummy and centroid checks and the mirror bench. The
-strap code of R8 and the pad check of R5 are not built. Each row that is not
+library so far holds the technology table, the Mos, GuardRing, NpnUnit,
+ResistorString and MimCap primitives, the RingedMos, Pair, Mirror and HbtArray
+blocks, the SPICE, CDL, GDS and LEF writers, the own guard-ring, symmetry,
+dummy and centroid checks and the mirror bench. HbtArray gives the drawn
+segments of its emitter strap and their resistance, but the strap's inductance
+and the include that hands both to the sp bench (R8) are not built, and neither
+is the pad check of R5. Each row that is not
 covered names the part that its test belongs to and the row of
 ``signoff/pending`` that lists that part, or says that it has no row of its
 own.
@@ -123,8 +126,11 @@ Findings R1 to R13
        the drawn shapes, and the sp bench adds them through a generated
        include. The datasheet states what sign-off leaves out.
      - A hand check of the strap formula against a textbook wire-inductance
-       value, and the sp bench. The strap code is not built and has no row of
-       its own. The sp bench is listed under ``gps_lna:spec:s21``.
+       value, and the sp bench. Only the strap's resistance is built so far,
+       compared with the squares of the drawn wires in
+       ``test_emitter_strap_resistance_equals_the_squares_of_the_drawn_wires``
+       of ``tests/test_hbt_array.py``. The inductance has no row of its own,
+       and the sp bench is listed under ``gps_lna:spec:s21``.
    * - R9
      - A 25 percent error in the helper or stack copy moved Ic by under
        0.02 percent, and ic_drift cannot see a constant ratio error.

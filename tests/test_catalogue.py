@@ -4,8 +4,8 @@ import tomllib
 from pathlib import Path
 
 from quadbias import catalogue
-from quadbias.blocks import Mirror, Pair, RingedMos
-from quadbias.primitives import GuardRing
+from quadbias.blocks import HbtArray, Mirror, Pair, RingedMos
+from quadbias.primitives import GuardRing, ResistorString
 
 ROOT = Path(__file__).parents[1]
 
@@ -21,6 +21,7 @@ def test_catalogue_names_are_unique():
 
 
 def test_every_ringed_cell_has_its_constraints():
-    ringed = {cell.name for cell in catalogue.cells() if isinstance(cell, (RingedMos, GuardRing, Pair, Mirror))}
+    kinds = (RingedMos, GuardRing, Pair, Mirror, HbtArray, ResistorString)
+    ringed = {cell.name for cell in catalogue.cells() if isinstance(cell, kinds)}
     files = {path.stem for path in (ROOT / "constraints").glob("*.toml")}
     assert ringed == files

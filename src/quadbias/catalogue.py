@@ -1,14 +1,19 @@
 """The signed-off example cells, built by `python -m quadbias build`."""
 
-from .blocks import Mirror, Pair, RingedMos
-from .primitives import GuardRing, Mos
+from .blocks import HbtArray, Mirror, Pair, RingedMos
+from .primitives import GuardRing, MimCap, Mos, NpnUnit, ResistorString
 
 
 def examples() -> list:
     ringed = [RingedMos(Mos(kind, width, 0.45, 4)) for kind in ("nmos", "pmos") for width in (1.0, 5.0)]
     ringed += [RingedMos(Mos("nmos", 0.30, 0.45, 1, gate_sides=2)), RingedMos(Mos("pmos", 0.35, 0.50, 7, gate_sides=2))]
     alone = [Mos("nmos", 1.0, 0.45, 4, gate_sides=2, body_tie=True), Mos("pmos", 0.30, 0.40, 1, body_tie=True)]
-    return ringed + alone + [GuardRing(4.0, 3.0, "ptap")]
+    # Cbe of about 0.6 pF, the 5 pF decoupling and DC-block capacitor, and a small unit
+    capacitors = [MimCap(20.0, 20.0), MimCap(28.8, 28.8, 4, 2), MimCap(5.0, 5.0)]
+    # The 250 ohm load is two segments in parallel for its 3 mA.
+    resistors = [ResistorString("rppd", 4.0, 7.5, 2, "parallel"), ResistorString("rppd", 1.0, 4.6, 4),
+                 ResistorString("rppd", 1.0, 24.0, 8), ResistorString("rsil", 1.0, 10.0, 4)]
+    return ringed + alone + [GuardRing(4.0, 3.0, "ptap")] + capacitors + resistors
 
 
 def matched() -> list:
@@ -25,6 +30,18 @@ def matched() -> list:
         Mirror(mirror_unit, (2, 3)),
         Mirror(mirror_unit, (3, 5), rows=2),
         Mirror(Mos("pmos", 1.0, 1.0, 2), (1, 1, 1), rows=2),
+    ]
+
+
+def bipolar() -> list:
+    """npn13G2 arrays for the LNA's input device and the reference's PTAT core, and a matched HBT pair."""
+    return [
+        HbtArray("npn13G2", 1, (1,)),
+        HbtArray("npn13G2", 4, (4,)),
+        HbtArray("npn13G2", 4, (2,)),
+        HbtArray("npn13G2", 1, (8, 64), rows=4),
+        HbtArray("npn13G2V", 2, (2,)),
+        Pair(NpnUnit("npn13G2", 2), "interdigitated"),
     ]
 
 
@@ -82,8 +99,21 @@ def size_sweep() -> list:
         Mirror(Mos("nmos", 0.30, 0.45, 1), (1, 2), dummies=2),
         Mirror(Mos("pmos", 0.335, 0.405, 3, gate_sides=2), (2, 1), rows=2),
     ]
-    return tied + ringed + rings + matched_edges
+    bipolar_edges = [
+        HbtArray("npn13G2", 10, (1,)),
+        HbtArray("npn13G2V", 4, (1,), dummies=2),
+        HbtArray("npn13G2", 1, (2, 6), rows=2),
+        HbtArray("npn13G2", 1, (2, 2, 2), rows=2),
+        Pair(NpnUnit("npn13G2", 1), common_source=False, ring_width=0.45),
+    ]
+    capacitors = [MimCap(1.14, 1.145), MimCap(1.145, 1.145), MimCap(3.335, 7.005), MimCap(1.14, 40.005),
+                  MimCap(2.005, 1.14, 6, 3), MimCap(5.0, 5.0, 3), MimCap(5.0, 5.0, 3, 3), MimCap(75.0, 75.0)]
+    resistors = [ResistorString("rppd", 0.5, 0.5, 1), ResistorString("rsil", 0.5, 0.5, 1),
+                 ResistorString("rppd", 0.505, 0.995, 3), ResistorString("rsil", 0.755, 1.005, 2, dummies=2),
+                 ResistorString("rppd", 0.5, 2.005, 3, "parallel", dummies=2), ResistorString("rppd", 1.0, 1.0, 2, dummies=0),
+                 ResistorString("rppd", 10.005, 0.5, 2), ResistorString("rsil", 0.845, 3.335, 2, "parallel", dummies=0)]
+    return tied + ringed + rings + matched_edges + bipolar_edges + capacitors + resistors
 
 
 def cells() -> list:
-    return examples() + matched() + size_sweep()
+    return examples() + matched() + bipolar() + size_sweep()

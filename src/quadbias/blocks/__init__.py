@@ -1,7 +1,8 @@
 """Blocks built from the primitives."""
 
+from .hbt_array import HbtArray
 from .mirror import Mirror
 from .pair import Pair
 from .ringed_mos import RingedMos
 
-__all__ = ["Mirror", "Pair", "RingedMos"]
+__all__ = ["HbtArray", "Mirror", "Pair", "RingedMos"]

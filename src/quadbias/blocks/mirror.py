@@ -2,10 +2,10 @@
 
 from dataclasses import dataclass
 
-from ..geometry import Box, name_text, on_nm, snap_down
+from ..geometry import Box, name_text, on_nm
 from ..primitives import Mos
 from ..tech import sg13g2 as tech
-from .matched import TRACK_WIDTH, MatchedRows, Slot
+from .matched import MatchedRows, Slot
 
 # Two groups of odd count cannot share a centroid in one row.
 CENTROID_RULE = "common centroid in one row allows at most one group of odd count"
@@ -44,6 +44,8 @@ class Mirror(MatchedRows):
         if self.rows == 1 and len(odd) > 1:
             raise ValueError(f"ratio: {self.ratio} has {len(odd)} groups of odd count, and a {CENTROID_RULE}; "
                              f"use rows=2")
+        if not isinstance(self.unit, Mos):
+            raise ValueError(f"unit: {self.unit!r} is not a Mos")
         object.__setattr__(self, "ring_width", on_nm(self.ring_width))
         self._validate_common()
 
@@ -80,10 +82,7 @@ class Mirror(MatchedRows):
         return rows
 
     def _extra_shapes(self) -> list:
-        shapes = self._diode_bridges()
-        if self.rows == 2:
-            shapes += self._source_join()
-        return shapes
+        return self._diode_bridges()
 
     def _diode_bridges(self) -> list:
         """Metal1 from the gate strap of every input unit down to its first drain strip."""
@@ -96,16 +95,4 @@ class Mirror(MatchedRows):
         for _, slot, instance in self._plan["instances"]:
             if slot.group == "in":
                 shapes += [(tech.METAL1, instance.place(box)) for box in bridge]
-        return shapes
-
-    def _source_join(self) -> list:
-        """A Metal3 run over the left dummies that joins the source tracks beyond the two rows."""
-        sources = [box for track, box in self._plan["tracks"].items() if track.net == "s"]
-        left_dummy = min(instance.place(self.unit.activ).left for _, slot, instance in self._plan["instances"]
-                         if slot.dummy)
-        x = snap_down(left_dummy + self.unit.activ.width // 2 - TRACK_WIDTH // 2)
-        shapes = [(tech.METAL3, Box(x, box.bottom, box.left, box.top)) for box in sources]
-        top = max(box.top for box in sources)
-        bottom = min(box.bottom for box in sources)
-        shapes.append((tech.METAL3, Box(x, bottom, x + TRACK_WIDTH, top)))
         return shapes

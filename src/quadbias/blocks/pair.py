@@ -1,23 +1,26 @@
-"""Two equal sg13_hv devices mirror-symmetric about one vertical axis, with end dummies, in a guard ring."""
+"""Two equal devices mirror-symmetric about one vertical axis, with end dummies, in a guard ring."""
 
 from dataclasses import dataclass
 
 from ..geometry import name_text, on_nm
-from ..primitives import Mos
-from .matched import MatchedRows, Slot
+from .matched import MatchedRows, Slot, unit_kind
 
 ARRANGEMENTS = ("side", "interdigitated")
+
+# The unit's drain, gate and source, or collector, base and emitter
+TERMINALS = {"mos": ("d", "g", "s"), "npn": ("c", "b", "e")}
 
 
 @dataclass(frozen=True)
 class Pair(MatchedRows):
-    unit: Mos
+    unit: object
     arrangement: str = "side"
     common_source: bool = True
     dummies: int = 1
     ring_width: float = 0.30
 
     def __post_init__(self):
+        unit_kind(self.unit)
         if self.arrangement not in ARRANGEMENTS:
             raise ValueError(f"arrangement: {self.arrangement!r} is not one of {', '.join(ARRANGEMENTS)}")
         if not isinstance(self.common_source, bool):
@@ -33,17 +36,22 @@ class Pair(MatchedRows):
 
     @property
     def ports(self) -> tuple:
-        sources = ("s",) if self.common_source else ("s1", "s2")
-        return ("d1", "g1", "d2", "g2") + sources + ("b",)
+        drain, gate, source = TERMINALS[unit_kind(self.unit)]
+        sources = (source,) if self.common_source else (f"{source}1", f"{source}2")
+        return (f"{drain}1", f"{gate}1", f"{drain}2", f"{gate}2") + sources + (self.body_net,)
 
     def _device(self, index: int, orientation: str) -> Slot:
-        source = "s" if self.common_source else f"s{index}"
-        nets = {"d": f"d{index}", "g": f"g{index}", "s": source, "b": "b"}
+        drain, gate, source = TERMINALS[unit_kind(self.unit)]
+        nets = {drain: f"{drain}{index}", gate: f"{gate}{index}",
+                source: source if self.common_source else f"{source}{index}", self.body_net: self.body_net}
         return Slot(f"device{index}", nets, orientation)
 
+    def _dummy(self, orientation: str) -> Slot:
+        return Slot("dummy", dict.fromkeys(self.unit.ports, self.body_net), orientation)
+
     def layout_rows(self) -> list:
-        left = [Slot("dummy", dict.fromkeys("dgsb", "b"), "R0")] * self.dummies
-        right = [Slot("dummy", dict.fromkeys("dgsb", "b"), "MY")] * self.dummies
+        left = [self._dummy("R0")] * self.dummies
+        right = [self._dummy("MY")] * self.dummies
         if self.arrangement == "side":
             middle = [self._device(1, "R0"), self._device(2, "MY")]
         else:

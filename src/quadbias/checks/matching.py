@@ -1,10 +1,10 @@
-"""Matching checks on the built GDS against the [[pair]] and [[mirror]] entries of `constraints/<cell>.toml`.
+"""Matching checks on the built GDS against the [[pair]], [[mirror]] and [[array]] entries of `constraints/<cell>.toml`.
 
 Like the guard-ring check, these read only the layout file and the constraints
-file. A device is a gate of the flattened layout, nets are traced from
-diffusion and GatPoly through the contacts and vias up to Metal3, and only the
-labels of the top cell name them, so the port labels of a unit cell name
-nothing at the top level.
+file. A device is a gate or a kit npn of the flattened layout, nets are traced
+from diffusion, GatPoly and the npn's base and emitter windows through the
+contacts and vias up to Metal4, and only the labels of the top cell name them,
+so the port labels of a unit cell name nothing at the top level.
 """
 
 import math
@@ -18,17 +18,30 @@ import klayout.db as db
 from ..tech import sg13g2 as tech
 from .guard_ring import InputError
 
-TOP_KEYS = {"cell", "guard_ring", "pair", "mirror"}
+TOP_KEYS = {"cell", "guard_ring", "pair", "mirror", "array"}
 PAIR_KEYS = {"name", "devices", "rail", "margin_um"}
-MIRROR_KEYS = {"name", "groups", "rail", "tolerance_um"}
+GROUP_KEYS = {"name", "groups", "rail", "tolerance_um"}
+
+# kit layers from which the kit's LVS derives an npn13G2 or npn13G2V
+ACTIV_MASK = tech.Layer("Activ.mask", 1, 20)
+NSD_BLOCK = tech.Layer("nSD.block", 7, 21)
+TRANS = tech.Layer("TRANS", 26, 0)
+EMWIND = tech.Layer("EmWind", 33, 0)
+EMWIHV = tech.Layer("EmWiHV", 156, 0)
 
 LABEL_LAYERS = {
     tech.METAL1: (tech.METAL1_TEXT, tech.METAL1_PIN),
     tech.METAL2: (tech.METAL2_TEXT, tech.METAL2_PIN),
     tech.METAL3: (tech.METAL3_TEXT, tech.METAL3_PIN),
+    tech.METAL4: (tech.METAL4_TEXT, tech.METAL4_PIN),
 }
 LAYER_NAMES = {(value.layer, value.datatype): value.name
-               for value in vars(tech).values() if isinstance(value, tech.Layer)}
+               for value in [*vars(tech).values(), ACTIV_MASK, NSD_BLOCK, TRANS, EMWIND, EMWIHV]
+               if isinstance(value, tech.Layer)}
+
+# The control terminal first, then the terminals whose nets name a device in an entry.
+TERMINALS = {"mos": ("gate", "diffusion"), "npn": ("base", "collector", "emitter")}
+NAMING_TERMINALS = {"mos": ("diffusion",), "npn": ("collector", "emitter")}
 
 
 @dataclass(frozen=True)
@@ -40,7 +53,8 @@ class PairRequirement:
 
 
 @dataclass(frozen=True)
-class MirrorRequirement:
+class GroupRequirement:
+    """A [[mirror]] or [[array]] entry."""
     name: str
     groups: tuple
     rail: str
@@ -52,6 +66,7 @@ class Constraints:
     cell: str
     pairs: tuple
     mirrors: tuple
+    arrays: tuple
 
 
 @dataclass(frozen=True)
@@ -119,11 +134,11 @@ def _pair(entry, where: str) -> PairRequirement:
                            _length(entry["margin_um"], f"{where}.margin_um"))
 
 
-def _mirror(entry, where: str) -> MirrorRequirement:
-    entry = _table(entry, MIRROR_KEYS, where)
+def _group_entry(entry, where: str) -> GroupRequirement:
+    entry = _table(entry, GROUP_KEYS, where)
     groups = _nets(entry["groups"], f"{where}.groups")
-    return MirrorRequirement(_text(entry["name"], f"{where}.name"), groups, _rail(entry, groups, where),
-                             _length(entry["tolerance_um"], f"{where}.tolerance_um"))
+    return GroupRequirement(_text(entry["name"], f"{where}.name"), groups, _rail(entry, groups, where),
+                            _length(entry["tolerance_um"], f"{where}.tolerance_um"))
 
 
 def _entries(data: dict, key: str, parse) -> tuple:
@@ -156,34 +171,44 @@ def load_constraints(path: Path) -> Constraints:
         raise InputError(f"cell: {cell!r} is not the cell that the file name gives")
 
     pairs = _entries(data, "pair", _pair)
-    mirrors = _entries(data, "mirror", _mirror)
+    mirrors = _entries(data, "mirror", _group_entry)
+    arrays = _entries(data, "array", _group_entry)
     rings = data.get("guard_ring")
-    if not pairs and not mirrors and not (isinstance(rings, list) and rings):
+    if not pairs and not mirrors and not arrays and not (isinstance(rings, list) and rings):
         raise InputError("no [[guard_ring]], [[pair]] or [[mirror]] entry")
-    return Constraints(cell, pairs, mirrors)
+    return Constraints(cell, pairs, mirrors, arrays)
 
 
 # layout
 
 @dataclass(frozen=True, eq=False)
 class Device:
-    """One gate of the flattened layout, in database units.
+    """One gate or one kit npn of the flattened layout, in database units.
+
+    An npn is the kit's device marker (TRANS) with the emitter windows inside
+    it, so that a unit of several emitters is one device. Its box, area and
+    moments are those of its emitter windows, as a gate's are those of the
+    gate. `size` holds the gate's width and length, or the width and length of
+    each emitter window. `terminals` holds (terminal, net) in the order of
+    TERMINALS, one entry for each distinct net of a terminal.
 
     `twice_area` and the moments are whole numbers, so that centroids come
     out exact: the centroid is (moment_x, moment_y) / (3 * twice_area).
     """
+    kind: str
     box: db.Box
     twice_area: int
     moment_x: int
     moment_y: int
-    width: Fraction
-    length: Fraction
-    gate_net: int | None
-    diffusion_nets: tuple
+    size: tuple
+    terminals: tuple
 
     @property
     def centre(self) -> tuple:
         return (Fraction(self.moment_x, 3 * self.twice_area), Fraction(self.moment_y, 3 * self.twice_area))
+
+    def nets(self, terminal: str) -> tuple:
+        return tuple(net for name, net in self.terminals if name == terminal)
 
 
 @dataclass
@@ -199,18 +224,35 @@ class Extraction:
         """The database unit in um, exact."""
         return Fraction(str(self.layout.dbu))
 
+    @property
+    def kinds(self) -> set:
+        return {device.kind for device in self.devices}
+
     def names_of(self, net) -> frozenset:
         return self.names.get(net, frozenset())
 
-    def diffusion_names(self, device) -> frozenset:
-        return frozenset().union(*(self.names_of(net) for net in device.diffusion_nets))
+    def entry_names(self, device) -> frozenset:
+        """Names on the nets by which an entry picks the device, its diffusions or its collector and emitter."""
+        nets = [net for terminal in NAMING_TERMINALS[device.kind] for net in device.nets(terminal)]
+        return frozenset().union(*(self.names_of(net) for net in nets))
+
+    def dummy_fault(self, device, rail: str):
+        """Why the device is not tied to the rail on every terminal, or None when it is a dummy."""
+        for terminal in TERMINALS[device.kind]:
+            nets = device.nets(terminal)
+            if not nets:
+                return f"it has no {terminal}"
+            for net in nets:
+                if rail not in self.names_of(net):
+                    article = "a" if terminal == "diffusion" else "its"
+                    return f"{article} {terminal} is on {_net_text(self, net)}"
+        return None
 
     def is_dummy(self, device, rail: str) -> bool:
-        return (bool(device.diffusion_nets) and rail in self.names_of(device.gate_net)
-                and all(rail in self.names_of(net) for net in device.diffusion_nets))
+        return self.dummy_fault(device, rail) is None
 
     def is_tied(self, device, rail: str) -> bool:
-        return rail in self.names_of(device.gate_net) or rail in self.diffusion_names(device)
+        return any(rail in self.names_of(net) for _, net in device.terminals)
 
 
 def _region(layout, top, layer) -> db.Region:
@@ -238,7 +280,7 @@ def _moments(points) -> tuple:
     return area, moment_x, moment_y
 
 
-def _gate_moments(polygon) -> tuple:
+def _polygon_moments(polygon) -> tuple:
     area, moment_x, moment_y = _moments(list(polygon.each_point_hull()))
     sign = 1 if area > 0 else -1
     area, moment_x, moment_y = sign * area, sign * moment_x, sign * moment_y
@@ -256,24 +298,88 @@ def _net(l2n, region, point):
     return None if net is None else net.cluster_id
 
 
+def _terminals(pairs) -> tuple:
+    return tuple(dict.fromkeys(pairs))
+
+
+def _mos_devices(l2n, gates, poly, diffusion) -> list:
+    diffusion_edges = diffusion.edges()
+    devices = []
+    for gate in gates.each():
+        sides = diffusion.interacting(db.Region(gate))
+        nets = [("diffusion", _net(l2n, diffusion, _inside_point(side))) for side in sides.each()]
+        twice_area, moment_x, moment_y = _polygon_moments(gate)
+        width = Fraction(round((db.Region(gate).edges() & diffusion_edges).length()), 2)
+        length = Fraction(twice_area, 2) / width if width else Fraction(0)
+        terminals = _terminals([("gate", _net(l2n, poly, _inside_point(gate)))] + nets)
+        devices.append(Device("mos", gate.bbox(), twice_area, moment_x, moment_y, ((width, length),), terminals))
+    return devices
+
+
+def _npn_devices(l2n, markers, sources) -> list:
+    """One device for each marker that holds an emitter window.
+
+    `sources` lists (terminal, conductor, polygons): each polygon inside a
+    marker gives the terminal the net of the conductor at that polygon.
+    """
+    devices = []
+    for marker in markers.each():
+        inside = db.Region(marker)
+        found = [(terminal, conductor, polygon) for terminal, conductor, polygons in sources
+                 for polygon in polygons.interacting(inside).each()]
+        windows = [polygon for terminal, _, polygon in found if terminal == "emitter"]
+        if not windows:
+            continue
+
+        box = db.Box()
+        twice_area = moment_x = moment_y = 0
+        sizes = []
+        for window in windows:
+            area, x, y = _polygon_moments(window)
+            twice_area, moment_x, moment_y = twice_area + area, moment_x + x, moment_y + y
+            box += window.bbox()
+            sizes.append(tuple(sorted((Fraction(window.bbox().width()), Fraction(window.bbox().height())))))
+
+        order = TERMINALS["npn"]
+        terminals = sorted(((terminal, _net(l2n, conductor, _inside_point(polygon))) for terminal, conductor, polygon
+                            in found), key=lambda item: order.index(item[0]))
+        devices.append(Device("npn", box, twice_area, moment_x, moment_y, tuple(sorted(sizes)),
+                              _terminals(terminals)))
+    return devices
+
+
 def extract(layout, top) -> Extraction:
     regions = {layer.name: _region(layout, top, layer) for layer in
-               (tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3)}
+               (tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3,
+                tech.VIA3, tech.METAL4)}
     poly = regions.pop(tech.GATPOLY.name)
     activ = regions.pop(tech.ACTIV.name)
     gates = activ & poly
     diffusion = activ - poly
 
+    # npn parts, derived as the kit's LVS derives them
+    # The base of an npn13G2 is nSD.block outside Activ.mask, that of an npn13G2V is Activ.mask outside Activ.
+    markers = _region(layout, top, TRANS).merged()
+    activ_mask, nsd_block = _region(layout, top, ACTIV_MASK), _region(layout, top, NSD_BLOCK)
+    emitters = {layer.name: _region(layout, top, layer) & markers for layer in (EMWIND, EMWIHV)}
+    windows = emitters[EMWIND.name] | emitters[EMWIHV.name]
+    high_speed, high_voltage = markers.interacting(emitters[EMWIND.name]), markers.interacting(emitters[EMWIHV.name])
+    base = (((nsd_block - activ_mask) & high_speed) | ((activ_mask - activ - nsd_block) & high_voltage)) - windows
+    collectors = (diffusion & markers).not_overlapping(windows | activ_mask | nsd_block)
+
     # connectivity
+    # An EmWind emitter is contacted by the Metal1 over it, an EmWiHV emitter through the Activ under it.
     l2n = db.LayoutToNetlist(top.name, layout.dbu)
-    conductors = {"diffusion": diffusion, "poly": poly, **regions}
+    conductors = {"diffusion": diffusion, "poly": poly, "base": base, **emitters, **regions}
     for name, region in conductors.items():
         l2n.register(region, name)
         l2n.connect(region)
-    for lower, upper in (("diffusion", tech.CONT.name), ("poly", tech.CONT.name),
+    for lower, upper in (("diffusion", tech.CONT.name), ("poly", tech.CONT.name), ("base", tech.CONT.name),
+                         (EMWIND.name, tech.METAL1.name), (EMWIHV.name, "diffusion"),
                          (tech.CONT.name, tech.METAL1.name), (tech.METAL1.name, tech.VIA1.name),
                          (tech.VIA1.name, tech.METAL2.name), (tech.METAL2.name, tech.VIA2.name),
-                         (tech.VIA2.name, tech.METAL3.name)):
+                         (tech.VIA2.name, tech.METAL3.name), (tech.METAL3.name, tech.VIA3.name),
+                         (tech.VIA3.name, tech.METAL4.name)):
         l2n.connect(conductors[lower], conductors[upper])
     l2n.extract_netlist()
 
@@ -295,16 +401,9 @@ def extract(layout, top) -> Extraction:
     names = {net: frozenset(texts) for net, texts in names.items()}
 
     # devices
-    diffusion_edges = diffusion.edges()
-    devices = []
-    for gate in gates.each():
-        sides = diffusion.interacting(db.Region(gate))
-        nets = tuple(dict.fromkeys(_net(l2n, diffusion, _inside_point(side)) for side in sides.each()))
-        twice_area, moment_x, moment_y = _gate_moments(gate)
-        width = Fraction(round((db.Region(gate).edges() & diffusion_edges).length()), 2)
-        length = Fraction(twice_area, 2) / width if width else Fraction(0)
-        devices.append(Device(gate.bbox(), twice_area, moment_x, moment_y, width, length,
-                              _net(l2n, poly, _inside_point(gate)), nets))
+    sources = [("base", base, base), ("collector", diffusion, collectors)]
+    sources += [("emitter", region, region) for region in emitters.values()]
+    devices = _mos_devices(l2n, gates, poly, diffusion) + _npn_devices(l2n, markers, sources)
     devices.sort(key=lambda device: (device.centre[1], device.centre[0]))
     return Extraction(layout, top, devices, names, labels)
 
@@ -341,6 +440,27 @@ def _net_text(extraction, net) -> str:
     return " and ".join(names)
 
 
+def _size_text(extraction, device) -> str:
+    unit = extraction.unit
+    if device.kind == "mos":
+        (width, length), = device.size
+        return f"width {_um(width * unit)} um and length {_um(length * unit)} um"
+    windows = [f"{_um(width * unit)} by {_um(length * unit)} um" for width, length in device.size]
+    if len(set(windows)) == 1:
+        plural = "s" if len(windows) != 1 else ""
+        return f"{len(windows)} emitter window{plural} of {windows[0]}"
+    return f"emitter windows of {', '.join(windows)}"
+
+
+def _carrying_text(extraction) -> str:
+    """What a device carries its entry's net on, for the kinds of device in the layout."""
+    if extraction.kinds == {"npn"}:
+        return "no npn has a collector or emitter"
+    if "npn" in extraction.kinds:
+        return "no device has a diffusion, collector or emitter"
+    return "no device has a diffusion"
+
+
 # entries
 
 def _groups(extraction, nets: tuple, rail: str) -> list:
@@ -353,9 +473,15 @@ def _groups(extraction, nets: tuple, rail: str) -> list:
 
     groups = [[] for _ in nets]
     for device in extraction.devices:
-        carried = [index for index, net in enumerate(nets) if net in extraction.diffusion_names(device)]
+        carried = [index for index, net in enumerate(nets) if net in extraction.entry_names(device)]
         if len(carried) > 1:
             both = " and ".join(nets[index] for index in carried)
+            if device.kind == "npn":
+                places = [f"its {terminal} on {nets[index]}" for terminal in NAMING_TERMINALS["npn"]
+                          for index in carried
+                          if any(nets[index] in extraction.names_of(net) for net in device.nets(terminal))]
+                raise EntryError(f"the npn at {_at(extraction, device)} has {' and '.join(places)}, "
+                                 f"so it belongs to both {both}")
             raise EntryError(f"the device at {_at(extraction, device)} has diffusions on both {both}")
         for index in carried:
             groups[index].append(device)
@@ -363,7 +489,7 @@ def _groups(extraction, nets: tuple, rail: str) -> list:
     for net, members in zip(nets, groups):
         if not members:
             unlabelled = "" if net in extraction.labels else ", and no label of the top cell names it"
-            raise EntryError(f"no device has a diffusion on net {net}{unlabelled}")
+            raise EntryError(f"{_carrying_text(extraction)} on net {net}{unlabelled}")
     return groups
 
 
@@ -372,7 +498,7 @@ def _overlap(bottom, top, box) -> bool:
 
 
 def _rows(devices) -> list:
-    """(bottom, top, devices) of each row, bottom first: devices joined by overlapping gate y ranges."""
+    """(bottom, top, devices) of each row, bottom first: devices joined by overlapping gate or emitter y ranges."""
     rows = []
     for device in sorted(devices, key=lambda each: each.box.bottom):
         if rows and device.box.bottom < rows[-1][1]:
@@ -391,22 +517,17 @@ def _centroid(devices) -> tuple:
 
 def _end_fault(extraction, device, neighbour, member_net, rail: str, kind: str) -> str:
     """Why the outermost device of a row is not a dummy beside the given group device, or None."""
-    unit = extraction.unit
     where = f"the outermost device at {_at(extraction, device)}"
+    article = "an" if kind[0] in "aeiou" else "a"
     if device in member_net:
-        return f"{where} is one of the {member_net[device]} devices, not a {kind} dummy"
-    if not extraction.is_dummy(device, rail):
-        gate = extraction.names_of(device.gate_net)
-        if rail not in gate:
-            return f"{where} is no {kind} dummy, its gate is on {_net_text(extraction, device.gate_net)}"
-        if not device.diffusion_nets:
-            return f"{where} is no {kind} dummy, it has no diffusion"
-        off = next(net for net in device.diffusion_nets if rail not in extraction.names_of(net))
-        return f"{where} is no {kind} dummy, a diffusion is on {_net_text(extraction, off)}"
-    if (device.width, device.length) != (neighbour.width, neighbour.length):
-        return (f"{where} is a {kind} dummy of width {_um(device.width * unit)} um and length "
-                f"{_um(device.length * unit)} um, but the {member_net[neighbour]} device next to it "
-                f"has width {_um(neighbour.width * unit)} um and length {_um(neighbour.length * unit)} um")
+        return f"{where} is one of the {member_net[device]} devices, not {article} {kind} dummy"
+    fault = extraction.dummy_fault(device, rail)
+    if fault is not None:
+        return f"{where} is no {kind} dummy, {fault}"
+    if (device.kind, device.size) != (neighbour.kind, neighbour.size):
+        preposition = "of" if device.kind == "mos" else "with"
+        return (f"{where} is {article} {kind} dummy {preposition} {_size_text(extraction, device)}, but the "
+                f"{member_net[neighbour]} device next to it has {_size_text(extraction, neighbour)}")
     return None
 
 
@@ -425,7 +546,8 @@ def check_dummies(extraction, nets: tuple, rail: str, kind: str):
         for end, device, neighbour in (("left", line[0], ordered[0]), ("right", line[-1], ordered[-1])):
             fault = _end_fault(extraction, device, neighbour, member_net, rail, kind)
             if fault is not None:
-                span = f"gates at y {_um(bottom * unit)} to {_um(top * unit)} um"
+                parts = "emitters" if all(member.kind == "npn" for member in members) else "gates"
+                span = f"{parts} at y {_um(bottom * unit)} to {_um(top * unit)} um"
                 faults.append(f"row {number} of {len(rows)} ({span}) has no {kind} dummy on {rail} "
                               f"at its {end} end: {fault}")
     if faults:
@@ -458,9 +580,12 @@ def check_symmetry(extraction, requirement: PairRequirement):
     near = db.Region(db.Box(left // 2 - 1, doubled.bottom // 2 - 1, right // 2 + 1, doubled.top // 2 + 1))
     mirror = db.Trans(db.Trans.M90, db.Vector(2 * axis, 0))
 
+    # Drawing layers, and the two kit layers off datatype 0 that shape an npn's base and emitter
     axis_text = f"x = {_um(axis * dbu / 2)} um"
-    layers = sorted((layout.get_info(index).layer, layout.get_info(index).datatype, index)
-                    for index in layout.layer_indexes() if layout.get_info(index).datatype == 0)
+    compared = {(layer.layer, layer.datatype) for layer in (ACTIV_MASK, NSD_BLOCK)}
+    layers = sorted((info.layer, info.datatype, index) for index, info in
+                    ((index, layout.get_info(index)) for index in layout.layer_indexes())
+                    if info.datatype == 0 or (info.layer, info.datatype) in compared)
     for number, datatype, index in layers:
         shapes = (db.Region(top.begin_shapes_rec(index)) & near).transformed(db.ICplxTrans(2.0)) & window_region
         difference = shapes ^ shapes.transformed(mirror)
@@ -476,8 +601,8 @@ def check_symmetry(extraction, requirement: PairRequirement):
                   f"on {len(layers)} layers from {corners}")
 
 
-def check_centroid(extraction, requirement: MirrorRequirement):
-    """(passed, detail) for the distance of each group's gate centroid from the common one."""
+def check_centroid(extraction, requirement: GroupRequirement):
+    """(passed, detail) for the distance of each group's gate or emitter centroid from the common one."""
     groups = _groups(extraction, requirement.groups, requirement.rail)
     common = _centroid([device for members in groups for device in members])
     squares = []
@@ -506,7 +631,7 @@ def _outcome(check: str, subject: str, work, *arguments) -> Outcome:
 
 
 def check_file(path: Path, gds_dir: Path) -> list:
-    """One outcome for each check of each [[pair]] and [[mirror]] entry.
+    """One outcome for each check of each [[pair]], [[mirror]] and [[array]] entry.
 
     A constraints file that cannot be read gives one failure of its own, and a
     GDS that cannot be read fails every check.
@@ -522,10 +647,11 @@ def check_file(path: Path, gds_dir: Path) -> list:
         subject = f"{cell} pair {pair.name}"
         work.append(("symmetry", subject, check_symmetry, (pair,)))
         work.append(("dummies", subject, check_dummies, (pair.devices, pair.rail, "pair")))
-    for mirror in constraints.mirrors:
-        subject = f"{cell} mirror {mirror.name}"
-        work.append(("dummies", subject, check_dummies, (mirror.groups, mirror.rail, "mirror")))
-        work.append(("centroid", subject, check_centroid, (mirror,)))
+    for kind, entries in (("mirror", constraints.mirrors), ("array", constraints.arrays)):
+        for entry in entries:
+            subject = f"{cell} {kind} {entry.name}"
+            work.append(("dummies", subject, check_dummies, (entry.groups, entry.rail, kind)))
+            work.append(("centroid", subject, check_centroid, (entry,)))
     if not work:
         return []
 

@@ -1,7 +1,7 @@
 """IHP SG13G2 layers and design rules used by the quadbias generators.
 
 Each rule carries its name from the kit's layout rules document (SG13G2
-Layout Rules, the rule tables of chapters 5 and 7). Lengths are in um and
+Layout Rules, the rule tables of chapters 5, 6 and 7). Lengths are in um and
 lie on the 5 nm manufacturing grid, areas are in um2.
 """
 
@@ -42,14 +42,33 @@ VIA2 = Layer("Via2", 29, 0)
 METAL3 = Layer("Metal3", 30, 0)
 METAL3_PIN = Layer("Metal3.pin", 30, 2)
 METAL3_TEXT = Layer("Metal3.text", 30, 25)
+VIA3 = Layer("Via3", 49, 0)
+METAL4 = Layer("Metal4", 50, 0)
+METAL4_PIN = Layer("Metal4.pin", 50, 2)
+METAL4_TEXT = Layer("Metal4.text", 50, 25)
+METAL5 = Layer("Metal5", 67, 0)
+METAL5_PIN = Layer("Metal5.pin", 67, 2)
+METAL5_TEXT = Layer("Metal5.text", 67, 25)
+MIM = Layer("MIM", 36, 0)
+TOPVIA1 = Layer("TopVia1", 125, 0)
+TOPMETAL1 = Layer("TopMetal1", 126, 0)
+TOPMETAL1_PIN = Layer("TopMetal1.pin", 126, 2)
+TOPMETAL1_TEXT = Layer("TopMetal1.text", 126, 25)
 PSD = Layer("pSD", 14, 0)
+SALBLOCK = Layer("SalBlock", 28, 0)
+EXTBLOCK = Layer("EXTBlock", 111, 0)
+POLYRES = Layer("PolyRes", 128, 0)
+RES = Layer("RES", 24, 0)
 NWELL = Layer("NWell", 31, 0)
 NWELL_PIN = Layer("NWell.pin", 31, 2)
 THICKGATEOX = Layer("ThickGateOx", 44, 0)
 PR_BOUNDARY = Layer("prBoundary", 189, 4)
 
-PIN_LAYERS = {METAL1.name: METAL1_PIN, METAL2.name: METAL2_PIN, METAL3.name: METAL3_PIN, NWELL.name: NWELL_PIN}
-TEXT_LAYERS = {METAL1.name: METAL1_TEXT, METAL2.name: METAL2_TEXT, METAL3.name: METAL3_TEXT}
+PIN_LAYERS = {METAL1.name: METAL1_PIN, METAL2.name: METAL2_PIN, METAL3.name: METAL3_PIN, METAL4.name: METAL4_PIN,
+              NWELL.name: NWELL_PIN,
+              METAL5.name: METAL5_PIN, TOPMETAL1.name: TOPMETAL1_PIN}
+TEXT_LAYERS = {METAL1.name: METAL1_TEXT, METAL2.name: METAL2_TEXT, METAL3.name: METAL3_TEXT, METAL4.name: METAL4_TEXT,
+               METAL5.name: METAL5_TEXT, TOPMETAL1.name: TOPMETAL1_TEXT}
 
 # rules
 RULES = {
@@ -83,6 +102,18 @@ RULES = {
         Rule("pSD.i1", 0.40, "min. pSD enclosure of a PFET gate inside ThickGateOx"),
         Rule("pSD.j1", 0.40, "min. pSD space to an NFET gate inside ThickGateOx"),
         Rule("pSD.l", 0.25, "min. pSD enclosed area", "um2"),
+        Rule("EXTB.c", 0.31, "min. EXTBlock space to pSD"),
+        Rule("Sal.c", 0.20, "min. SalBlock extension over Activ or GatPoly"),
+        Rule("Rppd.a", 0.50, "min. GatPoly width of an rppd"),
+        Rule("Rppd.b", 0.18, "min. pSD enclosure of the GatPoly of an rppd"),
+        Rule("Rppd.c", 0.20, "min. and max. SalBlock space to Cont of an rppd"),
+        Rule("Rppd.d", 0.18, "min. EXTBlock enclosure of the GatPoly of an rppd"),
+        Rule("Rppd.e", 0.50, "min. SalBlock length of an rppd"),
+        Rule("Rsil.a", 0.50, "min. GatPoly width of an rsil"),
+        Rule("Rsil.b", 0.12, "min. RES space to Cont of an rsil"),
+        Rule("Rsil.d", 0.18, "min. pSD space to the GatPoly of an rsil"),
+        Rule("Rsil.e", 0.18, "min. EXTBlock enclosure of the GatPoly of an rsil"),
+        Rule("Rsil.f", 0.50, "min. RES length of an rsil"),
         Rule("Cnt.a", 0.16, "min. and max. Cont width"),
         Rule("Cnt.b", 0.18, "min. Cont space"),
         Rule("Cnt.b1", 0.20, "min. Cont space in an array of more than 4 rows and 4 columns"),
@@ -96,6 +127,7 @@ RULES = {
         Rule("M1.c", 0.00, "min. Metal1 enclosure of Cont"),
         Rule("M1.c1", 0.05, "min. Metal1 endcap enclosure of Cont"),
         Rule("M1.d", 0.09, "min. Metal1 area", "um2"),
+        Rule("M1.e", 0.22, "min. Metal1 space beside a line wider than 0.3 um over a run above 1 um"),
         Rule("V1.a", 0.19, "min. and max. Via1 width"),
         Rule("V1.b", 0.22, "min. Via1 space"),
         Rule("V1.c", 0.01, "min. Metal1 enclosure of Via1"),
@@ -116,6 +148,26 @@ RULES = {
         Rule("M3.c1", 0.05, "min. Metal3 endcap enclosure of Via2"),
         Rule("M3.d", 0.144, "min. Metal3 area", "um2"),
         Rule("M3.e", 0.24, "min. Metal3 space beside a line wider than 0.39 um over a run above 1 um"),
+        Rule("V3.a", 0.19, "min. and max. Via3 width"),
+        Rule("V3.b", 0.22, "min. Via3 space"),
+        Rule("V3.c", 0.005, "min. Metal3 enclosure of Via3"),
+        Rule("V3.c1", 0.05, "min. Metal3 endcap enclosure of Via3"),
+        Rule("M4.a", 0.20, "min. Metal4 width"),
+        Rule("M4.b", 0.21, "min. Metal4 space or notch"),
+        Rule("M4.c", 0.005, "min. Metal4 enclosure of Via3"),
+        Rule("M4.c1", 0.05, "min. Metal4 endcap enclosure of Via3"),
+        Rule("M4.d", 0.144, "min. Metal4 area", "um2"),
+        Rule("TV1.a", 0.42, "min. and max. TopVia1 width"),
+        Rule("TV1.b", 0.42, "min. TopVia1 space"),
+        Rule("TV1.d", 0.42, "min. TopMetal1 enclosure of TopVia1"),
+        Rule("TM1.a", 1.64, "min. TopMetal1 width"),
+        Rule("MIM.a", 1.14, "min. MIM width"),
+        Rule("MIM.b", 0.60, "min. MIM space"),
+        Rule("MIM.c", 0.60, "min. Metal5 enclosure of MIM"),
+        Rule("MIM.d", 0.36, "min. MIM enclosure of TopVia1"),
+        Rule("MIM.f", 1.30, "min. MIM area per MIM device", "um2"),
+        Rule("MIM.g", 5625.0, "max. MIM area per MIM device", "um2"),
+        Rule("MIM.gR", 174800.0, "max. recommended total MIM area per chip", "um2"),
         Rule("LU.a", 20.0, "max. space from any P+Activ in NWell to an nSD-NWell tie"),
         Rule("LU.b", 20.0, "max. space from any N+Activ in PWell to a pSD-PWell tie"),
     )
@@ -126,9 +178,16 @@ def rule(name: str) -> float:
     return RULES[name].value
 
 
+# Typical sheet resistance of the metals in ohm per square, as the kit's Magic extraction rules give them
+SHEET_RESISTANCE = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088}
+
 # kit devices
 MOS_MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 MOS_MIN_LENGTH_RULE = {"nmos": "Gat.a3", "pmos": "Gat.a4"}
 
 # The kit's sg13_hv models are fitted from 0.3 um of finger width upwards.
 MOS_MIN_FINGER_WIDTH_UM = 0.30
+
+RESISTOR_MODELS = {"rppd": "rppd", "rsil": "rsil"}
+RESISTOR_MIN_WIDTH_RULE = {"rppd": "Rppd.a", "rsil": "Rsil.a"}
+RESISTOR_MIN_LENGTH_RULE = {"rppd": "Rppd.e", "rsil": "Rsil.f"}

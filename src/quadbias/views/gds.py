@@ -21,6 +21,8 @@ def _box(box):
 def extent(cell) -> Box:
     """Bounding box of everything a description draws, in its own coordinates."""
     boxes = [box for _, box in cell.shapes()] + [pin.box for pin in cell.pins()]
+    if hasattr(cell, "outline"):
+        boxes.append(cell.outline())
     boxes += [instance.place(extent(instance.cell)) for instance in cell.instances()]
     return bounding(boxes)
 
@@ -46,6 +48,8 @@ def draw(cell):
             placed = instance.place(Box(corner.left, corner.bottom, corner.left, corner.bottom))
             trans = db.Trans(db.Vector(placed.left + dx, placed.bottom + dy)) * ORIENTATIONS[instance.orientation]
             target.insert(db.CellInstArray(child.cell_index(), trans))
+        if hasattr(each, "copy_into"):
+            each.copy_into(target, dx, dy)
         for layer, box in each.shapes():
             target.shapes(_layer(layout, layer)).insert(_box(box.moved(dx, dy)))
         for pin in each.pins():

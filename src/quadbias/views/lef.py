@@ -5,7 +5,7 @@ import klayout.db as db
 from ..geometry import um_text
 from ..tech import sg13g2 as tech
 
-METALS = (tech.METAL1, tech.METAL2, tech.METAL3)
+METALS = (tech.METAL1, tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5, tech.TOPMETAL1)
 
 
 def _rect(box):

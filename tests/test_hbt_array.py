@@ -1,0 +1,119 @@
+"""NpnUnit and HbtArray descriptions: validation, order, netlist and the emitter strap."""
+
+import re
+from collections import Counter, defaultdict
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from quadbias.blocks import HbtArray, Pair
+from quadbias.blocks.hbt_array import strap_resistance
+from quadbias.primitives import NpnUnit
+from quadbias.views import cdl, gds, spice
+
+
+def unit_rows(cell):
+    return [line.split() for line in spice.text(cell, "test").splitlines() if re.match(r"Xr\d+c\d+ ", line)]
+
+
+@pytest.mark.parametrize("model, largest", [("npn13G2", 10), ("npn13G2V", 4)])
+def test_emitter_count_within_the_model_range(model, largest):
+    assert NpnUnit(model, 1).nx == 1
+    assert NpnUnit(model, largest).nx == largest
+    for nx in (0, largest + 1):
+        with pytest.raises(ValueError, match=rf"nx: {nx} is outside the {model} model's range of 1 to {largest}"):
+            NpnUnit(model, nx)
+
+
+@pytest.mark.parametrize("fields, words", [
+    ({"model": "npn13G2L"}, "model: 'npn13G2L'"),
+    ({"nx": 2.0}, "nx: 2.0"),
+    ({"nx": True}, "nx: True"),
+    ({"kit": "nokit"}, "kit: 'nokit'"),
+])
+def test_npn_unit_refuses_bad_fields(fields, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        NpnUnit(**fields)
+
+
+def test_npn_unit_netlist_names_the_kit_device():
+    assert "XQ1 c b e sub npn13G2 Nx=4" in spice.text(NpnUnit("npn13G2", 4), "test")
+    assert "Q1 c b e sub npn13G2v Nx=2 El=1.0" in cdl.text(NpnUnit("npn13G2V", 2), "test")
+
+
+def test_npn_unit_pins_are_the_kit_terminals_in_order_from_the_top():
+    pins = {pin.port: pin for pin in NpnUnit("npn13G2", 1).pins()}
+    assert pins["c"].box.bottom > pins["e"].box.top and pins["e"].box.bottom > pins["b"].box.top
+    assert (pins["c"].layer.name, pins["b"].layer.name, pins["e"].layer.name) == ("Metal1", "Metal1", "Metal2")
+
+
+@pytest.mark.parametrize("counts, words", [
+    ((0,), "counts: (0,)"),
+    ((), "counts: ()"),
+    ((1, 2.0), "counts: (1, 2.0)"),
+    ((1, 3), "share out evenly over 2 rows"),
+])
+def test_array_refuses_bad_counts(counts, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        HbtArray("npn13G2", 1, counts, rows=2 if counts == (1, 3) else 1)
+
+
+def test_two_odd_groups_need_an_even_number_of_rows():
+    with pytest.raises(ValueError, match=r"2 groups of odd count in each of 1 rows, and a common centroid in one row "
+                                         r"allows at most one group of odd count; use an even number of rows"):
+        HbtArray("npn13G2", 1, (1, 3))
+    assert HbtArray("npn13G2", 1, (2, 6), rows=2).rows == 2
+
+
+@pytest.mark.parametrize("counts, rows", [((1, 8), 1), ((8, 64), 4), ((2, 6), 2), ((4,), 1)])
+def test_every_group_shares_the_array_centroid(counts, rows):
+    array = HbtArray("npn13G2", 1, counts, rows=rows)
+    places = defaultdict(list)
+    for instance in array.instances():
+        if instance.name != "ring":
+            box = instance.place(array.unit.outline())
+            places[instance.nets["e"]].append(((box.left + box.right) / 2, (box.bottom + box.top) / 2))
+    dummies = places.pop("sub")
+    assert len(dummies) == 2 * rows
+    centre = [sum(axis) / len(axis) for axis in zip(*(point for group in places.values() for point in group))]
+    for group in places.values():
+        assert [sum(axis) / len(axis) for axis in zip(*group)] == pytest.approx(centre, abs=1e-9)
+    assert sorted(len(group) for group in places.values()) == sorted(counts)
+
+
+def test_array_netlist_repeats_the_unit():
+    array = HbtArray("npn13G2", 1, (8, 64), rows=4)
+    rows = unit_rows(array)
+    assert Counter(row[1] for row in rows) == {"c1": 8, "c2": 64, "sub": 8}
+    assert all(row[2] == ("sub" if row[1] == "sub" else "b") for row in rows)
+    assert array.ports == ("c1", "e1", "c2", "e2", "b", "sub")
+    assert not re.search(r"\bm=", spice.text(array, "test"))
+    assert HbtArray("npn13G2", 4, (4,)).ports == ("c", "b", "e", "sub")
+
+
+def test_npn_pair_ports_name_collector_base_and_emitter():
+    assert Pair(NpnUnit("npn13G2", 2)).ports == ("c1", "b1", "c2", "b2", "e", "sub")
+    assert Pair(NpnUnit("npn13G2", 2), common_source=False).ports == ("c1", "b1", "c2", "b2", "e1", "e2", "sub")
+
+
+def test_emitter_strap_resistance_equals_the_squares_of_the_drawn_wires(tmp_path):
+    # One unit: a Metal2 riser from the emitter pad and a Metal3 track, counted on the written GDS.
+    array = HbtArray("npn13G2", 1, (1,))
+    layout, top = gds.write(array, Path(tmp_path) / f"{array.name}.gds")
+    label = next(shape.text for shape in top.shapes(layout.find_layer(30, 25)).each() if shape.text.string == "e")
+    track = next(shape.box for shape in top.shapes(layout.find_layer(30, 0)).each()
+                 if shape.box.contains(label.trans.disp))
+    risers = [shape.box for shape in top.shapes(layout.find_layer(10, 0)).each()
+              if shape.box.bottom <= track.top and shape.box.width() < 300 and shape.box.top > track.top]
+    assert len(risers) == 1
+    squares = {"Metal2": risers[0].height() / risers[0].width(), "Metal3": track.width() / track.height()}
+    # Typical sheet resistance of Metal2 and Metal3 in the kit's Magic extraction rules, 88 milliohm per square
+    hand = 0.088 * squares["Metal2"] + 0.088 * squares["Metal3"]
+    assert strap_resistance(array.strap_segments("e")) == pytest.approx(hand, rel=0.01)
+    assert hand > 0.05
+
+
+def test_ring_width_off_the_grid_is_refused():
+    with pytest.raises(ValueError, match=r"width: 0\.302 um is off the 0\.005 um manufacturing grid"):
+        HbtArray("npn13G2", 1, (1,), ring_width=0.302)

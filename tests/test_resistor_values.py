@@ -1,0 +1,135 @@
+"""Hand resistance of every catalogue resistor string against ngspice on its extracted netlist."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from quadbias import catalogue
+from quadbias.primitives.resistor import ResistorString
+
+ROOT = Path(__file__).parents[1]
+CONFIG = "signoff/gps_lna.toml"
+STRINGS = [cell for cell in catalogue.cells() if isinstance(cell, ResistorString)]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Sheet resistance in ohm per square at the typical corner, from the kit's ngspice
+# resistor corner library (rsh_rppd and rsh_rsil of its typical section).
+SHEET_OHM = {"rppd": 260.0, "rsil": 7.0}
+
+# Resistance of one end in ohm um, to be divided by the drawn width, is rzspec in the
+# kit's ngspice rppd and rsil subcircuits.
+END_OHM_UM = {"rppd": 35.0, "rsil": 4.5}
+
+# Width in um that the model adds to the drawn width. The kit's rppd subcircuit
+# passes weff = w + 6 nm and its r3_cmc model card adds xw = 6 nm more. The rsil
+# subcircuit and model card add 10 nm each.
+WIDENING_UM = {"rppd": 0.012, "rsil": 0.020}
+
+# Volts across each string, small enough that the model's voltage dependence stays negligible
+DRIVE_V = 0.1
+
+
+def hand_resistance(string: ResistorString) -> float:
+    squares = string.length / (string.width + WIDENING_UM[string.kind])
+    segment = squares * SHEET_OHM[string.kind] + 2 * END_OHM_UM[string.kind] / string.width
+    if string.connection == "series":
+        return segment * string.segments
+    return segment / string.segments
+
+
+def figure(log: str, name: str) -> float:
+    found = re.findall(rf"^{name} = ({NUMBER})[ \t]*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{name} is printed as a number {len(found)} times, not once")
+    return float(found[0])
+
+
+def subcircuit_ports(netlist: str, name: str) -> list:
+    found = re.search(rf"^\.subckt {re.escape(name)} ([^\n]+)$", netlist, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise ValueError(f"{name}: the extracted netlist holds no subcircuit of that name")
+    return found[1].split()
+
+
+def extract(names: list) -> dict:
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on PATH"
+    run = subprocess.run([signoff, "extract", CONFIG, *names], cwd=ROOT,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert run.returncode == 0, run.stdout
+    return {name: (ROOT / "build/extracted" / f"{name}.spice").read_text() for name in names}
+
+
+def simulate(folder: Path, netlists: dict) -> str:
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+
+    # one source per string, driving a against b, with rail and sub at ground
+    deck = ["resistor strings at their operating point",
+            f".lib {kit}/libs.tech/ngspice/models/cornerRES.lib res_typ",
+            ".temp 27"]
+    control = [".control", "op"]
+    for index, (name, netlist) in enumerate(netlists.items()):
+        (folder / f"{name}.spice").write_text(netlist)
+        nets = [f"drive{index}" if port == "a" else "0" for port in subcircuit_ports(netlist, name)]
+        deck += [f".include {name}.spice",
+                 f"vdrive{index} drive{index} 0 dc {DRIVE_V}",
+                 f"xstring{index} {' '.join(nets)} {name}"]
+        control += [f"let r{index} = -{DRIVE_V} / i(vdrive{index})", f"print r{index}"]
+    (folder / "strings.sp").write_text("\n".join(deck + control + [".endc", ".end"]) + "\n")
+
+    # ngspice runs two threads unless num_threads is set, so the copied .spiceinit sets one.
+    spiceinit = (kit / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run([ngspice, "-b", "strings.sp"], cwd=folder, env=environment,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "strings.log").write_text(run.stdout)
+    assert run.returncode == 0, run.stdout
+    assert not re.search(r"^\s*error\b", run.stdout, re.IGNORECASE | re.MULTILINE), run.stdout
+    return run.stdout
+
+
+def test_catalogue_holds_an_rppd_and_an_rsil_string():
+    assert {string.kind for string in STRINGS} == {"rppd", "rsil"}
+
+
+def test_every_catalogue_string_matches_its_hand_value(tmp_path):
+    assert STRINGS, "the catalogue holds no resistor string"
+    names = [string.name for string in STRINGS]
+    log = simulate(tmp_path, extract(names))
+
+    table = []
+    for index, string in enumerate(STRINGS):
+        simulated, hand = figure(log, f"r{index}"), hand_resistance(string)
+        table.append((string.name, hand, simulated, simulated / hand - 1))
+    report = "\n".join(f"{name}: hand {hand:.1f} ohm, ngspice {simulated:.1f} ohm, {100 * error:+.2f} %"
+                       for name, hand, simulated, error in table)
+    assert all(abs(error) <= 0.05 for *_, error in table), report
+
+
+@pytest.mark.parametrize("string, ohms", [
+    (ResistorString("rppd", 1.0, 10.0, 1), 260 * 10 / 1.012 + 70),
+    (ResistorString("rppd", 1.0, 10.0, 4, "parallel"), (260 * 10 / 1.012 + 70) / 4),
+    (ResistorString("rsil", 0.5, 0.5, 3), 3 * (7 * 0.5 / 0.52 + 18)),
+])
+def test_hand_value_counts_squares_ends_and_segments(string, ohms):
+    assert hand_resistance(string) == pytest.approx(ohms, rel=1e-12)
+
+
+@pytest.mark.parametrize("log", [
+    "r0 = 5.0e3x\n",
+    "r0 = nan\n",
+    "r0 =\n",
+    "r1 = 5000\n",
+    "r0 = 5000\nr0 = 5000\n",
+])
+def test_figure_refuses_a_garbled_or_missing_line(log):
+    with pytest.raises(ValueError):
+        figure(log, "r0")

@@ -4,7 +4,7 @@ quadbias is a Python library of layout primitives for IHP SG13G2, and the GPS fr
 
 ## What is built
 
-So far the library has the sg13_hv `Mos` and the `GuardRing` primitives, a `RingedMos` block that puts one device inside the ring that ties its body, and the matched blocks `Pair` and `Mirror`. A `Pair` places two equal devices mirror-symmetric about one vertical axis, side by side or interdigitated, and a `Mirror` places the units of a current mirror in common-centroid order, in one row or in two. Both carry a tied-off dummy unit at each row end, route every net on Metal3 tracks and sit inside a `GuardRing` that ties the body and the dummies. The technology table `src/quadbias/tech/sg13g2.py` holds every layer and rule number that the generators use, each with its rule name from the kit's layout rules. The LNA core, the reference, the tree and their benches are not built yet, and `signoff/pending` lists them with every other part of the specification that is still open.
+So far the library has the sg13_hv `Mos` and the `GuardRing` primitives, a `RingedMos` block that puts one device inside the ring that ties its body, and the `NpnUnit`, `ResistorString` and `MimCap` primitives, and the matched blocks `Pair`, `Mirror` and `HbtArray`. An `NpnUnit` is one npn13G2 or npn13G2V as the kit's own PCell draws it, generated at build time from the kit's PCell code under PDK_ROOT. A `ResistorString` is a row of equal rppd or rsil segments in series or in parallel, with dummy segments at both ends and a ptap ring, and a `MimCap` is one or more equal cap_cmim units in parallel. A `Pair` places two equal devices mirror-symmetric about one vertical axis, side by side or interdigitated, and a `Mirror` places the units of a current mirror in common-centroid order, in one row or in two, and an `HbtArray` places npn units in rows with their terminal groups in common-centroid order. All three carry a tied-off dummy unit at each row end, route every net on Metal3 tracks and sit inside a `GuardRing` that ties the body and the dummies. The technology table `src/quadbias/tech/sg13g2.py` holds every layer and rule number that the generators use, each with its rule name from the kit's layout rules. The LNA core, the reference, the tree and their benches are not built yet, and `signoff/pending` lists them with every other part of the specification that is still open.
 
 The catalogue, built by `python -m quadbias build`, starts with these example cells.
 
@@ -19,6 +19,13 @@ The catalogue, built by `python -m quadbias build`, starts with these example ce
 | `nmos_w1_l0p45_nf4_both_tie` | a lone nmos with gate contacts at both ends and its own body tie |
 | `pmos_w0p3_l0p4_nf1_top_tie` | the smallest lone pmos, one 0.3 um finger of 0.4 um, with its body tie |
 | `ring_ptap_4x3_w0p3` | a bare ptap ring around a 4 um by 3 um box |
+| `mim_w20_l20_units1_rows1` | a 20 um by 20 um cap_cmim of about 0.6 pF, the size of the LNA's Cbe |
+| `mim_w28p8_l28p8_units4_rows2` | four 28.8 um units in two rows, about 5 pF, for decoupling and DC blocks |
+| `mim_w5_l5_units1_rows1` | a small 5 um unit |
+| `rppd_w4_l7p5_parallel2_dummies1` | about 250 ohm of rppd, two 4 um wide segments in parallel for the load's 3 mA |
+| `rppd_w1_l4p6_series4_dummies1` | about 5 kohm of rppd, four segments in series |
+| `rppd_w1_l24_series8_dummies1` | about 50 kohm of rppd, eight segments in series |
+| `rsil_w1_l10_series4_dummies1` | an rsil string of about 310 ohm |
 
 Then come the matched blocks.
 
@@ -33,8 +40,14 @@ Then come the matched blocks.
 | `mirror_nmos_w1_l1_nf2_top_2x3_rows1_dummies1_ring_w0p3` | 2:3 nmos mirror in one row |
 | `mirror_nmos_w1_l1_nf2_top_3x5_rows2_dummies1_ring_w0p3` | 3:5 nmos mirror in two rows, the second the point image of the first |
 | `mirror_pmos_w1_l1_nf2_top_1x1x1_rows2_dummies1_ring_w0p3` | 1:1:1 pmos mirror in two rows |
+| `hbt_npn13g2_nx1_1_rows1_dummies1_ring_w0p3` | one npn13G2 of Nx=1 between two dummies |
+| `hbt_npn13g2_nx4_4_rows1_dummies1_ring_w0p3` | four npn13G2 of Nx=4, the LNA input device's preliminary size |
+| `hbt_npn13g2_nx4_2_rows1_dummies1_ring_w0p3` | two npn13G2 of Nx=4 |
+| `hbt_npn13g2_nx1_8x64_rows4_dummies1_ring_w0p3` | 8 against 64 units of Nx=1 in four rows, common centroid, for the PTAT core |
+| `hbt_npn13g2v_nx2_2_rows1_dummies1_ring_w0p3` | two npn13G2V of Nx=2 for the larger collector-emitter limit |
+| `pair_q_npn13g2_nx2_interdigitated_common_dummies1_ring_w0p3` | a matched npn13G2 pair, interdigitated, with a common emitter |
 
-After them comes a fixed size sweep of 39 cells (`size_sweep()` in `src/quadbias/catalogue.py`) that signs off like the rest. It holds the smallest device of each kind, finger widths and lengths at odd multiples of 5 nm with one and two gate sides, the widest lone devices whose far Activ edge still lies within the latch-up distance of their tie, a ringed device at that limit of its ring, rings up to 2 um wide, the smallest ptap and ntap rings that Act.b and Act.e allow, and pairs and mirrors of the smallest units with two dummies at each end.
+After them comes a fixed size sweep of 59 cells (`size_sweep()` in `src/quadbias/catalogue.py`) that signs off like the rest. It holds the smallest device of each kind, finger widths and lengths at odd multiples of 5 nm with one and two gate sides, the widest lone devices whose far Activ edge still lies within the latch-up distance of their tie, a ringed device at that limit of its ring, rings up to 2 um wide, the smallest ptap and ntap rings that Act.b and Act.e allow, pairs and mirrors of the smallest units with two dummies at each end, npn arrays at the largest emitter count of each model, MIM plates at the smallest side and area, and resistor strings at the smallest segment.
 
 A device standing alone needs a tie within the kit's latch-up distance (LU.a, LU.b), so a `Mos` without a ring is drawn with `body_tie=True`. A lone device too wide for one tie stripe, or a ringed device whose middle lies too far from its ring, is refused when it is described.
 
@@ -63,8 +76,14 @@ lef.write(cell, layout, top, Path("mine") / f"{cell.name}.lef", "my script")
 | `GuardRing` | `inner_width`, `inner_height`, `kind` (`"ptap"` or `"ntap"`), `width` |
 | `Pair` | `unit` (a `Mos`), `arrangement` (`"side"` or `"interdigitated"`), `common_source`, `dummies` (per row end), `ring_width` |
 | `Mirror` | `unit`, `ratio` (unit counts, the diode-connected input first), `rows` (1 or 2), `dummies`, `ring_width` |
+| `NpnUnit` | `model` (`"npn13G2"`, Nx 1 to 10, or `"npn13G2V"`, Nx 1 to 4), `nx` |
+| `HbtArray` | `model`, `nx`, `counts` (units per terminal group), `rows`, `dummies`, `ring_width` |
+| `ResistorString` | `kind` (`"rppd"` or `"rsil"`), `width`, `length`, `segments`, `connection` (`"series"` or `"parallel"`), `dummies` |
+| `MimCap` | `width`, `length`, `units`, `rows` |
 
 A `Pair` has the ports `d1 g1 d2 g2 s b`, or `s1 s2` in place of `s` with `common_source=False`. A `Mirror` has `in` (the input's drain and gate), one drain `out1`, `out2` and so on per output group, `s` and `b`. In one row only one group may have an odd count, or the groups cannot share a centroid, so a ratio such as (3, 5) is refused unless `rows=2`, which places the doubled counts with the second row the point image of the first. Every unit is a repeated instance in the netlist, never `m=`.
+
+A `Pair` takes an `NpnUnit` as well, with the ports `c1 b1 c2 b2 e sub`. An `HbtArray` of one group has the ports `c b e sub`, and one of several groups has a collector and an emitter per group (`c1 e1 c2 e2` and so on) with a common base `b`. Each row of an array holds an equal share of every group, so the counts must divide evenly by the rows. The emitter strap's drawn segments, as layer, length and width, come from `strap_segments("e")`, for the LNA study that models what sign-off does not extract. A `ResistorString` has the ports `a b rail sub`, where `rail` ties the dummies and `sub` is the segments' body terminal. A `MimCap` has `top` (the kit's PLUS, written first) and `bottom`.
 
 The name of a cell carries every field that changes its geometry or netlist, exact to the nm, with `p` for the decimal point and no trailing zeros. The cell above is `pmos_w2p345_l0p5_nf6_both_ring_w0p45`, and a lone tied device ends in `_tie` instead. The writers refuse two different descriptions under one name with a `ValueError` that shows both.
 
