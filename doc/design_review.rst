@@ -10,7 +10,9 @@ carries, and each row names the test or run that must cover its finding.
 Status
 ------
 
-R10 is covered by built tests, and none of R1 to R9 or R11 to R13 is yet. The
+R10 is covered by built tests, and R4 to R7 by tests at schematic level, with
+their rows on the laid-out tile still open. None of R1 to R3, R8, R9 or R11 to
+R13 is covered yet. The
 library so far holds the technology table, the Mos, GuardRing, NpnUnit,
 ResistorString and MimCap primitives, the RingedMos, Pair, Mirror and HbtArray
 blocks, the SPICE, CDL, GDS and LEF writers, the own guard-ring, symmetry,
@@ -82,9 +84,13 @@ Findings R1 to R13
      - High
      - At least 5 pF of cap_cmim decouples the servo amplifier's output, which
        feeds Riso. The noise sizing code includes the bias node's noise.
-     - The nf row and the hand-versus-simulation NF comparison. Not built yet.
-       The row is listed as ``gps_lna:spec:nf``, and the comparison needs the
-       noise sizing code, listed as ``release1:study:noise_sizing``.
+     - At schematic level, ``test_decoupled_bias_node_keeps_its_noise_out_of_the_base``
+       in ``tests/test_bipolar.py`` and the sizing's NF, which counts the bias
+       node's noise, against plain ngspice in
+       ``test_sizing_figures_agree_with_plain_ngspice`` of ``tests/test_sizing.py``.
+       The sp bench's ideal bias source carries no noise, so the bench does not
+       yet see R4. The nf row on the laid-out tile stays listed as
+       ``gps_lna:spec:nf``.
    * - R5
      - ngspice takes the source at the circuit temperature. A matched 3 dB pad
        reads 3.00 dB at -40, 27 and 125 C, where a 290 K source gives 2.55,
@@ -93,8 +99,9 @@ Findings R1 to R13
      - Medium
      - The sp bench prints nf_db = 10 log10(1 + (F_T - 1) T / 290 K), with F_T
        the noise factor at the circuit temperature T.
-     - A check of the pad at 125 C in the sp bench's own test. The pad check
-       is not built and has no row of its own. The sp bench is listed under
+     - ``test_pad_reads_its_loss_at_its_own_temperature_and_more_against_290_kelvin``
+       in ``tests/test_sp_bench.py`` runs the bench's own correction on the pad
+       at -40, 27 and 125 C. The nf row on the laid-out tile stays listed as
        ``gps_lna:spec:nf``.
    * - R6
      - At the preliminary point of 2.2 mA, slow_hot with rppd at wcs gave
@@ -104,9 +111,12 @@ Findings R1 to R13
      - The sizing code designs at the corners. S21 is sized at slow_hot with
        Ic 10 percent low, near 3 mA (16.4 dB in the review's run), with a
        schematic target of 17 dB.
-     - The s21 row at slow_hot and a sizing-code test against ngspice at that
-       corner. Not built yet. Listed as ``gps_lna:spec:s21`` and
-       ``release1:study:noise_sizing``.
+     - At schematic level, ``test_sizing_figures_agree_with_plain_ngspice`` of
+       ``tests/test_sizing.py`` compares the sizing with ngspice at slow_hot, and
+       ``test_s21_meets_its_target_at_slow_hot`` holds the 17 dB target. That
+       target is missed (14.2 dB by the sizing with Ic 10 percent low), so the
+       test is a listed miss, and the study gives the reason. The s21 row on the
+       laid-out tile stays listed as ``gps_lna:spec:s21``.
    * - R7
      - With constant Ic, Re(Zin) = gm Ls / Ctot scales as 300 K / T, and the
        bcs capacitor corner detunes the match. The preliminary LNA gave
@@ -115,8 +125,10 @@ Findings R1 to R13
      - The sizing code centres the match over temperature and the capacitor
        corners, with Re(Zin) a little under 50 ohm at 27 C and a schematic
        target of -12 dB at fast_cold.
-     - The s11 row at fast_cold. Not built yet. Listed as
-       ``gps_lna:spec:s11``.
+     - At schematic level,
+       ``test_s11_meets_its_target_at_fast_cold_and_over_the_capacitor_spread``
+       and ``test_match_is_centred`` in ``tests/test_sizing.py``. The s11 row on
+       the laid-out tile stays listed as ``gps_lna:spec:s11``.
    * - R8
      - Magic extracts no resistance on wires to an npn13G2 and no inductance
        anywhere. An extra 0.1 nH in the emitter, about 100 um of narrow line,

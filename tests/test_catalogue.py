@@ -12,7 +12,9 @@ ROOT = Path(__file__).parents[1]
 
 def test_signoff_lists_every_catalogue_cell():
     config = tomllib.loads((ROOT / "signoff/gps_lna.toml").read_text())
-    assert config["library"]["cells"] == [cell.name for cell in catalogue.cells()]
+    listed = config["library"]["cells"]
+    listed += [entry["name"] for entry in config.get("cell", []) if entry["name"] not in listed]
+    assert listed == [cell.name for cell in catalogue.cells() + catalogue.schematics()]
 
 
 def test_catalogue_names_are_unique():

@@ -1,6 +1,7 @@
 """The signed-off example cells, built by `python -m quadbias build`."""
 
-from .blocks import HbtArray, Mirror, Pair, RingedMos
+from .analysis.sizing import SIZED
+from .blocks import HbtArray, LnaCore, Mirror, Pair, RingedMos
 from .primitives import GuardRing, MimCap, Mos, NpnUnit, ResistorString
 
 
@@ -117,3 +118,8 @@ def size_sweep() -> list:
 
 def cells() -> list:
     return examples() + matched() + bipolar() + size_sweep()
+
+
+def schematics() -> list:
+    """Cells with a netlist but no layout yet, built as SPICE and CDL only."""
+    return [LnaCore(SIZED)]

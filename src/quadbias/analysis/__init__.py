@@ -1,0 +1,1 @@
+"""Hand analysis of the LNA: the noise equations, the bipolar noise model and the sizing."""

@@ -1,0 +1,433 @@
+"""Noise, input impedance and gain of the npn13G2 input stage, the bipolar counterpart of the MOS noise equations.
+
+Design Optimization of a CMOS Low-Noise Amplifier for GPS at 1.575 GHz (section 3.1) writes the
+degenerated stage's noise with channel noise, induced gate noise and gate resistance. Here base
+and collector shot noise and the base and emitter resistances take their places. Every figure
+comes from one small nodal analysis of the hybrid-pi at one frequency, so the device, the stage
+and the tests share a single model.
+"""
+
+import math
+from dataclasses import dataclass
+from numbers import Real
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+REFERENCE_K = 290.0
+FREQUENCY_HZ = 1.575e9
+SYSTEM_OHM = 50.0
+
+# Quality factors of the off-tile inductors at 1.575 GHz, from the architecture's bench models
+LG_QUALITY = 30.0
+LS_QUALITY = 20.0
+
+# Input DC block of every bench, from the architecture's bench models
+DC_BLOCK_F = 100e-12
+DC_BLOCK_OHM = 0.2
+
+
+def _number(label, value, allow_zero=False):
+    if not isinstance(value, Real) or isinstance(value, bool) or not math.isfinite(value):
+        raise ValueError(f"{label}: {value!r} is not a finite number")
+    if value < 0 or (value == 0 and not allow_zero):
+        raise ValueError(f"{label}: {value!r} must be {'zero or more' if allow_zero else 'above zero'}")
+
+
+def _check(instance, positive=(), non_negative=()):
+    owner = type(instance).__name__
+    for name in positive:
+        _number(f"{owner}.{name}", getattr(instance, name))
+    for name in non_negative:
+        _number(f"{owner}.{name}", getattr(instance, name), allow_zero=True)
+
+
+@dataclass(frozen=True)
+class HybridPi:
+    """The transistor as SPICE's hybrid-pi, in SI units.
+
+    rb sits in series with the base and re with the emitter. cpi and gpi = gm / beta join the
+    internal base and emitter, cmu the internal base and the collector, and ccs the collector and
+    ground. The noise is the thermal noise of rb and re at the device temperature and the shot
+    noise 2 q Ib across cpi and 2 q Ic from collector to internal emitter, uncorrelated as in the
+    kit's VBIC model. Without a stated ic the collector current is gm k T / q.
+
+    rbp is VBIC's parasitic base resistance. ngspice 45 puts its thermal noise across re, because
+    its VBIC noise routine names the emitter nodes for that source, and the sign-off benches count
+    that noise. The ngspice reader therefore fills rbp in, so that these figures match the benches.
+    Leave rbp at zero for the device alone.
+    """
+
+    gm: float
+    rb: float
+    re: float
+    cpi: float
+    cmu: float
+    beta: float
+    ic: float | None = None
+    temperature_k: float = REFERENCE_K
+    ccs: float = 0.0
+    rbp: float = 0.0
+
+    def __post_init__(self):
+        _check(self, ("gm", "beta", "temperature_k"), ("rb", "re", "cpi", "cmu", "ccs", "rbp"))
+        if self.ic is not None:
+            _check(self, ("ic",))
+
+    @property
+    def collector_current(self) -> float:
+        if self.ic is not None:
+            return self.ic
+        return self.gm * BOLTZMANN * self.temperature_k / CHARGE
+
+
+@dataclass(frozen=True)
+class NoiseParameters:
+    """Fmin as a factor, the optimum source impedance Ropt + j Xopt and the noise resistance Rn, all at 290 K."""
+
+    fmin: float
+    ropt: float
+    xopt: float
+    rn: float
+
+    @property
+    def fmin_db(self) -> float:
+        return 10 * math.log10(self.fmin)
+
+    @property
+    def zopt(self) -> complex:
+        return complex(self.ropt, self.xopt)
+
+    def factor(self, source: complex) -> float:
+        """Noise factor with the source impedance `source`, F = Fmin + Rn |Ys - Yopt|^2 / Gs."""
+        source = complex(source)
+        if source.real <= 0:
+            raise ValueError(f"source: {source} ohm has no positive real part")
+        admittance = 1 / source
+        return self.fmin + self.rn / admittance.real * abs(admittance - 1 / self.zopt) ** 2
+
+    def figure_db(self, source: complex = SYSTEM_OHM) -> float:
+        return 10 * math.log10(self.factor(source))
+
+
+@dataclass(frozen=True)
+class BiasNode:
+    """The servo's feed to Q1's base, Riso from a node decoupled by c_bias.
+
+    The amplifier behind the node is a source of `source_ohm` with a white noise voltage of
+    `noise_v` per root hertz. The defaults (1 kohm and 30 nV) are an allowance, not a measured
+    figure, until the servo amplifier's own noise run replaces them.
+    """
+
+    riso: float = 5000.0
+    c_bias: float = 5e-12
+    source_ohm: float = 1000.0
+    noise_v: float = 30e-9
+
+    def __post_init__(self):
+        _check(self, ("riso", "source_ohm"), ("c_bias", "noise_v"))
+
+
+@dataclass(frozen=True)
+class Cascode:
+    """Q2 on Q1's collector with its base decoupled by c_base, RL to the supply and the output coupling c_out."""
+
+    q2: HybridPi
+    rl: float
+    c_out: float = 5e-12
+    c_base: float = 5e-12
+
+    def __post_init__(self):
+        if not isinstance(self.q2, HybridPi):
+            raise ValueError(f"Cascode.q2: {self.q2!r} is not a HybridPi")
+        _check(self, ("rl", "c_out", "c_base"))
+
+
+@dataclass(frozen=True)
+class Stage:
+    """The inductively degenerated stage in SI units, from the 50 ohm source to the output port.
+
+    The source drives the DC block, Lg and the base pin. Cbe joins the base pin and Q1's own
+    emitter, the emitter strap (strap_l, strap_r) runs from there to the emit pin, and Ls goes from
+    the pin to ground. Lg and Ls carry the series resistance w0 L / Q of their quality factors at
+    1.575 GHz. Without a cascode Q1's collector drives the 50 ohm output port directly.
+    Resistors are at `temperature_k`, the devices at their own temperature.
+    """
+
+    q1: HybridPi
+    lg: float
+    ls: float
+    cbe: float
+    strap_l: float = 0.0
+    strap_r: float = 0.0
+    lg_quality: float = LG_QUALITY
+    ls_quality: float = LS_QUALITY
+    bias: BiasNode | None = BiasNode()
+    cascode: Cascode | None = None
+    temperature_k: float = REFERENCE_K
+
+    def __post_init__(self):
+        if not isinstance(self.q1, HybridPi):
+            raise ValueError(f"Stage.q1: {self.q1!r} is not a HybridPi")
+        if self.bias is not None and not isinstance(self.bias, BiasNode):
+            raise ValueError(f"Stage.bias: {self.bias!r} is not a BiasNode")
+        if self.cascode is not None and not isinstance(self.cascode, Cascode):
+            raise ValueError(f"Stage.cascode: {self.cascode!r} is not a Cascode")
+        _check(self, ("lg_quality", "ls_quality", "temperature_k"), ("lg", "ls", "cbe", "strap_l", "strap_r"))
+
+    @property
+    def lg_resistance(self) -> float:
+        return 2 * math.pi * FREQUENCY_HZ * self.lg / self.lg_quality
+
+    @property
+    def ls_resistance(self) -> float:
+        return 2 * math.pi * FREQUENCY_HZ * self.ls / self.ls_quality
+
+
+class _Circuit:
+    """Nodal admittance matrix and noise current sources at one frequency, with ground named 'gnd'."""
+
+    def __init__(self, frequency):
+        _number("frequency", frequency)
+        self.omega = 2 * math.pi * frequency
+        self.branches = []
+        self.controlled = []
+        self.noise = []
+        self.merged = {}
+
+    def _root(self, node):
+        while node in self.merged:
+            node = self.merged[node]
+        return node
+
+    def impedance(self, a, b, impedance, temperature=None):
+        """A two-terminal impedance, noisy at `temperature` through its real part. Zero joins the two nodes."""
+        if impedance == 0:
+            a, b = self._root(a), self._root(b)
+            if a != b:
+                # Ground always stays the root of its group.
+                keep, drop = (a, b) if a == "gnd" or b != "gnd" else (b, a)
+                self.merged[drop] = keep
+            return
+        self.admittance(a, b, 1 / impedance, temperature)
+
+    def admittance(self, a, b, admittance, temperature=None):
+        self.branches.append((a, b, complex(admittance)))
+        if temperature is not None and complex(admittance).real > 0:
+            self.noise.append((a, b, 4 * BOLTZMANN * temperature * complex(admittance).real))
+
+    def capacitor(self, a, b, capacitance):
+        if capacitance:
+            self.admittance(a, b, 1j * self.omega * capacitance)
+
+    def transconductance(self, out_plus, out_minus, control_plus, control_minus, gm):
+        """Current gm (v(control_plus) - v(control_minus)) flowing from out_plus through the source to out_minus."""
+        self.controlled.append((out_plus, out_minus, control_plus, control_minus, gm))
+
+    def current_noise(self, a, b, density):
+        self.noise.append((a, b, density))
+
+    def hybrid_pi(self, device, base, collector, emitter, name):
+        """Stamp a HybridPi with its internal nodes named after `name`."""
+        inner_base, inner_emitter = f"{name}_b", f"{name}_e"
+        self.impedance(base, inner_base, device.rb, device.temperature_k)
+        self.impedance(inner_emitter, emitter, device.re, device.temperature_k)
+        self.capacitor(inner_base, inner_emitter, device.cpi)
+        self.admittance(inner_base, inner_emitter, device.gm / device.beta)
+        self.capacitor(inner_base, collector, device.cmu)
+        self.capacitor(collector, "gnd", device.ccs)
+        self.transconductance(collector, inner_emitter, inner_base, inner_emitter, device.gm)
+        current = device.collector_current
+        self.current_noise(inner_base, inner_emitter, 2 * CHARGE * current / device.beta)
+        self.current_noise(collector, inner_emitter, 2 * CHARGE * current)
+        if device.rbp:
+            self.current_noise(inner_emitter, emitter, 4 * BOLTZMANN * device.temperature_k / device.rbp)
+
+    def solve(self, currents, fixed=None):
+        """Node voltages for injected currents {node: array of columns}, with `fixed` nodes held at given voltages.
+
+        Returns a function from node name to its row of voltages, one value per column.
+        """
+        fixed = {self._root(node): value for node, value in (fixed or {}).items()}
+        names = set()
+        for a, b, _ in self.branches:
+            names |= {self._root(a), self._root(b)}
+        for out_plus, out_minus, control_plus, control_minus, _ in self.controlled:
+            names |= {self._root(node) for node in (out_plus, out_minus, control_plus, control_minus)}
+        free = sorted(names - {"gnd"} - set(fixed))
+        index = {node: position for position, node in enumerate(free)}
+        columns = len(next(iter(currents.values())))
+        matrix = np.zeros((len(free), len(free)), complex)
+        rhs = np.zeros((len(free), columns), complex)
+        held = {"gnd": 0.0, **fixed}
+
+        def stamp(row_node, column_node, value):
+            row, column = self._root(row_node), self._root(column_node)
+            if row not in index:
+                return
+            if column in index:
+                matrix[index[row], index[column]] += value
+            else:
+                rhs[index[row]] -= value * held[column]
+
+        for a, b, admittance in self.branches:
+            stamp(a, a, admittance)
+            stamp(b, b, admittance)
+            stamp(a, b, -admittance)
+            stamp(b, a, -admittance)
+        for out_plus, out_minus, control_plus, control_minus, gm in self.controlled:
+            stamp(out_plus, control_plus, gm)
+            stamp(out_plus, control_minus, -gm)
+            stamp(out_minus, control_plus, -gm)
+            stamp(out_minus, control_minus, gm)
+        for node, column in currents.items():
+            node = self._root(node)
+            if node in index:
+                rhs[index[node]] += np.asarray(column, complex)
+        solution = np.linalg.solve(matrix, rhs)
+
+        def voltage(node):
+            node = self._root(node)
+            if node in index:
+                return solution[index[node]]
+            return np.full(columns, held[node], complex)
+        return voltage
+
+    def noise_injections(self):
+        """One column per noise source, as injected currents, with the sources' densities."""
+        currents = {}
+        for column, (a, b, _) in enumerate(self.noise):
+            for node, sign in ((a, -1.0), (b, 1.0)):
+                currents.setdefault(node, np.zeros(len(self.noise), complex))[column] += sign
+        return currents, np.array([density for _, _, density in self.noise])
+
+
+def _noise_parameters(circuit, input_node, output_node):
+    """Noise parameters of the circuit as a two-port from input_node to output_node, by equivalent input sources.
+
+    The output response to each noise source with the input shorted, divided by the response
+    to a unit input voltage, is that source's part of the series noise voltage Vn. The response
+    with the input open, divided by the response to a unit input current, is its part of the
+    shunt noise current In. F = 1 + <|Vn + Zs In|^2> / (4 k T0 Rs) then gives Fmin, Zopt and Rn.
+    """
+    currents, density = circuit.noise_injections()
+    shorted = circuit.solve(currents, fixed={input_node: 0.0})(output_node)
+    opened = circuit.solve(currents)(output_node)
+    unit = {input_node: np.ones(1)}
+    by_voltage = circuit.solve({input_node: np.zeros(1)}, fixed={input_node: 1.0})(output_node)[0]
+    by_current = circuit.solve(unit)(output_node)[0]
+    voltage = shorted / by_voltage
+    current = opened / by_current
+
+    reference = 4 * BOLTZMANN * REFERENCE_K
+    c11 = float(np.sum(density * abs(voltage) ** 2))
+    c22 = float(np.sum(density * abs(current) ** 2))
+    c12 = complex(np.sum(density * voltage * np.conj(current)))
+    if c11 <= 0 or c22 <= 0:
+        raise ValueError("the two-port has no noise voltage or no noise current at its input, so Zopt is undefined")
+    xopt = -c12.imag / c22
+    # Fully correlated sources leave a rounding error of either sign here.
+    ropt = math.sqrt(max(c11 / c22 - xopt ** 2, 0.0))
+    fmin = 1 + 2 * (ropt * c22 + c12.real) / reference
+    return NoiseParameters(fmin=fmin, ropt=ropt, xopt=xopt, rn=c11 / reference)
+
+
+def noise_parameters(device: HybridPi, frequency: float = FREQUENCY_HZ, *, emitter: complex = 0,
+                     cbe: float = 0.0) -> NoiseParameters:
+    """Noise parameters of the transistor at its base, with a series feedback impedance and a base-emitter capacitor.
+
+    The transistor's noise referred to its input is a series voltage Vn and a shunt current In,
+    made of the base shot noise 2 q Ib, the collector shot noise 2 q Ic and the thermal noise of
+    rb and re. A source Zs = Rs + j Xs at 290 K then sees F = 1 + <|Vn + Zs In|^2> / (4 k T0 Rs).
+    For an ideal device (rb = re = cmu = 0) at 290 K this is the textbook hybrid-pi result
+    Rn = 1 / (2 gm), Yopt = gm sqrt(1/beta + 1/beta^2) - j w cpi and
+    Fmin = 1 + 1/beta + sqrt(1/beta + 1/beta^2). `emitter` is a noiseless impedance from the
+    emitter to ground and `cbe` a lossless capacitor from the base to the emitter.
+    """
+    if not isinstance(device, HybridPi):
+        raise ValueError(f"device: {device!r} is not a HybridPi")
+    _number("cbe", cbe, allow_zero=True)
+    circuit = _Circuit(frequency)
+    circuit.hybrid_pi(device, "base", "collector", "emitter", "q1")
+    circuit.impedance("emitter", "gnd", complex(emitter))
+    circuit.capacitor("base", "emitter", cbe)
+    # A noiseless load gives the output a voltage. The noise parameters do not depend on it.
+    circuit.admittance("collector", "gnd", 1 / SYSTEM_OHM)
+    return _noise_parameters(circuit, "base", "collector")
+
+
+def _stage_circuit(stage: Stage, frequency: float):
+    if not isinstance(stage, Stage):
+        raise ValueError(f"stage: {stage!r} is not a Stage")
+    circuit = _Circuit(frequency)
+    omega = circuit.omega
+    temperature = stage.temperature_k
+
+    # Input network
+    circuit.impedance("input", "block", DC_BLOCK_OHM + 1 / (1j * omega * DC_BLOCK_F), temperature)
+    circuit.impedance("block", "base", stage.lg_resistance + 1j * omega * stage.lg, temperature)
+    circuit.capacitor("base", "emitter", stage.cbe)
+
+    # Q1 with its emitter strap and Ls
+    circuit.hybrid_pi(stage.q1, "base", "collector", "emitter", "q1")
+    circuit.impedance("emitter", "pin", stage.strap_r + 1j * omega * stage.strap_l, temperature)
+    circuit.impedance("pin", "gnd", stage.ls_resistance + 1j * omega * stage.ls, temperature)
+
+    # Bias node through Riso
+    if stage.bias is not None:
+        bias = stage.bias
+        circuit.impedance("base", "bias", bias.riso, temperature)
+        circuit.capacitor("bias", "gnd", bias.c_bias)
+        circuit.admittance("bias", "gnd", 1 / bias.source_ohm)
+        circuit.current_noise("bias", "gnd", (bias.noise_v / bias.source_ohm) ** 2)
+
+    # Cascode, load and output port
+    if stage.cascode is None:
+        circuit.admittance("collector", "gnd", 1 / SYSTEM_OHM)
+        return circuit, "collector"
+    cascode = stage.cascode
+    circuit.hybrid_pi(cascode.q2, "cascode_base", "load", "collector", "q2")
+    circuit.capacitor("cascode_base", "gnd", cascode.c_base)
+    circuit.impedance("load", "gnd", cascode.rl, temperature)
+    circuit.capacitor("load", "output", cascode.c_out)
+    circuit.admittance("output", "gnd", 1 / SYSTEM_OHM)
+    return circuit, "output"
+
+
+def input_impedance(stage: Stage, frequency: float = FREQUENCY_HZ) -> complex:
+    """Zin at the source side of the DC block, with the output port terminated in 50 ohm."""
+    circuit, _ = _stage_circuit(stage, frequency)
+    return complex(circuit.solve({"input": np.ones(1)})("input")[0])
+
+
+def stage_noise_parameters(stage: Stage, frequency: float = FREQUENCY_HZ) -> NoiseParameters:
+    """Noise parameters of the whole stage as the source sees it, ahead of the DC block."""
+    circuit, output = _stage_circuit(stage, frequency)
+    return _noise_parameters(circuit, "input", output)
+
+
+def noise_factor(stage: Stage, frequency: float = FREQUENCY_HZ, source_ohm: float = SYSTEM_OHM) -> float:
+    """Noise factor of the stage from a resistive source at 290 K, by summing every source's output noise."""
+    _number("source_ohm", source_ohm)
+    circuit, output = _stage_circuit(stage, frequency)
+    circuit.admittance("input", "gnd", 1 / source_ohm)
+    currents, density = circuit.noise_injections()
+    added = circuit.solve(currents)(output)
+    from_source = circuit.solve({"input": np.ones(1)})(output)[0]
+    source_density = 4 * BOLTZMANN * REFERENCE_K / source_ohm
+    return 1 + float(np.sum(density * abs(added) ** 2)) / (source_density * abs(from_source) ** 2)
+
+
+def noise_figure_db(stage: Stage, frequency: float = FREQUENCY_HZ, source_ohm: float = SYSTEM_OHM) -> float:
+    return 10 * math.log10(noise_factor(stage, frequency, source_ohm))
+
+
+def s_parameters(stage: Stage, frequency: float = FREQUENCY_HZ) -> tuple:
+    """(S11, S21) as complex numbers in the 50 ohm system."""
+    circuit, output = _stage_circuit(stage, frequency)
+    zin = complex(circuit.solve({"input": np.ones(1)})("input")[0])
+    circuit.admittance("input", "gnd", 1 / SYSTEM_OHM)
+    # A source of 1 V behind 50 ohm injects 1 / 50 A, and S21 is twice the output voltage.
+    out = complex(circuit.solve({"input": np.full(1, 1 / SYSTEM_OHM)})(output)[0])
+    return (zin - SYSTEM_OHM) / (zin + SYSTEM_OHM), 2 * out

@@ -1,0 +1,167 @@
+"""The LNA core: the npn13G2 cascode with its on-tile load, capacitors and isolation resistor.
+
+Every element is one of our primitives, sized from an `LnaSizes`, so a new sizing
+gives a new core and a new name. The resistors and capacitors are chosen for their
+values from the kit's typical model figures below. The core has no layout yet, so
+its children are not placed, and only the netlist writers use it.
+"""
+
+import math
+from dataclasses import dataclass
+
+from ..analysis.sizing import LnaSizes
+from ..cell import Cell, Instance
+from ..geometry import name_text, on_nm
+from ..primitives import MimCap, ResistorString
+from ..tech import sg13g2 as tech
+from ..tech.sg13g2 import rule
+from .hbt_array import HbtArray
+
+# Typical figures of the kit's ngspice models at 27 C, which the value choices aim at.
+# The rppd sheet resistance is rsh_rppd of the typical section of cornerRES.lib. Each end adds
+# rzspec of the rppd subcircuit, in ohm um over the drawn width, and the subcircuit and its
+# r3_cmc card widen the body by 6 nm each. The cap_cmim area density is cap_carea of the typical
+# section of cornerCAP.lib, and the perimeter term is CJSW of the cmim_core card.
+RPPD_SHEET_OHM = 260.0
+RPPD_END_OHM_UM = 35.0
+RPPD_WIDENING_UM = 0.012
+MIM_AREA_FF_PER_UM2 = 1.5
+MIM_PERIMETER_FF_PER_UM = 0.04
+
+# Two 4 um segments in parallel carry the collector current, as in the catalogue's load string.
+LOAD_WIDTH_UM = 4.0
+LOAD_SEGMENTS = 2
+
+# Riso carries only Q1's base current.
+ISOLATION_WIDTH_UM = 1.0
+ISOLATION_SEGMENTS = 4
+
+PORTS = ("rf_in", "emit", "rf_out", "vdd", "gnd", "vbias", "vcas")
+
+GENERATED_INCLUDE = "lna_design.inc"
+
+
+def rppd_ohm(string: ResistorString) -> float:
+    """Resistance of an rppd string from the typical figures."""
+    squares = string.length / (string.width + RPPD_WIDENING_UM)
+    segment = RPPD_SHEET_OHM * squares + 2 * RPPD_END_OHM_UM / string.width
+    if string.connection == "series":
+        return segment * string.segments
+    return segment / string.segments
+
+
+def rppd_string(target_ohm: float, width: float, segments: int, connection: str = "series") -> ResistorString:
+    """The rppd string of the given segments whose length on the grid comes nearest the target."""
+    segment_ohm = target_ohm / segments if connection == "series" else target_ohm * segments
+    body_ohm = segment_ohm - 2 * RPPD_END_OHM_UM / width
+    length = body_ohm / RPPD_SHEET_OHM * (width + RPPD_WIDENING_UM)
+    grid = round(length / tech.GRID_UM) * tech.GRID_UM
+    return ResistorString("rppd", width, on_nm(grid), segments, connection)
+
+
+def mim_ff(cap: MimCap) -> float:
+    """Capacitance of a MIM array from the typical figures."""
+    unit = MIM_AREA_FF_PER_UM2 * cap.width * cap.length + MIM_PERIMETER_FF_PER_UM * 2 * (cap.width + cap.length)
+    return cap.units * unit
+
+
+def mim_cap(target_pf: float) -> MimCap:
+    """Equal square cap_cmim units for the target, as few as the largest device area (MIM.g) allows.
+
+    Several units stand in rows as near to a square as their count allows.
+    """
+    target_ff = 1000 * target_pf
+    units = max(1, math.ceil(target_ff / (MIM_AREA_FF_PER_UM2 * rule("MIM.g"))))
+
+    # side of a square unit from its area and perimeter terms
+    perimeter = 4 * MIM_PERIMETER_FF_PER_UM
+    root = math.sqrt(perimeter ** 2 + 4 * MIM_AREA_FF_PER_UM2 * target_ff / units)
+    side = (root - perimeter) / (2 * MIM_AREA_FF_PER_UM2)
+    side = on_nm(round(side / tech.GRID_UM) * tech.GRID_UM)
+
+    rows = max(count for count in range(1, math.isqrt(units) + 1) if units % count == 0)
+    return MimCap(side, side, units, rows)
+
+
+@dataclass(frozen=True)
+class LnaCore(Cell):
+    sizes: LnaSizes
+
+    def __post_init__(self):
+        if not isinstance(self.sizes, LnaSizes):
+            raise ValueError(f"sizes: {self.sizes!r} is not an LnaSizes")
+        # Build every child once here, so that a sizing that no primitive can take is refused at once.
+        self.instances()
+
+    @property
+    def name(self) -> str:
+        sizes = self.sizes
+        return (f"lna_core_q1_nx{sizes.q1_nx}_{sizes.q1_units}_q2_nx{sizes.q2_nx}_{sizes.q2_units}"
+                f"_rl{name_text(sizes.rl_ohm)}_riso{name_text(sizes.riso_ohm)}_cbe{name_text(sizes.cbe_pf)}"
+                f"_cout{name_text(sizes.c_out_pf)}_ccascode{name_text(sizes.c_cascode_pf)}"
+                f"_cbias{name_text(sizes.c_bias_pf)}")
+
+    @property
+    def ports(self) -> tuple:
+        return PORTS
+
+    @property
+    def input_device(self) -> HbtArray:
+        return HbtArray("npn13G2", self.sizes.q1_nx, (self.sizes.q1_units,))
+
+    @property
+    def cascode_device(self) -> HbtArray:
+        return HbtArray("npn13G2", self.sizes.q2_nx, (self.sizes.q2_units,))
+
+    @property
+    def load(self) -> ResistorString:
+        return rppd_string(self.sizes.rl_ohm, LOAD_WIDTH_UM, LOAD_SEGMENTS, "parallel")
+
+    @property
+    def isolation(self) -> ResistorString:
+        return rppd_string(self.sizes.riso_ohm, ISOLATION_WIDTH_UM, ISOLATION_SEGMENTS)
+
+    @property
+    def base_emitter(self) -> MimCap:
+        return mim_cap(self.sizes.cbe_pf)
+
+    @property
+    def output_coupling(self) -> MimCap:
+        return mim_cap(self.sizes.c_out_pf)
+
+    @property
+    def cascode_decoupling(self) -> MimCap:
+        return mim_cap(self.sizes.c_cascode_pf)
+
+    @property
+    def bias_decoupling(self) -> MimCap:
+        return mim_cap(self.sizes.c_bias_pf)
+
+    def instances(self) -> list:
+        # Every child sits at the origin until the core has a layout.
+        # Each MIM's bottom plate goes to the quieter or lower-impedance node.
+        children = [
+            ("q1", self.input_device, {"c": "cascode", "b": "rf_in", "e": "emit", "sub": "gnd"}),
+            ("q2", self.cascode_device, {"c": "collector", "b": "vcas", "e": "cascode", "sub": "gnd"}),
+            ("rl", self.load, {"a": "vdd", "b": "collector", "rail": "gnd", "sub": "gnd"}),
+            ("riso", self.isolation, {"a": "vbias", "b": "rf_in", "rail": "gnd", "sub": "gnd"}),
+            ("cbe", self.base_emitter, {"top": "rf_in", "bottom": "emit"}),
+            ("cout", self.output_coupling, {"top": "collector", "bottom": "rf_out"}),
+            ("ccascode", self.cascode_decoupling, {"top": "vcas", "bottom": "gnd"}),
+            ("cbias", self.bias_decoupling, {"top": "vbias", "bottom": "gnd"}),
+        ]
+        return [Instance(name, cell, 0, 0, nets) for name, cell, nets in children]
+
+
+def design_include(sizes: LnaSizes, generator: str) -> str:
+    """The bench parameters that follow the sizes: Lg, Ls and the design collector current."""
+    lines = [
+        f"* {GENERATED_INCLUDE}",
+        f"* Generated by {generator} from the LNA core's sizes; edit the sizes, not this file.",
+        f"* {sizes!r}",
+        "",
+        f".param design_collector_current = {sizes.ic_ma:g}m",
+        f".param lg_inductance = {sizes.lg_nh:g}n",
+        f".param ls_inductance = {sizes.ls_nh:g}n",
+    ]
+    return "\n".join(lines) + "\n"

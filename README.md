@@ -93,6 +93,10 @@ To sign off a new cell, we add its description to `cells()` in `src/quadbias/cat
 
 The Makefile builds `.venv` with `python3`. Another Python runs the same way with `make PYTHON=python3.11` or `make test PYTHON=python3.11`. The environment is made anew only when `pyproject.toml` changes, so we remove `.venv` before switching to another Python.
 
+## The LNA core and its sizing
+
+`quadbias.analysis` holds the hand analysis: the GPS LNA thesis's noise equations, their npn13G2 counterpart with small-signal values read from ngspice, and `size_lna()`, which chooses the core's sizes. The LNA core (`LnaCore` in `src/quadbias/blocks/lna_core.py`) is written from those sizes as a netlist of kit devices, with no layout yet, and `benches/sp.sp` measures its noise figure, S-parameters and stability with the off-tile models of `benches/offtile.inc`. `doc/studies/noise_sizing.rst` gives the sizes, the reasons and the figures at the three corners.
+
 ## The mirror bench
 
 `benches/mirror.sp` drives the input of the 1:4 mirror with 20 uA and holds its output drain at the input's drain voltage, and prints the copy error in percent. Sign-off holds it within 2 percent at every corner (`mirror_copy`) and within 5 percent in each of 16 mismatch samples at tt (`mirror_copy_mismatch`). The `make test` run of this commit's sign-off gave the following on the extracted netlist.
