@@ -47,7 +47,7 @@ Then come the matched blocks.
 | `hbt_npn13g2v_nx2_2_rows1_dummies1_ring_w0p3` | two npn13G2V of Nx=2 for the larger collector-emitter limit |
 | `pair_q_npn13g2_nx2_interdigitated_common_dummies1_ring_w0p3` | a matched npn13G2 pair, interdigitated, with a common emitter |
 
-After them comes a fixed size sweep of 59 cells (`size_sweep()` in `src/quadbias/catalogue.py`) that signs off like the rest. It holds the smallest device of each kind, finger widths and lengths at odd multiples of 5 nm with one and two gate sides, the widest lone devices whose far Activ edge still lies within the latch-up distance of their tie, a ringed device at that limit of its ring, rings up to 2 um wide, the smallest ptap and ntap rings that Act.b and Act.e allow, pairs and mirrors of the smallest units with two dummies at each end, npn arrays at the largest emitter count of each model, MIM plates at the smallest side and area, and resistor strings at the smallest segment.
+After them comes a fixed size sweep of 60 cells (`size_sweep()` in `src/quadbias/catalogue.py`) that signs off like the rest. It holds the smallest device of each kind, finger widths and lengths at odd multiples of 5 nm with one and two gate sides, the widest lone devices whose far Activ edge still lies within the latch-up distance of their tie, a ringed device at that limit of its ring, rings up to 2 um wide, the smallest ptap and ntap rings that Act.b and Act.e allow, pairs and mirrors of the smallest units with two dummies at each end, npn arrays at the largest emitter count of each model, MIM plates at the smallest side and area, and resistor strings at the smallest segment.
 
 A device standing alone needs a tie within the kit's latch-up distance (LU.a, LU.b), so a `Mos` without a ring is drawn with `body_tie=True`. A lone device too wide for one tie stripe, or a ringed device whose middle lies too far from its ring, is refused when it is described.
 
@@ -64,9 +64,9 @@ from quadbias.views import cdl, gds, lef, spice
 
 cell = RingedMos(Mos("pmos", finger_width=2.345, length=0.5, fingers=6, gate_sides=2), ring_width=0.45)
 layout, top = gds.write(cell, Path("mine") / f"{cell.name}.gds")
-spice.write(cell, Path("mine") / f"{cell.name}.spice", "my script")
-cdl.write(cell, Path("mine") / f"{cell.name}.cdl", "my script")
-lef.write(cell, layout, top, Path("mine") / f"{cell.name}.lef", "my script")
+spice.write(cell, Path("mine") / f"{cell.name}.spice", "example.py")
+cdl.write(cell, Path("mine") / f"{cell.name}.cdl", "example.py")
+lef.write(cell, layout, top, Path("mine") / f"{cell.name}.lef", "example.py")
 ```
 
 | description | fields |
@@ -74,7 +74,7 @@ lef.write(cell, layout, top, Path("mine") / f"{cell.name}.lef", "my script")
 | `Mos` | `kind` (`"nmos"` or `"pmos"`, the sg13_hv devices), `finger_width`, `length`, `fingers`, `gate_sides` (1 for gate contacts at the top, 2 for both ends), `body_tie` |
 | `RingedMos` | `device` (a `Mos`), `ring_width` |
 | `GuardRing` | `inner_width`, `inner_height`, `kind` (`"ptap"` or `"ntap"`), `width` |
-| `Pair` | `unit` (a `Mos`), `arrangement` (`"side"` or `"interdigitated"`), `common_source`, `dummies` (per row end), `ring_width` |
+| `Pair` | `unit` (a `Mos` or an `NpnUnit`), `arrangement` (`"side"` or `"interdigitated"`), `common_source`, `dummies` (per row end), `ring_width` |
 | `Mirror` | `unit`, `ratio` (unit counts, the diode-connected input first), `rows` (1 or 2), `dummies`, `ring_width` |
 | `NpnUnit` | `model` (`"npn13G2"`, Nx 1 to 10, or `"npn13G2V"`, Nx 1 to 4), `nx` |
 | `HbtArray` | `model`, `nx`, `counts` (units per terminal group), `rows`, `dummies`, `ring_width` |
@@ -89,7 +89,7 @@ The name of a cell carries every field that changes its geometry or netlist, exa
 
 The SPICE view calls the kit's devices as subcircuits, as ngspice needs them. The CDL view writes the same netlist with the devices as `M` elements, in the kit's own CDL style, for LVS. Ports are labelled on the kit's text purpose (Metal1 on 8/25, Metal2 on 10/25, Metal3 on 30/25) beside their pin shapes on the pin purpose (8/2, 10/2, 30/2).
 
-To sign off a new cell, we add its description to `cells()` in `src/quadbias/catalogue.py` and its name to `cells` in `signoff/gps_lna.toml` (a test holds the two lists equal), then run `make views` to renew the committed views. A `RingedMos`, a bare `GuardRing`, a `Pair` or a `Mirror` also needs `constraints/<cell>.toml`, so that `make check-layout` checks it. A `[[guard_ring]]` entry names the ring's net, kind, the cells it encloses and the largest contact gap. A `[[pair]]` entry names the two drain nets, the dummies' rail and the margin round the devices inside which the layout must be mirror-symmetric, layer by layer. A `[[mirror]]` entry names the groups by their drain nets, the rail and how far any group's gate-area centroid may lie from the common one. The dummy check reads both kinds of entry. Sign-off writes its verdict, figures and every item to `build/signoff/gps_lna/report.json`, beside each tool's script and log.
+To sign off a new cell, we add its description to `cells()` in `src/quadbias/catalogue.py` and its name to `cells` in `signoff/gps_lna.toml` (a test holds the two lists equal), then run `make views` to renew the committed views. A `RingedMos`, a bare `GuardRing`, a `Pair`, a `Mirror`, an `HbtArray` or a `ResistorString` also needs `constraints/<cell>.toml`, so that `make check-layout` checks it. A `[[guard_ring]]` entry names the ring's net, kind, the cells it encloses and the largest contact gap. A `[[pair]]` entry names the two devices by their drain or collector nets, the dummies' rail and the margin round the devices inside which the layout must be mirror-symmetric, layer by layer. A `[[mirror]]` entry names the groups by their drain nets, the rail and how far any group's gate-area centroid may lie from the common one. An `[[array]]` entry does the same for the groups of an `HbtArray`, named by their emitter nets. The dummy check reads all three kinds of entry. Sign-off writes its verdict, figures and every item to `build/signoff/gps_lna/report.json`, beside each tool's script and log.
 
 The Makefile builds `.venv` with `python3`. Another Python runs the same way with `make PYTHON=python3.11` or `make test PYTHON=python3.11`. The environment is made anew only when `pyproject.toml` changes, so we remove `.venv` before switching to another Python.
 
