@@ -1,9 +1,6 @@
 """The LNA core's netlist: ports, kit devices only, values against its sizes, and its views."""
 
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -14,10 +11,10 @@ from quadbias.__main__ import build
 from quadbias.analysis.sizing import PRELIMINARY, LnaSizes
 from quadbias.blocks import LnaCore
 from quadbias.blocks.lna_core import design_include, mim_cap, mim_ff, rppd_ohm, rppd_string
+from quadbias.ngspice import figure, kit, run
 from quadbias.primitives import MimCap, ResistorString
 from quadbias.views import cdl, spice
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 KIT_DEVICES = {"npn13G2", "rppd", "cap_cmim"}
 
 # Largest error of a chosen resistor or capacitor against its size, on the typical figures
@@ -45,13 +42,6 @@ def flat_devices(cell, nets: dict, path: str = "") -> list:
 
 def core_devices(core: LnaCore) -> list:
     return flat_devices(core, {port: port for port in core.ports})
-
-
-def figure(log, name):
-    found = re.findall(rf"^{name} = ({NUMBER})[ \t]*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{name} is printed as a number {len(found)} times, not once")
-    return float(found[0])
 
 
 def test_ports():
@@ -152,16 +142,13 @@ def test_name_follows_the_sizes():
 
 def test_kit_models_give_the_chosen_values(tmp_path):
     """RL and Riso by an operating point and the MIMs at 1 MHz, in ngspice at the typical corners."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     sizes = OTHER
     core = LnaCore(sizes)
     (tmp_path / "core.spice").write_text(spice.text(core, "test"))
 
     deck = ["LNA core parts",
-            f".lib {kit}/libs.tech/ngspice/models/cornerRES.lib res_typ",
-            f".lib {kit}/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
+            f".lib {kit()}/libs.tech/ngspice/models/cornerRES.lib res_typ",
+            f".lib {kit()}/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
             ".include core.spice", ".temp 27"]
     resistors = {"rl": core.load, "riso": core.isolation}
     capacitors = {"cbe": core.base_emitter, "cout": core.output_coupling,
@@ -176,19 +163,7 @@ def test_kit_models_give_the_chosen_values(tmp_path):
     control += ["ac lin 1 1meg 1meg"]
     control += [f"let {name}_ff = -imag(i(V{name})) / (2 * 3.141592653589793 * 1e6) * 1e15" for name in capacitors]
     control += [f"print {name}_ff" for name in capacitors]
-    (tmp_path / "parts.sp").write_text("\n".join(deck + control + [".endc", ".end"]) + "\n")
-
-    # ngspice runs two threads unless num_threads is set, so the copied .spiceinit sets one.
-    spiceinit = (kit / "libs.tech/ngspice/.spiceinit").read_text()
-    (tmp_path / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run([ngspice, "-b", "parts.sp"], cwd=tmp_path, env=environment,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (tmp_path / "parts.log").write_text(run.stdout)
-    assert run.returncode == 0, run.stdout
-    assert not re.search(r"^\s*error\b", run.stdout, re.IGNORECASE | re.MULTILINE), run.stdout
-
-    log = run.stdout
+    log = run(tmp_path, "parts", "\n".join(deck + control + [".endc", ".end"]) + "\n")
     assert figure(log, "rl_ohm") == pytest.approx(sizes.rl_ohm, rel=TOLERANCE)
     assert figure(log, "riso_ohm") == pytest.approx(sizes.riso_ohm, rel=TOLERANCE)
     assert figure(log, "cbe_ff") == pytest.approx(1000 * sizes.cbe_pf, rel=TOLERANCE)

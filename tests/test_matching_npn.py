@@ -11,6 +11,7 @@ from quadbias.blocks import HbtArray, Pair
 from quadbias.checks import layout, matching
 from quadbias.primitives import NpnUnit
 from quadbias.views import gds
+from test_matching_check import assert_fails, assert_passes, reported_distance
 
 # kit layers as numbers, not as the technology table has them
 METAL1 = (8, 0)
@@ -86,22 +87,6 @@ def check_array(directory: Path, cell, edit=None, **options) -> dict:
     outcomes = check(directory, cell, array_text(cell.name, **options), edit)
     assert set(outcomes) == {"dummies", "centroid"}
     return outcomes
-
-
-def assert_passes(outcome):
-    assert outcome.passed, outcome.line()
-    assert outcome.line().startswith(f"pass {outcome.check} ")
-
-
-def assert_fails(outcome, *words):
-    assert not outcome.passed, outcome.line()
-    assert outcome.line().startswith(f"fail {outcome.check} ")
-    for word in words:
-        assert word in outcome.line(), outcome.line()
-
-
-def reported_distance(outcome) -> float:
-    return float(re.search(r"(?:lies|at) ([0-9.]+) um", outcome.detail).group(1))
 
 
 # editing the written layout

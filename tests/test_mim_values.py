@@ -1,6 +1,5 @@
 """Capacitance of each catalogue MIM by hand against ngspice on its extracted netlist."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -10,13 +9,13 @@ from pathlib import Path
 import pytest
 
 from quadbias import catalogue
+from quadbias.ngspice import figure, kit, run
 from quadbias.primitives import MimCap
 from quadbias.views import gds
 
 ROOT = Path(__file__).parents[1]
 CONFIG = "signoff/gps_lna.toml"
 FREQUENCY_HZ = 1e6
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # The kit's ngspice cap_cmim subcircuit hands w and l to its cmim_core capacitor divided by its scale
 # factor sf of 1e-6, so the core's coefficients act per um2 and per um of plate.
@@ -35,13 +34,6 @@ def mims(cells) -> list:
     return [cell for cell in cells if isinstance(cell, MimCap)]
 
 
-def figure(log, name):
-    found = re.findall(rf"^{name} = ({NUMBER})[ \t]*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{name} is printed as a number {len(found)} times, not once")
-    return float(found[0])
-
-
 def extract(cell) -> Path:
     """The cell's netlist as sign-off extracts it, from a layout drawn afresh where the configuration reads it."""
     signoff = shutil.which("signoff")
@@ -50,24 +42,20 @@ def extract(cell) -> Path:
     assert cell.name in library["cells"], f"{cell.name} is not listed in {CONFIG}"
     gds.write(cell, ROOT / library["layout"].format(cell=cell.name))
 
-    run = subprocess.run([signoff, "extract", CONFIG, cell.name], cwd=ROOT,
+    result = subprocess.run([signoff, "extract", CONFIG, cell.name], cwd=ROOT,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert run.returncode == 0, run.stdout
+    assert result.returncode == 0, result.stdout
     netlist = ROOT / "build/extracted" / f"{cell.name}.spice"
-    assert netlist.is_file(), run.stdout
+    assert netlist.is_file(), result.stdout
     return netlist
 
 
 def simulate(cell, netlist, folder):
     """Capacitance in fF into each port with the other port and the substrate grounded."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-
     # one instance driven at its top plate, the other at its bottom plate
     deck = [
         f"* {cell.name} capacitance",
-        f".lib {kit}/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
+        f".lib {kit()}/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
         f".include {netlist}",
         f"Xfrom_top top 0 {cell.name}",
         "Vtop top 0 dc 0 ac 1",
@@ -84,19 +72,8 @@ def simulate(cell, netlist, folder):
         ".endc",
         ".end",
     ]
-    (folder / "mim.sp").write_text("\n".join(deck) + "\n")
-
-    # ngspice runs two threads unless num_threads is set, so the copied .spiceinit sets one.
-    spiceinit = (kit / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run([ngspice, "-b", "mim.sp"], cwd=folder, env=environment,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "mim.log").write_text(run.stdout)
-    assert run.returncode == 0, run.stdout
-    assert not re.search(r"^\s*error\b", run.stdout, re.IGNORECASE | re.MULTILINE), run.stdout
-    return figure(run.stdout, "c_top_ff"), figure(run.stdout, "c_bottom_ff")
+    log = run(folder, "mim", "\n".join(deck) + "\n")
+    return figure(log, "c_top_ff"), figure(log, "c_bottom_ff")
 
 
 def test_the_catalogue_holds_mim_cells():

@@ -1,6 +1,5 @@
 """Hand resistance of every catalogue resistor string against ngspice on its extracted netlist."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -9,12 +8,12 @@ from pathlib import Path
 import pytest
 
 from quadbias import catalogue
+from quadbias.ngspice import figure, kit, run
 from quadbias.primitives.resistor import ResistorString
 
 ROOT = Path(__file__).parents[1]
 CONFIG = "signoff/gps_lna.toml"
 STRINGS = [cell for cell in catalogue.cells() if isinstance(cell, ResistorString)]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Sheet resistance in ohm per square at the typical corner, from the kit's ngspice
 # resistor corner library (rsh_rppd and rsh_rsil of its typical section).
@@ -41,13 +40,6 @@ def hand_resistance(string: ResistorString) -> float:
     return segment / string.segments
 
 
-def figure(log: str, name: str) -> float:
-    found = re.findall(rf"^{name} = ({NUMBER})[ \t]*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{name} is printed as a number {len(found)} times, not once")
-    return float(found[0])
-
-
 def subcircuit_ports(netlist: str, name: str) -> list:
     found = re.search(rf"^\.subckt {re.escape(name)} ([^\n]+)$", netlist, re.MULTILINE | re.IGNORECASE)
     if not found:
@@ -58,20 +50,16 @@ def subcircuit_ports(netlist: str, name: str) -> list:
 def extract(names: list) -> dict:
     signoff = shutil.which("signoff")
     assert signoff, "signoff is not on PATH"
-    run = subprocess.run([signoff, "extract", CONFIG, *names], cwd=ROOT,
+    result = subprocess.run([signoff, "extract", CONFIG, *names], cwd=ROOT,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert run.returncode == 0, run.stdout
+    assert result.returncode == 0, result.stdout
     return {name: (ROOT / "build/extracted" / f"{name}.spice").read_text() for name in names}
 
 
 def simulate(folder: Path, netlists: dict) -> str:
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-
     # one source per string, driving a against b, with rail and sub at ground
     deck = ["resistor strings at their operating point",
-            f".lib {kit}/libs.tech/ngspice/models/cornerRES.lib res_typ",
+            f".lib {kit()}/libs.tech/ngspice/models/cornerRES.lib res_typ",
             ".temp 27"]
     control = [".control", "op"]
     for index, (name, netlist) in enumerate(netlists.items()):
@@ -81,19 +69,7 @@ def simulate(folder: Path, netlists: dict) -> str:
                  f"vdrive{index} drive{index} 0 dc {DRIVE_V}",
                  f"xstring{index} {' '.join(nets)} {name}"]
         control += [f"let r{index} = -{DRIVE_V} / i(vdrive{index})", f"print r{index}"]
-    (folder / "strings.sp").write_text("\n".join(deck + control + [".endc", ".end"]) + "\n")
-
-    # ngspice runs two threads unless num_threads is set, so the copied .spiceinit sets one.
-    spiceinit = (kit / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run([ngspice, "-b", "strings.sp"], cwd=folder, env=environment,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "strings.log").write_text(run.stdout)
-    assert run.returncode == 0, run.stdout
-    assert not re.search(r"^\s*error\b", run.stdout, re.IGNORECASE | re.MULTILINE), run.stdout
-    return run.stdout
+    return run(folder, "strings", "\n".join(deck + control + [".endc", ".end"]) + "\n")
 
 
 def test_catalogue_holds_an_rppd_and_an_rsil_string():

@@ -1,12 +1,10 @@
 """The LNA sizing's targets by its own figures, its refusals, and its figures against plain ngspice."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
 from dataclasses import FrozenInstanceError, replace
-from pathlib import Path
 
 import pytest
 
@@ -16,8 +14,8 @@ from quadbias.analysis.bipolar import (FREQUENCY_HZ, LG_QUALITY, LS_QUALITY, inp
 from quadbias.analysis.sizing import (NF_TARGET_DB, ROPT_OHM, ROPT_TOLERANCE, S11_TARGET_DB, S21_TARGET_DB, Basis,
                                       LnaSizes, SIZED, corner_figures, misses, size_lna, stage, worst_s11_db)
 from quadbias.analysis.smallsignal import CORNERS, Q1_VCE_V, small_signal
+from quadbias.ngspice import NUMBER, kit, prepare
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 @pytest.fixture(scope="module")
@@ -157,7 +155,6 @@ def test_refuses_garbled_arguments(call, words):
 
 # Figures against plain ngspice
 
-KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 
 
 def sp_deck(sizes, corner, basis):
@@ -173,7 +170,7 @@ def sp_deck(sizes, corner, basis):
     base = q1.vbe + q1.ib * sizes.riso_ohm + ic * 1e-3 * (basis.strap_r_ohm + ls_ohm)
     lines = [
         "sized core",
-        f".lib {KIT}/libs.tech/ngspice/models/cornerHBT.lib {library}",
+        f".lib {kit()}/libs.tech/ngspice/models/cornerHBT.lib {library}",
         f".temp {celsius}",
         "Vport1 in 0 dc 0 ac 1 portnum 1 z0 50",
         "Cblock in block 100p",
@@ -214,9 +211,9 @@ def test_sizing_figures_agree_with_plain_ngspice(sized, corner, tmp_path):
     basis = Basis(bias_noise_v=0.0)
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    (tmp_path / ".spiceinit").write_text((KIT / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n")
+    environment = prepare(tmp_path)
     (tmp_path / "core.sp").write_text(sp_deck(sized, corner, basis))
-    run = subprocess.run([ngspice, "-b", "core.sp"], cwd=tmp_path, env=dict(os.environ, PDK="ihp-sg13g2"),
+    run = subprocess.run([ngspice, "-b", "core.sp"], cwd=tmp_path, env=environment,
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     assert run.returncode == 0, run.stderr
     printed = {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", run.stdout, re.MULTILINE)}

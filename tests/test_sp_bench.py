@@ -1,20 +1,18 @@
 """The sp bench's 290 K correction on a matched pad, its off-tile models and its core, in plain ngspice."""
 
 import math
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from quadbias import catalogue
 from quadbias.blocks import LnaCore
+from quadbias.ngspice import figure, run
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/sp.sp"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORRECTION_LABEL = "* noise figure referred to 290 K"
 
 # A matched 50 ohm T pad of 3 dB, whose noise factor at its own temperature T is its loss
@@ -29,13 +27,6 @@ REFERRED = [(-40, 2.55), (27, 3.07), (125, 3.74)]
 FREQUENCY_HZ = 1.575e9
 
 
-def figure(log, name):
-    found = re.findall(rf"^{name} = ({NUMBER})[ \t]*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{name} is printed as a number {len(found)} times, not once")
-    return float(found[0])
-
-
 def correction_lines() -> list:
     """The bench's own lines from its label to the next blank line."""
     lines = BENCH.read_text().splitlines()
@@ -45,22 +36,7 @@ def correction_lines() -> list:
 
 
 def run_deck(folder: Path, name: str, lines: list) -> str:
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-
-    # ngspice runs two threads unless num_threads is set, so the copied .spiceinit sets one.
-    spiceinit = (kit / "libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=environment,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{name}.log").write_text(run.stdout)
-    assert run.returncode == 0, run.stdout
-    assert not re.search(r"^\s*error\b", run.stdout, re.IGNORECASE | re.MULTILINE), run.stdout
-    return run.stdout
+    return run(folder, name, "\n".join(lines) + "\n")
 
 
 def pad_deck(temperature) -> list:

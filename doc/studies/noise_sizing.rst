@@ -115,8 +115,8 @@ our SPICE writer with kit devices only, with the off-tile models of
 (R5). Until the bias network exists, an ideal DC servo in the bench holds the
 design current at every corner through Riso, and an ideal 1.6 V source feeds
 the cascode base. The figures below are from ``signoff sim
-signoff/gps_lna.toml sp --schematic --corner CORNER``, run at the commit that
-added this study.
+signoff/gps_lna.toml sp --schematic --corner CORNER``, run on the work tree
+of commit 3171332, which added this study.
 
 .. list-table::
    :header-rows: 1

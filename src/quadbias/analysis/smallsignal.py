@@ -9,7 +9,6 @@ unit count.
 
 import cmath
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -18,6 +17,7 @@ from dataclasses import dataclass
 from numbers import Integral, Real
 from pathlib import Path
 
+from ..ngspice import kit, prepare
 from .bipolar import FREQUENCY_HZ, HybridPi
 
 MODEL = "npn13G2"
@@ -143,10 +143,9 @@ def deck(corner: str, points: list, vce: float, start_vbe: float | None = None) 
     With a start_vbe each emitter starts that far below ground.
     """
     library, celsius, _ = CORNERS[corner]
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
     lines = [
         "npn13G2 operating points",
-        f".lib {kit}/libs.tech/ngspice/models/cornerHBT.lib {library}",
+        f".lib {kit()}/libs.tech/ngspice/models/cornerHBT.lib {library}",
         f".temp {celsius}",
     ]
 
@@ -216,16 +215,9 @@ def run(deck_text: str) -> str:
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise RuntimeError("ngspice is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
-    kit = Path(root) / "ihp-sg13g2"
     with tempfile.TemporaryDirectory(prefix="quadbias_npn_") as folder:
-        # ngspice runs two threads unless num_threads is set, so the copied .spiceinit sets one.
-        spiceinit = (kit / "libs.tech/ngspice/.spiceinit").read_text()
-        Path(folder, ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+        environment = prepare(Path(folder))
         Path(folder, "points.sp").write_text(deck_text)
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         # Warnings go to stderr and would split the printed values if the two streams were merged.
         result = subprocess.run([ngspice, "-b", "points.sp"], cwd=folder, env=environment,
                                 stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)

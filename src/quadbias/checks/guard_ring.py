@@ -54,37 +54,27 @@ class Outcome:
 
 # constraints file
 
-def _text(value, where: str) -> str:
+def text_value(value, where: str) -> str:
     if not isinstance(value, str) or not value:
         raise InputError(f"{where}: {value!r} is not a non-empty string")
     return value
 
 
-def _requirement(entry, where: str) -> RingRequirement:
+def table_entry(entry, keys: set, where: str) -> dict:
+    """An entry that is a table holding exactly the given keys."""
     if not isinstance(entry, dict):
         raise InputError(f"{where}: is not a table")
-    unknown = sorted(set(entry) - RING_KEYS)
+    unknown = sorted(set(entry) - keys)
     if unknown:
         raise InputError(f"{where}: unknown keys {', '.join(unknown)}")
-    missing = sorted(RING_KEYS - set(entry))
+    missing = sorted(keys - set(entry))
     if missing:
         raise InputError(f"{where}: missing keys {', '.join(missing)}")
-
-    net = _text(entry["net"], f"{where}.net")
-    kind = entry["kind"]
-    if kind not in KINDS:
-        raise InputError(f"{where}.kind: {kind!r} is not one of {', '.join(KINDS)}")
-    encloses = entry["encloses"]
-    if not isinstance(encloses, list):
-        raise InputError(f"{where}.encloses: {encloses!r} is not a list of cell names")
-    names = tuple(_text(name, f"{where}.encloses") for name in encloses)
-    gap = entry["max_contact_gap_um"]
-    if isinstance(gap, bool) or not isinstance(gap, (int, float)) or not math.isfinite(gap) or gap <= 0:
-        raise InputError(f"{where}.max_contact_gap_um: {gap!r} is not a positive length in um")
-    return RingRequirement(net, kind, names, float(gap))
+    return entry
 
 
-def load_constraints(path: Path) -> Constraints:
+def read_file(path: Path) -> tuple:
+    """(table, cell) of a constraints file whose top keys are known and whose cell is the one its name gives."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
@@ -95,9 +85,30 @@ def load_constraints(path: Path) -> Constraints:
         raise InputError(f"unknown keys {', '.join(unknown)}")
     if "cell" not in data:
         raise InputError("missing key cell")
-    cell = _text(data["cell"], "cell")
+    cell = text_value(data["cell"], "cell")
     if Path(path).stem != cell:
         raise InputError(f"cell: {cell!r} is not the cell that the file name gives")
+    return data, cell
+
+
+def _requirement(entry, where: str) -> RingRequirement:
+    table_entry(entry, RING_KEYS, where)
+    net = text_value(entry["net"], f"{where}.net")
+    kind = entry["kind"]
+    if kind not in KINDS:
+        raise InputError(f"{where}.kind: {kind!r} is not one of {', '.join(KINDS)}")
+    encloses = entry["encloses"]
+    if not isinstance(encloses, list):
+        raise InputError(f"{where}.encloses: {encloses!r} is not a list of cell names")
+    names = tuple(text_value(name, f"{where}.encloses") for name in encloses)
+    gap = entry["max_contact_gap_um"]
+    if isinstance(gap, bool) or not isinstance(gap, (int, float)) or not math.isfinite(gap) or gap <= 0:
+        raise InputError(f"{where}.max_contact_gap_um: {gap!r} is not a positive length in um")
+    return RingRequirement(net, kind, names, float(gap))
+
+
+def load_constraints(path: Path) -> Constraints:
+    data, cell = read_file(path)
     entries = data.get("guard_ring")
     matching = any(isinstance(data.get(key), list) and data[key] for key in MATCHING_KEYS)
     if entries is None and matching:

@@ -8,7 +8,6 @@ so the port labels of a unit cell name nothing at the top level.
 """
 
 import math
-import tomllib
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
@@ -16,9 +15,8 @@ from pathlib import Path
 import klayout.db as db
 
 from ..tech import sg13g2 as tech
-from .guard_ring import InputError
+from .guard_ring import InputError, read_file, table_entry, text_value
 
-TOP_KEYS = {"cell", "guard_ring", "pair", "mirror", "array"}
 PAIR_KEYS = {"name", "devices", "rail", "margin_um"}
 GROUP_KEYS = {"name", "groups", "rail", "tolerance_um"}
 
@@ -86,12 +84,6 @@ class EntryError(ValueError):
 
 # constraints file
 
-def _text(value, where: str) -> str:
-    if not isinstance(value, str) or not value:
-        raise InputError(f"{where}: {value!r} is not a non-empty string")
-    return value
-
-
 def _length(value, where: str) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise InputError(f"{where}: {value!r} is not a positive length in um")
@@ -102,42 +94,30 @@ def _nets(value, where: str, exactly=None) -> tuple:
     wanted = f"exactly {exactly}" if exactly else "at least 2"
     if not isinstance(value, list) or len(value) < 2 or (exactly and len(value) != exactly):
         raise InputError(f"{where}: {value!r} is not a list of {wanted} nets")
-    nets = tuple(_text(net, where) for net in value)
+    nets = tuple(text_value(net, where) for net in value)
     if len(set(nets)) != len(nets):
         raise InputError(f"{where}: {value!r} names a net twice")
     return nets
 
 
-def _table(entry, keys: set, where: str) -> dict:
-    if not isinstance(entry, dict):
-        raise InputError(f"{where}: is not a table")
-    unknown = sorted(set(entry) - keys)
-    if unknown:
-        raise InputError(f"{where}: unknown keys {', '.join(unknown)}")
-    missing = sorted(keys - set(entry))
-    if missing:
-        raise InputError(f"{where}: missing keys {', '.join(missing)}")
-    return entry
-
-
 def _rail(entry, nets: tuple, where: str) -> str:
-    rail = _text(entry["rail"], f"{where}.rail")
+    rail = text_value(entry["rail"], f"{where}.rail")
     if rail in nets:
         raise InputError(f"{where}.rail: {rail!r} is also one of the matched nets")
     return rail
 
 
 def _pair(entry, where: str) -> PairRequirement:
-    entry = _table(entry, PAIR_KEYS, where)
+    entry = table_entry(entry, PAIR_KEYS, where)
     devices = _nets(entry["devices"], f"{where}.devices", exactly=2)
-    return PairRequirement(_text(entry["name"], f"{where}.name"), devices, _rail(entry, devices, where),
+    return PairRequirement(text_value(entry["name"], f"{where}.name"), devices, _rail(entry, devices, where),
                            _length(entry["margin_um"], f"{where}.margin_um"))
 
 
 def _group_entry(entry, where: str) -> GroupRequirement:
-    entry = _table(entry, GROUP_KEYS, where)
+    entry = table_entry(entry, GROUP_KEYS, where)
     groups = _nets(entry["groups"], f"{where}.groups")
-    return GroupRequirement(_text(entry["name"], f"{where}.name"), groups, _rail(entry, groups, where),
+    return GroupRequirement(text_value(entry["name"], f"{where}.name"), groups, _rail(entry, groups, where),
                             _length(entry["tolerance_um"], f"{where}.tolerance_um"))
 
 
@@ -156,19 +136,7 @@ def _entries(data: dict, key: str, parse) -> tuple:
 
 
 def load_constraints(path: Path) -> Constraints:
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"cannot be read: {error}") from None
-
-    unknown = sorted(set(data) - TOP_KEYS)
-    if unknown:
-        raise InputError(f"unknown keys {', '.join(unknown)}")
-    if "cell" not in data:
-        raise InputError("missing key cell")
-    cell = _text(data["cell"], "cell")
-    if Path(path).stem != cell:
-        raise InputError(f"cell: {cell!r} is not the cell that the file name gives")
+    data, cell = read_file(path)
 
     pairs = _entries(data, "pair", _pair)
     mirrors = _entries(data, "mirror", _group_entry)

@@ -99,7 +99,7 @@ The Makefile builds `.venv` with `python3`. Another Python runs the same way wit
 
 ## The mirror bench
 
-`benches/mirror.sp` drives the input of the 1:4 mirror with 20 uA and holds its output drain at the input's drain voltage, and prints the copy error in percent. Sign-off holds it within 2 percent at every corner (`mirror_copy`) and within 5 percent in each of 16 mismatch samples at tt (`mirror_copy_mismatch`). The `make test` run of this commit's sign-off gave the following on the extracted netlist.
+`benches/mirror.sp` drives the input of the 1:4 mirror with 20 uA and holds its output drain at the input's drain voltage, and prints the copy error in percent. Sign-off holds it within 2 percent at every corner (`mirror_copy`) and within 5 percent in each of 16 mismatch samples at tt (`mirror_copy_mismatch`). The sign-off run of `make test` at commit f1033e5 gave the following on the extracted netlist, and later runs gave the same.
 
 | corner | copy error |
 |---|---|
