@@ -243,7 +243,17 @@ def test_ft_from_the_current_gain_agrees_with_the_hybrid_pi(read):
     point = read[(4, 4, 3.0)]
     hybrid = point.gm / (2 * math.pi * (point.cpi + point.cmu))
 
-    assert point.ft_hz == pytest.approx(hybrid, rel=0.25)
+    # The current gain also carries the delay of re and the collector resistance charging cmu, which
+    # the hybrid-pi leaves out, so fT lies under the hybrid-pi's figure, by 13.5 percent here.
+    assert 0.85 * hybrid < point.ft_hz < hybrid
+
+
+def test_device_temperature_rises_by_the_cards_thermal_resistance_times_the_power(read):
+    point = read[(1, 1, 2.9)]
+    # rth of 3.26e3 K/W at Nx = 4, scaled by (4 / Nx) ** 0.9 in the card
+    rise = 3.26e3 * 4 ** 0.9 * (point.ic * point.vce + point.ib * point.vbe)
+
+    assert point.temperature_k - (27 + 273.15) == pytest.approx(rise, rel=1e-3)
 
 
 def test_reader_takes_the_cards_largest_current_per_emitter(read):
@@ -279,6 +289,16 @@ def test_parse_reads_a_clean_log():
 def test_parse_refuses_a_garbled_log(garble):
     with pytest.raises(ValueError):
         smallsignal.parse(garble(printed_log([(10, 3e-4)])), [(10, 3e-4)])
+
+
+def test_device_values_take_the_temperature_with_the_self_heating_rise():
+    log = printed_log([(10, 1e-3)]).replace("v(x0.t) = 1.000000e-03", "v(x0.t) = 1.250000e+01")
+    values = smallsignal._device_values("slow_hot", 10, 1e-3, 0.9, smallsignal.parse(log, [(10, 1e-3)])[0])
+    temperature = 125 + 273.15 + 12.5
+
+    assert values["temperature_k"] == pytest.approx(temperature, rel=1e-12)
+    # re of 2 ohm at a tnom of 2 C, with an xre of 2
+    assert values["re"] == pytest.approx(2 * (temperature / (2 + 273.15)) ** 2, rel=1e-12)
 
 
 def test_parse_refuses_a_log_that_reports_a_failed_operating_point():

@@ -59,7 +59,10 @@ def test_text_in_a_length_fails():
 
 
 def test_equal_descriptions_give_equal_cells():
-    assert Mos("pmos", 5.0, 0.45, 4).name == Mos("pmos", 5.0, 0.45, 4).name
+    # 0.1 * 6.2 and 3 * 0.15 are 0.6200000000000001 and 0.44999999999999996 in floating point,
+    # the same lengths at the nm.
+    computed, typed = Mos("pmos", 0.1 * 6.2, 3 * 0.15, 4), Mos("pmos", 0.62, 0.45, 4)
+    assert computed == typed and hash(computed) == hash(typed) and computed.name == typed.name
     names = {Mos("pmos", 5.0, 0.45, 4).name, Mos("nmos", 5.0, 0.45, 4).name, Mos("pmos", 1.0, 0.45, 4).name,
              Mos("pmos", 5.0, 0.50, 4).name, Mos("pmos", 5.0, 0.45, 2).name, Mos("pmos", 5.0, 0.45, 4, 2).name,
              Mos("pmos", 5.0, 0.45, 4, body_tie=True).name}

@@ -114,7 +114,7 @@ def test_with_gate_noise_the_figure_grows_without_bound_at_both_ends():
     assert low[0] > 1e3 and high[1] > 1e3
 
 
-def test_with_gate_noise_the_minimum_sits_near_0_1_siemens():
+def test_with_gate_noise_the_minimum_sits_at_0_092_siemens():
     """The minimum of equation 3.27 is at 0.092 S.
 
     That is (omega_T / omega) sqrt((delta / 5) / (gamma + 2 |c| sqrt(delta gamma / 5) + delta / 5)) / Rs.
@@ -123,7 +123,12 @@ def test_with_gate_noise_the_minimum_sits_near_0_1_siemens():
     transconductances = np.geomspace(1e-3, 10, 100001)
     factors = device_factor(transconductances)
     best = transconductances[np.argmin(factors)]
-    assert best == pytest.approx(0.1, rel=0.2)
+    bracket = 2 / 3 + 2 * 0.395 * math.sqrt(4 / 3 * 2 / 3 / 5) + 4 / 15
+    closed = TRANSIT_FREQUENCY / FREQUENCY * math.sqrt(4 / 15 / bracket) / SOURCE_RESISTANCE
+
+    # The grid finds the minimum within one of its steps of 0.0092 percent.
+    assert closed == pytest.approx(0.092, abs=0.0005)
+    assert best == pytest.approx(closed, rel=1e-4)
     assert np.all(np.diff(factors[transconductances < best]) < 0)
     assert np.all(np.diff(factors[transconductances > best]) > 0)
 

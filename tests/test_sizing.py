@@ -75,6 +75,26 @@ def test_current_stays_within_the_budget(sized):
     assert 1.1 * sized.ic_ma + basis.other_ma <= basis.total_limit_ma
 
 
+def test_corner_figures_carry_the_corners_current(sized, figures):
+    currents = {corner: sized.ic_ma * sizing.CURRENT_FACTOR[corner] for corner in CORNERS}
+
+    # unequal, so that one corner's factor taken for another's shows
+    assert len(set(currents.values())) == 3
+    for corner, current in currents.items():
+        assert figures[corner].ic_ma == pytest.approx(current, rel=1e-12)
+        assert stage(sized, corner).q1.collector_current == pytest.approx(current * 1e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("target_ma, limit_ma, budget_ma", [
+    (4.5, 5.0, 4.5 - 0.45),
+    (5.0, 5.0, (5.0 - 0.45) / 1.1),
+    (4.5, 4.8, (4.8 - 0.45) / 1.1),
+])
+def test_q1_budget_is_the_target_or_the_limit_at_fast_cold_whichever_binds(target_ma, limit_ma, budget_ma):
+    # The rest of the tile draws 0.45 mA, and Q1's current runs 10 percent high at fast_cold.
+    assert Basis(total_target_ma=target_ma, total_limit_ma=limit_ma).q1_budget_ma == pytest.approx(budget_ma, rel=1e-12)
+
+
 def test_rl_gives_the_gain_target_or_sits_at_the_servo_drop(sized, figures):
     drop = Basis().load_drop_v
     at_drop = sized.ic_ma * 1e-3 * sized.rl_ohm <= drop < sized.ic_ma * 1e-3 * (sized.rl_ohm + sizing.RL_STEP_OHM)

@@ -139,6 +139,16 @@ def test_lef_pins_lie_on_the_labelled_pin_shapes(built):
         assert not any(shape.is_text() for shape in top.shapes(pin_index).each()), port
 
 
+@pytest.mark.parametrize("move", [(5, 0), (0, 5), (-5, -5)])
+def test_lef_refuses_a_layout_off_the_origin(move):
+    cell = RingedMos(Mos("pmos", 1.0, 0.45, 4))
+    layout, top = gds.draw(cell)
+    top.transform(db.Trans(*move))
+
+    with pytest.raises(ValueError, match=rf"{cell.name}: the layout starts at \({move[0]}, {move[1]}\) nm"):
+        lef.text(cell, layout, top, "test")
+
+
 @pytest.mark.parametrize("cell", catalogue.cells(), ids=lambda cell: cell.name)
 def test_every_coordinate_lies_on_the_grid(cell):
     layout, top = gds.draw(cell)
