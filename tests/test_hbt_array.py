@@ -9,8 +9,12 @@ import pytest
 
 from quadbias.blocks import HbtArray, Pair
 from quadbias.blocks.hbt_array import strap_resistance
-from quadbias.primitives import NpnUnit
+from quadbias.primitives import NpnUnit, npn
 from quadbias.views import cdl, gds, spice
+
+# The emitter window layer of each model in the kit's layer table
+WINDOW_LAYERS = {"npn13G2": (33, 0), "npn13G2V": (156, 0)}
+KIT_MODELS = {"npn13G2": "npn13G2", "npn13G2V": "npn13G2v"}
 
 
 def unit_rows(cell):
@@ -40,6 +44,67 @@ def test_npn_unit_refuses_bad_fields(fields, words):
 def test_npn_unit_netlist_names_the_kit_device():
     assert "XQ1 c b e sub npn13G2 Nx=4" in spice.text(NpnUnit("npn13G2", 4), "test")
     assert "Q1 c b e sub npn13G2v Nx=2 El=1.0" in cdl.text(NpnUnit("npn13G2V", 2), "test")
+
+
+def device_line(text):
+    [line] = [line for line in text.splitlines() if re.match(r"X?Q1 ", line)]
+    return line
+
+
+def kit_windows(model, nx):
+    """The x and y extents in um of every emitter window of the kit's PCell."""
+    layout, cell = npn.kit_layout(model, nx)
+    shapes = cell.shapes(layout.find_layer(*WINDOW_LAYERS[model])).each()
+    return [(shape.bbox().width() * layout.dbu, shape.bbox().height() * layout.dbu) for shape in shapes]
+
+
+@pytest.mark.parametrize("model, nx", [("npn13G2", nx) for nx in range(1, 11)] + [("npn13G2V", nx) for nx in range(1, 5)])
+def test_cdl_line_carries_the_emitter_window_of_the_pcell(model, nx):
+    windows = kit_windows(model, nx)
+    assert len(windows) == nx and len(set(windows)) == 1
+    width, length = windows[0]
+    length_model = " El=1.0" if model == "npn13G2V" else ""
+
+    unit = NpnUnit(model, nx)
+    line = device_line(cdl.text(unit, "test"))
+    head, we, le = re.fullmatch(r"(.*) we=(\S+)u le=(\S+)u", line).groups()
+    assert head == f"Q1 c b e sub {KIT_MODELS[model]} Nx={nx}{length_model}"
+    assert (float(we), float(le)) == pytest.approx((width, length), abs=1e-9)
+    assert device_line(spice.text(unit, "test")) == f"XQ1 c b e sub {KIT_MODELS[model]} Nx={nx}{length_model}"
+
+
+def test_pcell_emitter_windows_are_the_sizes_that_the_kit_lvs_derives():
+    assert kit_windows("npn13G2", 1) == [pytest.approx((0.07, 0.9))]
+    assert kit_windows("npn13G2V", 1) == [pytest.approx((0.12, 1.0))]
+
+
+def garble_second_window(region):
+    second = sorted(region.each(), key=lambda polygon: polygon.bbox().left)[1].bbox()
+    notch = db.Box(second.left, second.top - 20, second.left + 20, second.top)
+    return {
+        "missing": db.Region(),
+        "one removed": region - db.Region(second),
+        "one 5 nm longer": region + db.Region(db.Box(second.left, second.bottom, second.right, second.top + 5)),
+        "one notched": region - db.Region(notch),
+    }
+
+
+@pytest.mark.parametrize("model", ["npn13G2", "npn13G2V"])
+@pytest.mark.parametrize("change", ["missing", "one removed", "one 5 nm longer", "one notched"])
+def test_garbled_or_missing_emitter_window_of_the_pcell_raises(monkeypatch, model, change):
+    layout, cell = npn.kit_layout(model, 2)
+    copy = layout.dup()
+    index = copy.find_layer(*WINDOW_LAYERS[model])
+    windows = copy.cell(cell.cell_index()).shapes(index)
+    changed = garble_second_window(db.Region(windows))[change]
+    windows.clear()
+    windows.insert(changed)
+    monkeypatch.setattr(npn, "kit_layout", lambda *fields: (copy, copy.cell(cell.cell_index())))
+
+    layer_name = {"npn13G2": "EmWind", "npn13G2V": "EmWiHV"}[model]
+    with pytest.raises(RuntimeError, match=rf"q_{model.lower()}_nx2: the kit's {model} should draw 2 equal "
+                                           rf"rectangular {layer_name} windows, and draws "):
+        cdl.text(NpnUnit(model, 2), "test")
 
 
 def test_npn_unit_pins_are_the_kit_terminals_in_order_from_the_top():

@@ -20,6 +20,8 @@ class Device:
     terminals: tuple
     model: str
     parameters: tuple = ()
+    # read by the kit's LVS from the CDL view, and unknown to the SPICE model
+    cdl_parameters: tuple = ()
 
 
 @dataclass(frozen=True)

@@ -24,8 +24,6 @@ GROUP_KEYS = {"name", "groups", "rail", "tolerance_um"}
 ACTIV_MASK = tech.Layer("Activ.mask", 1, 20)
 NSD_BLOCK = tech.Layer("nSD.block", 7, 21)
 TRANS = tech.Layer("TRANS", 26, 0)
-EMWIND = tech.Layer("EmWind", 33, 0)
-EMWIHV = tech.Layer("EmWiHV", 156, 0)
 
 LABEL_LAYERS = {
     tech.METAL1: (tech.METAL1_TEXT, tech.METAL1_PIN),
@@ -34,7 +32,7 @@ LABEL_LAYERS = {
     tech.METAL4: (tech.METAL4_TEXT, tech.METAL4_PIN),
 }
 LAYER_NAMES = {(value.layer, value.datatype): value.name
-               for value in [*vars(tech).values(), ACTIV_MASK, NSD_BLOCK, TRANS, EMWIND, EMWIHV]
+               for value in [*vars(tech).values(), ACTIV_MASK, NSD_BLOCK, TRANS]
                if isinstance(value, tech.Layer)}
 
 # The control terminal first, then the terminals whose nets name a device in an entry.
@@ -329,9 +327,10 @@ def extract(layout, top) -> Extraction:
     # The base of an npn13G2 is nSD.block outside Activ.mask, that of an npn13G2V is Activ.mask outside Activ.
     markers = _region(layout, top, TRANS).merged()
     activ_mask, nsd_block = _region(layout, top, ACTIV_MASK), _region(layout, top, NSD_BLOCK)
-    emitters = {layer.name: _region(layout, top, layer) & markers for layer in (EMWIND, EMWIHV)}
-    windows = emitters[EMWIND.name] | emitters[EMWIHV.name]
-    high_speed, high_voltage = markers.interacting(emitters[EMWIND.name]), markers.interacting(emitters[EMWIHV.name])
+    emitters = {layer.name: _region(layout, top, layer) & markers for layer in (tech.EMWIND, tech.EMWIHV)}
+    windows = emitters[tech.EMWIND.name] | emitters[tech.EMWIHV.name]
+    high_speed = markers.interacting(emitters[tech.EMWIND.name])
+    high_voltage = markers.interacting(emitters[tech.EMWIHV.name])
     base = (((nsd_block - activ_mask) & high_speed) | ((activ_mask - activ - nsd_block) & high_voltage)) - windows
     collectors = (diffusion & markers).not_overlapping(windows | activ_mask | nsd_block)
 
@@ -343,7 +342,7 @@ def extract(layout, top) -> Extraction:
         l2n.register(region, name)
         l2n.connect(region)
     for lower, upper in (("diffusion", tech.CONT.name), ("poly", tech.CONT.name), ("base", tech.CONT.name),
-                         (EMWIND.name, tech.METAL1.name), (EMWIHV.name, "diffusion"),
+                         (tech.EMWIND.name, tech.METAL1.name), (tech.EMWIHV.name, "diffusion"),
                          (tech.CONT.name, tech.METAL1.name), (tech.METAL1.name, tech.VIA1.name),
                          (tech.VIA1.name, tech.METAL2.name), (tech.METAL2.name, tech.VIA2.name),
                          (tech.VIA2.name, tech.METAL3.name), (tech.METAL3.name, tech.VIA3.name),

@@ -18,7 +18,7 @@ from functools import lru_cache
 import klayout.db as db
 
 from ..cell import Cell, Device, Pin
-from ..geometry import Box, snap_down
+from ..geometry import Box, snap_down, um_text
 from ..tech import kit as kit_table
 from ..tech import sg13g2 as tech
 
@@ -27,6 +27,9 @@ MODELS = {
     "npn13G2": ("npn13G2", 10),
     "npn13G2V": ("npn13G2v", 4),
 }
+
+# The layer of each model's emitter windows, which the kit's LVS measures
+EMITTER_WINDOWS = {"npn13G2": tech.EMWIND, "npn13G2V": tech.EMWIHV}
 
 # The PCell's own labels name its terminals.
 TERMINAL_LABELS = {"C": "c", "B": "b", "E": "e"}
@@ -102,7 +105,26 @@ class NpnUnit(Cell):
         if self.model == "npn13G2V":
             # The PCell draws a 1 um emitter, and the model card reads its length from El.
             parameters += (("El", "1.0"),)
-        return [Device("Q1", ("c", "b", "e", "sub"), MODELS[self.model][0], parameters)]
+        width, length = self.emitter_window()
+        emitter = (("we", um_text(width) + "u"), ("le", um_text(length) + "u"))
+        return [Device("Q1", ("c", "b", "e", "sub"), MODELS[self.model][0], parameters, emitter)]
+
+    def emitter_window(self) -> tuple:
+        """(width, length) in nm of the PCell's emitter windows, along x and y as the kit's LVS reads them.
+
+        The PCell draws every window of a unit alike, so a missing, extra or
+        unequal window stops the view rather than writing a size that the
+        layout does not hold.
+        """
+        layout, cell = kit_layout(self.model, self.nx)
+        layer = EMITTER_WINDOWS[self.model]
+        windows = list(db.Region(cell.shapes(layout.layer(layer.layer, layer.datatype))).merged().each())
+        sizes = sorted({(window.bbox().width(), window.bbox().height()) for window in windows})
+        if len(windows) != self.nx or len(sizes) != 1 or not all(window.is_box() for window in windows):
+            found = ", ".join(str(window) for window in windows) or "none"
+            raise RuntimeError(f"{self.name}: the kit's {self.model} should draw {self.nx} equal rectangular "
+                               f"{layer.name} windows, and draws {found}")
+        return sizes[0]
 
     # geometry in nm, in the PCell's own coordinates
 

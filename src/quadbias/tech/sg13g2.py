@@ -62,6 +62,8 @@ RES = Layer("RES", 24, 0)
 NWELL = Layer("NWell", 31, 0)
 NWELL_PIN = Layer("NWell.pin", 31, 2)
 THICKGATEOX = Layer("ThickGateOx", 44, 0)
+EMWIND = Layer("EmWind", 33, 0)
+EMWIHV = Layer("EmWiHV", 156, 0)
 PR_BOUNDARY = Layer("prBoundary", 189, 4)
 
 PIN_LAYERS = {METAL1.name: METAL1_PIN, METAL2.name: METAL2_PIN, METAL3.name: METAL3_PIN, METAL4.name: METAL4_PIN,

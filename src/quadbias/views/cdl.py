@@ -6,7 +6,7 @@ from .hierarchy import netlist
 def subcircuit(cell) -> str:
     lines = [f".SUBCKT {cell.name} {' '.join(cell.ports)}"]
     for device in cell.devices():
-        parameters = " ".join(f"{key}={value}" for key, value in device.parameters)
+        parameters = " ".join(f"{key}={value}" for key, value in device.parameters + device.cdl_parameters)
         lines.append(f"{device.name} {' '.join(device.terminals)} {device.model} {parameters}".rstrip())
     for instance in cell.instances():
         nets = " ".join(instance.net_of(port) for port in instance.cell.ports)
