@@ -87,7 +87,7 @@ A `Pair` takes an `NpnUnit` as well, with the ports `c1 b1 c2 b2 e sub`. An `Hbt
 
 The name of a cell carries every field that changes its geometry or netlist, exact to the nm, with `p` for the decimal point and no trailing zeros. The cell above is `pmos_w2p345_l0p5_nf6_both_ring_w0p45`, and a lone tied device ends in `_tie` instead. The writers refuse two different descriptions under one name with a `ValueError` that shows both.
 
-The SPICE view calls the kit's devices as subcircuits, as ngspice needs them. The CDL view writes the same netlist with the devices as `M` elements, in the kit's own CDL style, for LVS. Ports are labelled on the kit's text purpose (Metal1 on 8/25, Metal2 on 10/25, Metal3 on 30/25) beside their pin shapes on the pin purpose (8/2, 10/2, 30/2).
+The SPICE view calls the kit's devices as subcircuits, as ngspice needs them. The CDL view writes the same netlist with the kit's devices as elements (`M`, `Q`, `R`, `C`) in the kit's own CDL style, for LVS, and an npn there also carries the width and length of its emitter window (`we`, `le`), read from the kit's PCell. Ports are labelled on the kit's text purpose (Metal1 on 8/25, Metal2 on 10/25, Metal3 on 30/25) beside their pin shapes on the pin purpose (8/2, 10/2, 30/2).
 
 To sign off a new cell, we add its description to `cells()` in `src/quadbias/catalogue.py` and its name to `cells` in `signoff/gps_lna.toml` (a test holds the two lists equal), then run `make views` to renew the committed views. A `RingedMos`, a bare `GuardRing`, a `Pair`, a `Mirror`, an `HbtArray` or a `ResistorString` also needs `constraints/<cell>.toml`, so that `make check-layout` checks it. A `[[guard_ring]]` entry names the ring's net, kind, the cells it encloses and the largest contact gap. A `[[pair]]` entry names the two devices by their drain or collector nets, the dummies' rail and the margin round the devices inside which the layout must be mirror-symmetric, layer by layer. A `[[mirror]]` entry names the groups by their drain nets, the rail and how far any group's gate-area centroid may lie from the common one. An `[[array]]` entry does the same for the groups of an `HbtArray`, named by their emitter nets. The dummy check reads all three kinds of entry. Sign-off writes its verdict, figures and every item to `build/signoff/gps_lna/report.json`, beside each tool's script and log.
 
@@ -120,6 +120,36 @@ On a fresh machine two commands do everything. Both create the Python environmen
 | `make test` | runs the unit tests, the own layout check (`make check-layout`) and the whole sign-off, then prints `signoff/pending` |
 
 After changing a description, `make views` renews the committed SPICE, CDL and LEF views, and sign-off's `rebuilt` check holds them equal to the build. `.ci/run` installs what a fresh machine lacks with apt-get and then calls `make test`.
+
+## The kit's KLayout LVS
+
+Sign-off matches layout and netlist with Magic and Netgen, but many SG13G2 designers run the kit's own KLayout LVS deck, and our cells serve it in deep mode. We give it the GDS that `make build` writes and the committed CDL view, from the root of the tree.
+
+```sh
+make build
+python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/CELL.gds \
+    --netlist=views/cdl/CELL.cdl --topcell=CELL --run_mode=deep --run_dir=/tmp/lvs_CELL
+```
+
+The script exits with 0 whether the netlists match or not, so we read the verdict in the `Status` row of the summary that it prints last. `klayout build/gds/CELL.gds -mn /tmp/lvs_CELL/CELL.lvsdb` shows what differs. The deck reads an npn's emitter size from `we` and `le` and compares it with the drawn window, which is why the CDL view carries them. This LVS is not part of `make test` or sign-off.
+
+We ran it in deep mode on all 91 catalogue cells at commit 4749fac.
+
+| cells | deep mode |
+|---|---|
+| the 79 cells with devices, npn arrays and pairs among them | match |
+| the 12 bare guard rings | no match, because the layout holds no device and the extracted netlist has no circuit for the ring |
+
+Flat mode, the script's default, does not serve our cells, because it lifts every label of a unit or a ring into the top cell. A ring's own `tap` label then becomes a second name of the body port (`b|tap`), and the deck's port check fails the run even where devices and nets match. The flat layout netlist also leaves out every dummy whose terminals all share one net, while the schematic keeps it inside its unit. We tried flat mode on six cells at the same commit.
+
+| cell | flat mode |
+|---|---|
+| `nmos_w1_l0p45_nf4_both_tie` | match |
+| `nmos_w1_l0p45_nf4_top_ring_w0p3` | no match, body port named `b\|tap` |
+| `rppd_w1_l4p6_series4_dummies1` | no match, body port named `sub\|tap` |
+| `pair_nmos_w2_l1_nf2_top_side_common_dummies1_ring_w0p3` | no match, dummies missing from the layout netlist |
+| `mirror_nmos_w0p3_l0p45_nf1_top_1x2_rows1_dummies2_ring_w0p3` | no match, dummies missing from the layout netlist |
+| `hbt_npn13g2_nx4_2_rows1_dummies1_ring_w0p3` | no match, dummies missing from the layout netlist |
 
 ## Tools
 
