@@ -58,19 +58,20 @@ def kit_windows(model, nx):
     return [(shape.bbox().width() * layout.dbu, shape.bbox().height() * layout.dbu) for shape in shapes]
 
 
-@pytest.mark.parametrize("model, nx", [("npn13G2", nx) for nx in range(1, 11)] + [("npn13G2V", nx) for nx in range(1, 5)])
+@pytest.mark.parametrize("model, nx", [("npn13G2", nx) for nx in range(1, 11)]
+                         + [("npn13G2V", nx) for nx in range(1, 5)])
 def test_cdl_line_carries_the_emitter_window_of_the_pcell(model, nx):
     windows = kit_windows(model, nx)
     assert len(windows) == nx and len(set(windows)) == 1
     width, length = windows[0]
-    length_model = " El=1.0" if model == "npn13G2V" else ""
+    length_parameter = " El=1.0" if model == "npn13G2V" else ""
 
     unit = NpnUnit(model, nx)
     line = device_line(cdl.text(unit, "test"))
     head, we, le = re.fullmatch(r"(.*) we=(\S+)u le=(\S+)u", line).groups()
-    assert head == f"Q1 c b e sub {KIT_MODELS[model]} Nx={nx}{length_model}"
+    assert head == f"Q1 c b e sub {KIT_MODELS[model]} Nx={nx}{length_parameter}"
     assert (float(we), float(le)) == pytest.approx((width, length), abs=1e-9)
-    assert device_line(spice.text(unit, "test")) == f"XQ1 c b e sub {KIT_MODELS[model]} Nx={nx}{length_model}"
+    assert device_line(spice.text(unit, "test")) == f"XQ1 c b e sub {KIT_MODELS[model]} Nx={nx}{length_parameter}"
 
 
 def test_pcell_emitter_windows_are_the_sizes_that_the_kit_lvs_derives():
