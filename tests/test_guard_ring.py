@@ -1,5 +1,7 @@
 """Validation and contacts of the GuardRing description."""
 
+from dataclasses import replace
+
 import pytest
 
 from quadbias.primitives import GuardRing
@@ -95,9 +97,9 @@ def test_ringed_mos_validates_its_ring_on_construction():
 
 
 @pytest.mark.parametrize("kind, length, sides, widest, rule", [
-    ("nmos", 0.45, 1, 38.745, "LU.b"),
-    ("nmos", 0.45, 2, 38.715, "LU.b"),
-    ("pmos", 0.40, 1, 38.22, "LU.a"),
+    ("nmos", 0.45, 1, 38.78, "LU.b"),
+    ("nmos", 0.45, 2, 38.78, "LU.b"),
+    ("pmos", 0.40, 1, 38.78, "LU.a"),
 ])
 def test_ringed_device_within_latch_up_distance_of_its_ring(kind, length, sides, widest, rule):
     from quadbias.blocks import RingedMos
@@ -106,6 +108,17 @@ def test_ringed_device_within_latch_up_distance_of_its_ring(kind, length, sides,
     assert RingedMos(Mos(kind, widest, length, 200, sides)).device.finger_width == widest
     with pytest.raises(ValueError, match=rf"from the guard ring, over 20\.0 um \({rule}\)"):
         RingedMos(Mos(kind, round(widest + 0.005, 3), length, 200, sides))
+
+
+def test_widest_ringed_device_of_the_sweep_sits_at_the_latch_up_edge():
+    from quadbias import catalogue
+    from quadbias.blocks import RingedMos
+
+    widest = [cell for cell in catalogue.size_sweep() if isinstance(cell, RingedMos) and cell.device.finger_width > 38]
+    assert len(widest) == 1
+    device = widest[0].device
+    with pytest.raises(ValueError, match=r"from the guard ring, over 20\.0 um \(LU\.b\)"):
+        RingedMos(replace(device, finger_width=round(device.finger_width + 0.005, 3)), widest[0].ring_width)
 
 
 def test_ringed_names_carry_the_ring_width():

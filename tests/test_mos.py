@@ -1,7 +1,10 @@
 """Validation and naming of the Mos description."""
 
+from dataclasses import replace
+
 import pytest
 
+from quadbias import catalogue
 from quadbias.primitives import Mos
 
 
@@ -89,14 +92,22 @@ def test_lower_gate_head_is_placed_from_the_strips_it_clears(width):
 
 @pytest.mark.parametrize("kind, length, sides, widest, rule", [
     ("nmos", 0.45, 1, 19.39, "LU.b"),
-    ("nmos", 0.45, 2, 19.34, "LU.b"),
-    ("pmos", 0.40, 1, 19.11, "LU.a"),
-    ("pmos", 0.40, 2, 19.11, "LU.a"),
+    ("nmos", 0.45, 2, 19.39, "LU.b"),
+    ("pmos", 0.40, 1, 19.39, "LU.a"),
+    ("pmos", 0.40, 2, 19.39, "LU.a"),
 ])
 def test_body_tie_within_latch_up_distance(kind, length, sides, widest, rule):
     assert Mos(kind, widest, length, 2, sides, True).finger_width == widest
     with pytest.raises(ValueError, match=rf"20\.005 um from its body tie, over 20\.0 um \({rule}\)"):
         Mos(kind, round(widest + 0.005, 3), length, 2, sides, True)
+
+
+def test_widest_tied_devices_of_the_sweep_sit_at_the_latch_up_edge():
+    widest = [cell for cell in catalogue.size_sweep() if isinstance(cell, Mos) and cell.finger_width > 19]
+    assert sorted((cell.kind, cell.gate_sides) for cell in widest) == [("nmos", 1), ("nmos", 2), ("pmos", 1)]
+    for device in widest:
+        with pytest.raises(ValueError, match=r"20\.005 um from its body tie"):
+            replace(device, finger_width=round(device.finger_width + 0.005, 3))
 
 
 def test_wide_device_without_tie_is_accepted():

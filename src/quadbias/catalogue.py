@@ -64,8 +64,8 @@ def size_sweep() -> list:
         Mos("nmos", 0.625, 0.62, 4, body_tie=True),
         Mos("pmos", 3.995, 1.01, 7, body_tie=True),
         Mos("nmos", 19.39, 0.45, 2, body_tie=True),
-        Mos("nmos", 19.34, 0.45, 1, gate_sides=2, body_tie=True),
-        Mos("pmos", 19.11, 0.40, 2, body_tie=True),
+        Mos("nmos", 19.39, 0.45, 1, gate_sides=2, body_tie=True),
+        Mos("pmos", 19.39, 0.40, 2, body_tie=True),
     ]
     ringed = [
         RingedMos(Mos("nmos", 4.055, 1.745, 6, gate_sides=2), 0.765),
@@ -79,7 +79,7 @@ def size_sweep() -> list:
         RingedMos(Mos("nmos", 1.0, 0.45, 4), 0.90),
         RingedMos(Mos("pmos", 1.0, 0.45, 4), 2.0),
         RingedMos(Mos("pmos", 25.0, 0.40, 2)),
-        RingedMos(Mos("nmos", 38.745, 0.45, 50)),
+        RingedMos(Mos("nmos", 38.78, 0.45, 50)),
     ]
     rings = [
         GuardRing(0.5, 0.5, "ptap"),

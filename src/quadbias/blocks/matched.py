@@ -341,13 +341,16 @@ class MatchedRows(Cell):
     @property
     def opening(self) -> Box:
         clearance = max(to_nm(rule("TGO.b")), to_nm(rule("M1.b")), to_nm(rule("Gat.d")))
-        if unit_kind(self.unit) == "npn":
+        boxes = [box for _, box, _ in self._wires()] + [box for _, box in self._extra_shapes()]
+        if unit_kind(self.unit) == "mos":
+            # Each unit keeps its own rules to the ring, which may be wider than 0.3 um (M1.e).
+            keep_out = self.unit.tap_keep_out(to_nm(rule("M1.e")))
+            units = [instance.place(keep_out) for instance in self._unit_instances()]
+        else:
             # The kit npn's outline is its pSD, which the ring's own pSD must clear by pSD.b.
             clearance = max(clearance, to_nm(rule("pSD.b") + rule("pSD.c1")))
-        boxes = [instance.place(self._unit_box()) for instance in self._unit_instances()]
-        boxes += [box for _, box, _ in self._wires()]
-        boxes += [box for _, box in self._extra_shapes()]
-        return bounding(boxes).grown(clearance)
+            units = [instance.place(self.unit.outline()).grown(clearance) for instance in self._unit_instances()]
+        return bounding(units + [box.grown(clearance) for box in boxes])
 
     def ring(self) -> GuardRing:
         box = self.opening

@@ -50,9 +50,8 @@ class RingedMos(Cell):
 
     @property
     def opening(self) -> Box:
-        """The box inside the ring, clear of the device's ThickGateOx (TGO.b), Metal1 (M1.b) and GatPoly (Gat.d)."""
-        clearance = max(to_nm(rule("TGO.b")), to_nm(rule("M1.b")), to_nm(rule("Gat.d")))
-        return self.device.keep_out().grown(clearance)
+        """The box inside the ring, with M1.e from the device's Metal1, since a ring may be wider than 0.3 um."""
+        return self.device.tap_keep_out(to_nm(rule("M1.e")))
 
     def ring(self) -> GuardRing:
         box = self.opening

@@ -11,7 +11,7 @@ stripe under the device; a device inside a guard ring goes without.
 from dataclasses import dataclass
 
 from ..cell import Cell, Device, Pin
-from ..geometry import Box, name_text, on_grid, on_nm, snap_down, snap_up, spread, to_nm, um_text
+from ..geometry import Box, bounding, name_text, on_grid, on_nm, snap_down, snap_up, spread, to_nm, um_text
 from ..tech import kit as kit_table
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import rule
@@ -246,9 +246,9 @@ class Mos(Cell):
             shapes.append((tech.METAL1, strap))
         shapes.append((tech.METAL2, self.source_bus()))
         shapes.append((tech.METAL2, self.drain_bus()))
-        shapes.append((tech.THICKGATEOX, self.activ.grown(to_nm(rule("TGO.c")))))
+        shapes.append((tech.THICKGATEOX, self.thick_oxide()))
         if self.kind == "pmos":
-            shapes.append((tech.PSD, self.activ.grown(to_nm(rule("pSD.i1")))))
+            shapes.append((tech.PSD, self.implant()))
             shapes.append((tech.NWELL, self.activ.grown(to_nm(rule("NW.c1")))))
         if self.body_tie:
             shapes += self._tie_shapes()
@@ -264,11 +264,10 @@ class Mos(Cell):
         return pins
 
     def tie(self) -> Box:
-        """Tap stripe under the device, clear of its ThickGateOx (TGO.b) and Metal1 (M1.b)."""
-        keep_out = self.keep_out()
-        clearance = max(to_nm(rule("TGO.b")), to_nm(rule("M1.b")))
+        """Tap stripe under the device, as near as `tap_keep_out` lets it come."""
         height = to_nm(rule("Cnt.a") + 2 * rule("Cnt.c"))
-        top = keep_out.bottom - clearance
+        # The stripe is no wider than the 0.3 um beyond which M1.e would apply.
+        top = self.tap_keep_out(to_nm(rule("M1.b"))).bottom
         return Box(self.activ.left, top - height, self.activ.right, top)
 
     def _tie_shapes(self) -> list:
@@ -286,13 +285,55 @@ class Mos(Cell):
             shapes.append((tech.NWELL, well))
         return shapes
 
+    def thick_oxide(self) -> Box:
+        """ThickGateOx by TGO.c beyond the gates where they cross the Activ, and by TGO.a at the Activ ends.
+
+        The gates' sides lie an end column inside the Activ ends, so TGO.c
+        reaches past those ends only by what the column leaves of it.
+        """
+        ends = max(to_nm(rule("TGO.a")), to_nm(rule("TGO.c")) - self._end_column)
+        sides = to_nm(rule("TGO.c"))
+        activ = self.activ
+        return Box(activ.left - ends, activ.bottom - sides, activ.right + ends, activ.top + sides)
+
+    def implant(self) -> Box:
+        """The pmos's pSD, enclosing its gates by pSD.i1."""
+        return self.activ.grown(to_nm(rule("pSD.i1")))
+
+    def gates(self) -> Box:
+        """The box of the gates over the Activ."""
+        return Box(self.gate_left(0), 0, self.gate_left(self.fingers - 1) + self._l, self._w)
+
     def keep_out(self) -> Box:
-        """Everything drawn but Metal2, which may cross a ring."""
-        box = self.activ.grown(to_nm(rule("TGO.c")))
-        if self.kind == "pmos":
-            box = box.union(self.activ.grown(to_nm(rule("NW.c1"))))
+        """Everything drawn but Metal2, which may cross a ring, and the pmos's pSD and NWell.
+
+        A tap clears the pSD by its own rule in `tap_keep_out`, and its NWell joins the pmos's.
+        """
+        box = self.thick_oxide()
         for finger in range(self.fingers):
             box = box.union(self._poly(finger))
         for _, strap in self._gate_heads():
             box = box.union(strap)
         return box
+
+    def tap_keep_out(self, metal1_space: int) -> Box:
+        """The box that a tap's Activ and Metal1 stay out of, each of the device's layers at its own rule.
+
+        The tap's Metal1 keeps metal1_space (M1.b, or M1.e for a tap wider
+        than 0.3 um) from the device's. A pmos's NWell is left out, since the
+        ntap's own NWell joins it. A ptap's pSD reaches pSD.c1 past its Activ,
+        so it is spaced by that much more from the nmos's N+ Activ and gates.
+        """
+        boxes = [self.thick_oxide().grown(to_nm(rule("TGO.b"))), self.activ.grown(to_nm(rule("Act.b")))]
+        boxes += [self._poly(finger).grown(to_nm(rule("Gat.d"))) for finger in range(self.fingers)]
+        boxes += [self._strip(column).grown(metal1_space) for column in range(self.fingers + 1)]
+        for contacts, strap in self._gate_heads():
+            boxes.append(strap.grown(metal1_space))
+            boxes += [contact.grown(to_nm(rule("Cnt.e"))) for contact in contacts]
+        if self.kind == "pmos":
+            boxes.append(self.implant().grown(to_nm(rule("pSD.d1"))))
+        else:
+            reach = to_nm(rule("pSD.c1"))
+            boxes.append(self.activ.grown(to_nm(rule("pSD.d")) + reach))
+            boxes.append(self.gates().grown(to_nm(rule("pSD.j1")) + reach))
+        return bounding(boxes)
