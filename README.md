@@ -99,16 +99,16 @@ The Makefile builds `.venv` with `python3`. Another Python runs the same way wit
 
 ## The mirror bench
 
-`benches/mirror.sp` drives the input of the 1:4 mirror with 20 uA and holds its output drain at the input's drain voltage, and prints the copy error in percent. Sign-off holds it within 2 percent at every corner (`mirror_copy`) and within 5 percent in each of 16 mismatch samples at tt (`mirror_copy_mismatch`). The sign-off run of `make test` at commit f1033e5 gave the following on the extracted netlist, and later runs gave the same.
+`benches/mirror.sp` drives the input of the 1:4 mirror with 20 uA and holds its output drain at the input's drain voltage, and prints the copy error in percent. Sign-off holds it within 2 percent at every corner (`mirror_copy`) and within 5 percent in each of 16 mismatch samples at tt (`mirror_copy_mismatch`). The sign-off run of `make test` at commit 669ab51 gave the following on the extracted netlist.
 
 | corner | copy error |
 |---|---|
-| tt | 1.4e-10 % |
-| slow_hot | 1.2e-10 % |
-| fast_cold | 1.1e-10 % |
-| tt, worst of 16 mismatch samples | 2.38 % (sample 5) |
+| tt | 1.7e-10 % |
+| slow_hot | 9.4e-11 % |
+| fast_cold | 6.8e-11 % |
+| tt, worst of 16 mismatch samples | 3.03 % (sample 11) |
 
-Without mismatch the ratio is exactly four, so the 2 percent row only catches a wiring or ratio fault, and the mismatch row carries the real margin. `tests/test_mirror_bench.py` runs the same deck once in plain ngspice at tt and compares the printed ratio with the unit count ratio.
+Without mismatch the ratio is exactly four, so the 2 percent row only catches a wiring or ratio fault, and the mismatch row carries the real margin. From commit f1033e5 up to 669ab51 the worst sample was 2.38 % (sample 5). At 669ab51 the ring came 0.14 um narrower, and Magic now extracts the same fingers in another order, so each sample's random draws fall on other fingers. `tests/test_mirror_bench.py` runs the same deck once in plain ngspice at tt and compares the printed ratio with the unit count ratio.
 
 ## Running it
 
