@@ -5,6 +5,7 @@ from pathlib import Path
 
 from quadbias import catalogue
 from quadbias.blocks import HbtArray, Mirror, Pair, RingedMos
+from quadbias.checks import matching
 from quadbias.primitives import GuardRing, ResistorString
 
 ROOT = Path(__file__).parents[1]
@@ -27,3 +28,15 @@ def test_every_ringed_cell_has_its_constraints():
     ringed = {cell.name for cell in catalogue.cells() if isinstance(cell, kinds)}
     files = {path.stem for path in (ROOT / "constraints").glob("*.toml")}
     assert ringed == files
+
+
+def test_every_cell_with_dummies_states_its_count():
+    entry_kinds = {Pair: "pairs", Mirror: "mirrors", HbtArray: "arrays", ResistorString: "strings"}
+    for cell in catalogue.cells():
+        kind = entry_kinds.get(type(cell))
+        if kind is None:
+            continue
+        constraints = matching.load_constraints(ROOT / "constraints" / f"{cell.name}.toml")
+        entries = getattr(constraints, kind)
+        assert entries, f"{cell.name} has no [[{kind[:-1]}]] entry"
+        assert [entry.dummies for entry in entries] == [cell.dummies] * len(entries), cell.name

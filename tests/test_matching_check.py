@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 from dataclasses import dataclass, field, replace
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -207,17 +208,18 @@ def write_gds(directory: Path, drawing: Drawing, cell: str) -> Path:
     return path
 
 
-def pair_text(cell="pair_example", devices=("d1", "d2"), rail="b", margin="0.5", name="input") -> str:
+def pair_text(cell="pair_example", devices=("d1", "d2"), rail="b", margin="0.5", name="input",
+              dummies="1") -> str:
     names = ", ".join(f'"{each}"' for each in devices)
     return (f'cell = "{cell}"\n\n[[pair]]\nname = "{name}"\ndevices = [{names}]\n'
-            f'rail = "{rail}"\nmargin_um = {margin}\n')
+            f'rail = "{rail}"\ndummies = {dummies}\nmargin_um = {margin}\n')
 
 
 def mirror_text(cell="mirror_example", groups=("in", "out1", "out2"), rail="b", tolerance="0.005",
-                name="mirror") -> str:
+                name="mirror", dummies="1") -> str:
     names = ", ".join(f'"{each}"' for each in groups)
     return (f'cell = "{cell}"\n\n[[mirror]]\nname = "{name}"\ngroups = [{names}]\n'
-            f'rail = "{rail}"\ntolerance_um = {tolerance}\n')
+            f'rail = "{rail}"\ndummies = {dummies}\ntolerance_um = {tolerance}\n')
 
 
 def check(directory: Path, drawing: Drawing, text: str) -> dict:
@@ -440,6 +442,18 @@ def test_dummy_of_another_size_fails(tmp_path):
     assert_fails(outcome, "pair dummy", "at its right end", "width 0.8 um", "has width 1 um")
 
 
+@pytest.mark.parametrize("width", [800, 1200])
+def test_dummy_message_gives_the_drawn_gate_length(tmp_path, width):
+    units = pair_units()
+    units[-1] = replace(units[-1], width=width)
+    outcome = check_pair(tmp_path, Drawing(units))["dummies"]
+    assert_fails(outcome, "pair dummy")
+    widths = [float(value) for value in re.findall(r"width (-?[0-9.]+) um", outcome.detail)]
+    lengths = [float(value) for value in re.findall(r"length (-?[0-9.]+) um", outcome.detail)]
+    assert widths == [width / 1000, WIDTH / 1000]
+    assert lengths == [GATE_LENGTH / 1000, GATE_LENGTH / 1000]
+
+
 def test_dummy_floating_is_no_dummy(tmp_path):
     units = pair_units()
     units[0] = replace(units[0], gate=None, source=None, drain=None)
@@ -461,6 +475,48 @@ def test_distant_dummy_does_not_stand_in_for_a_missing_end_dummy(tmp_path):
     units[-1] = replace(units[-1], x=units[-1].x + 10 * PITCH)
     outcome = check_pair(tmp_path, Drawing(units))["dummies"]
     assert_fails(outcome, "pair dummy", "at its right end")
+
+
+# polygon moments
+
+class Outline:
+    """A polygon that gives its points in the order written; klayout's own polygons always run clockwise."""
+
+    def __init__(self, hull, holes=()):
+        self.hull = [db.Point(*point) for point in hull]
+        self.openings = [[db.Point(*point) for point in hole] for hole in holes]
+
+    def each_point_hull(self):
+        return iter(self.hull)
+
+    def holes(self):
+        return len(self.openings)
+
+    def each_point_hole(self, index):
+        return iter(self.openings[index])
+
+
+L_SHAPE = [(0, 0), (300, 0), (300, 100), (100, 100), (100, 200), (0, 200)]
+SQUARE_HOLE = [(20, 20), (60, 20), (60, 60), (20, 60)]
+
+
+@pytest.mark.parametrize("holes", [(), (SQUARE_HOLE,)], ids=["solid", "holed"])
+@pytest.mark.parametrize("hull_order, hole_order", [(1, 1), (1, -1), (-1, 1), (-1, -1)],
+                         ids=["both anticlockwise", "hole clockwise", "hull clockwise", "both clockwise"])
+def test_polygon_moments_do_not_depend_on_the_orientation(holes, hull_order, hole_order):
+    # The L of a 300 by 100 and a 100 by 100 rectangle, less a 40 by 40 hole centred on (40, 40).
+    outline = Outline(L_SHAPE[::hull_order], [hole[::hole_order] for hole in holes])
+    twice_area, moment_x, moment_y = matching._polygon_moments(outline)
+    parts = [(30000, 150, 50), (10000, 50, 150)] + [(-1600, 40, 40)] * len(holes)
+    area = sum(part for part, _, _ in parts)
+    assert twice_area == 2 * area > 0
+    assert Fraction(moment_x, 3 * twice_area) == Fraction(sum(part * x for part, x, _ in parts), area)
+    assert Fraction(moment_y, 3 * twice_area) == Fraction(sum(part * y for part, _, y in parts), area)
+
+    polygon = db.Polygon([db.Point(*point) for point in L_SHAPE])
+    for hole in holes:
+        polygon.insert_hole([db.Point(*point) for point in hole])
+    assert matching._polygon_moments(polygon) == (twice_area, moment_x, moment_y)
 
 
 # centroid

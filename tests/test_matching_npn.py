@@ -43,16 +43,16 @@ class SwappedArray(HbtArray):
         return rows
 
 
-def pair_text(cell: str, devices=("c1", "c2"), rail="sub", margin="4.0", name="input") -> str:
+def pair_text(cell: str, devices=("c1", "c2"), rail="sub", margin="4.0", name="input", dummies="1") -> str:
     names = ", ".join(f'"{each}"' for each in devices)
     return (f'cell = "{cell}"\n\n[[pair]]\nname = "{name}"\ndevices = [{names}]\n'
-            f'rail = "{rail}"\nmargin_um = {margin}\n')
+            f'rail = "{rail}"\ndummies = {dummies}\nmargin_um = {margin}\n')
 
 
-def array_text(cell: str, groups=("e1", "e2"), rail="sub", tolerance="0.005", name="ratio") -> str:
+def array_text(cell: str, groups=("e1", "e2"), rail="sub", tolerance="0.005", name="ratio", dummies="1") -> str:
     names = ", ".join(f'"{each}"' for each in groups)
     return (f'cell = "{cell}"\n\n[[array]]\nname = "{name}"\ngroups = [{names}]\n'
-            f'rail = "{rail}"\ntolerance_um = {tolerance}\n')
+            f'rail = "{rail}"\ndummies = {dummies}\ntolerance_um = {tolerance}\n')
 
 
 def build(directory: Path, cell, edit=None) -> Path:
@@ -370,7 +370,7 @@ ARRAY = array_text("hbt_example")
     (ARRAY + "rows = 2\n", "array[0]: unknown keys rows"),
     (ARRAY.replace("tolerance_um = 0.005\n", ""), "array[0]: missing keys tolerance_um"),
     (ARRAY.replace('name = "ratio"\n', ""), "array[0]: missing keys name"),
-    (array_text("hbt_example", groups=("e1",)), "array[0].groups"),
+    (array_text("hbt_example", groups=()), "array[0].groups"),
     (array_text("hbt_example", groups=("e1", "e1")), "names a net twice"),
     (array_text("hbt_example", groups=("e1", "")), "array[0].groups"),
     (ARRAY.replace('groups = ["e1", "e2"]', 'groups = "e1"'), "array[0].groups"),

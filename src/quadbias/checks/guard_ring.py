@@ -18,9 +18,9 @@ import klayout.db as db
 from ..tech import sg13g2 as tech
 
 KINDS = ("ptap", "ntap")
-TOP_KEYS = {"cell", "guard_ring", "pair", "mirror", "array"}
+TOP_KEYS = {"cell", "guard_ring", "pair", "mirror", "array", "string"}
 # entries of the matching checks, which read them on their own
-MATCHING_KEYS = ("pair", "mirror", "array")
+MATCHING_KEYS = ("pair", "mirror", "array", "string")
 RING_KEYS = {"net", "kind", "encloses", "max_contact_gap_um"}
 
 

@@ -1,10 +1,11 @@
-"""Matching checks on the built GDS against the [[pair]], [[mirror]] and [[array]] entries of `constraints/<cell>.toml`.
+"""Matching checks on the built GDS against the [[pair]], [[mirror]], [[array]] and [[string]] entries of `constraints/<cell>.toml`.
 
 Like the guard-ring check, these read only the layout file and the constraints
-file. A device is a gate or a kit npn of the flattened layout, nets are traced
-from diffusion, GatPoly and the npn's base and emitter windows through the
-contacts and vias up to Metal4, and only the labels of the top cell name them,
-so the port labels of a unit cell name nothing at the top level.
+file. A device is a gate, a kit npn or a kit poly resistor body of the
+flattened layout, nets are traced from diffusion, GatPoly and the npn's base
+and emitter windows through the contacts and vias up to Metal4, and only the
+labels of the top cell name them, so the port labels of a unit cell name
+nothing at the top level.
 """
 
 import math
@@ -17,8 +18,10 @@ import klayout.db as db
 from ..tech import sg13g2 as tech
 from .guard_ring import InputError, read_file, table_entry, text_value
 
-PAIR_KEYS = {"name", "devices", "rail", "margin_um"}
-GROUP_KEYS = {"name", "groups", "rail", "tolerance_um"}
+PAIR_KEYS = {"name", "devices", "rail", "dummies", "margin_um"}
+GROUP_KEYS = {"name", "groups", "rail", "dummies", "tolerance_um"}
+# A string without dummies has no rail, so its entry names none.
+STRING_KEYS = {"name", "ends", "dummies"}
 
 # kit layers from which the kit's LVS derives an npn13G2 or npn13G2V
 ACTIV_MASK = tech.Layer("Activ.mask", 1, 20)
@@ -27,6 +30,19 @@ TRANS = tech.Layer("TRANS", 26, 0)
 EMWIND = tech.Layer("EmWind", 33, 0)
 EMWIHV = tech.Layer("EmWiHV", 156, 0)
 
+# further kit layers from which the kit's LVS derives an rppd or rsil body, or which exclude one
+NSD = tech.Layer("nSD", 7, 0)
+IND = tech.Layer("IND", 27, 0)
+IND_PIN = tech.Layer("IND.pin", 27, 2)
+NBULAY = tech.Layer("nBuLay", 32, 0)
+SUBSTRATE = tech.Layer("Substrate", 40, 0)
+PWELL_BLOCK = tech.Layer("PWell.block", 46, 21)
+RECOG_ESD = tech.Layer("Recog.esd", 99, 30)
+RECOG_DIODE = tech.Layer("Recog.diode", 99, 31)
+RESISTOR_EXCLUDED = (tech.ACTIV, PWELL_BLOCK, NSD_BLOCK, NBULAY, tech.THICKGATEOX, TRANS, EMWIND, EMWIHV, ACTIV_MASK,
+                     RECOG_DIODE, RECOG_ESD, IND, IND_PIN, SUBSTRATE)
+RESISTOR_KINDS = ("rppd", "rsil")
+
 LABEL_LAYERS = {
     tech.METAL1: (tech.METAL1_TEXT, tech.METAL1_PIN),
     tech.METAL2: (tech.METAL2_TEXT, tech.METAL2_PIN),
@@ -34,12 +50,15 @@ LABEL_LAYERS = {
     tech.METAL4: (tech.METAL4_TEXT, tech.METAL4_PIN),
 }
 LAYER_NAMES = {(value.layer, value.datatype): value.name
-               for value in [*vars(tech).values(), ACTIV_MASK, NSD_BLOCK, TRANS, EMWIND, EMWIHV]
+               for value in [*vars(tech).values(), ACTIV_MASK, NSD_BLOCK, TRANS, EMWIND, EMWIHV, *RESISTOR_EXCLUDED]
                if isinstance(value, tech.Layer)}
 
 # The control terminal first, then the terminals whose nets name a device in an entry.
-TERMINALS = {"mos": ("gate", "diffusion"), "npn": ("base", "collector", "emitter")}
-NAMING_TERMINALS = {"mos": ("diffusion",), "npn": ("collector", "emitter")}
+TERMINALS = {"mos": ("gate", "diffusion"), "npn": ("base", "collector", "emitter"),
+             "rppd": ("end",), "rsil": ("end",)}
+NAMING_TERMINALS = {"mos": ("diffusion",), "npn": ("collector", "emitter"), "rppd": ("end",), "rsil": ("end",)}
+PARTS = {"mos": "gates", "npn": "emitters", "rppd": "bodies", "rsil": "bodies"}
+ORDINALS = ("outermost", "second", "third", "fourth", "fifth", "sixth", "seventh", "eighth", "ninth", "tenth")
 
 
 @dataclass(frozen=True)
@@ -47,6 +66,7 @@ class PairRequirement:
     name: str
     devices: tuple
     rail: str
+    dummies: int
     margin_um: float
 
 
@@ -56,7 +76,17 @@ class GroupRequirement:
     name: str
     groups: tuple
     rail: str
+    dummies: int
     tolerance_um: float
+
+
+@dataclass(frozen=True)
+class StringRequirement:
+    """A [[string]] entry: a row of resistor bodies joined from one end net to the other, `rail` None without dummies."""
+    name: str
+    ends: tuple
+    rail: str
+    dummies: int
 
 
 @dataclass(frozen=True)
@@ -65,6 +95,7 @@ class Constraints:
     pairs: tuple
     mirrors: tuple
     arrays: tuple
+    strings: tuple
 
 
 @dataclass(frozen=True)
@@ -90,10 +121,17 @@ def _length(value, where: str) -> float:
     return float(value)
 
 
-def _nets(value, where: str, exactly=None) -> tuple:
-    wanted = f"exactly {exactly}" if exactly else "at least 2"
-    if not isinstance(value, list) or len(value) < 2 or (exactly and len(value) != exactly):
-        raise InputError(f"{where}: {value!r} is not a list of {wanted} nets")
+def _count(value, where: str) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise InputError(f"{where}: {value!r} is not a whole number of dummies of 0 or more")
+    return value
+
+
+def _nets(value, where: str, exactly=None, least=2) -> tuple:
+    wanted = f"exactly {exactly}" if exactly else f"at least {least}"
+    noun = "net" if (exactly or least) == 1 else "nets"
+    if not isinstance(value, list) or len(value) < least or (exactly and len(value) != exactly):
+        raise InputError(f"{where}: {value!r} is not a list of {wanted} {noun}")
     nets = tuple(text_value(net, where) for net in value)
     if len(set(nets)) != len(nets):
         raise InputError(f"{where}: {value!r} names a net twice")
@@ -111,14 +149,37 @@ def _pair(entry, where: str) -> PairRequirement:
     entry = table_entry(entry, PAIR_KEYS, where)
     devices = _nets(entry["devices"], f"{where}.devices", exactly=2)
     return PairRequirement(text_value(entry["name"], f"{where}.name"), devices, _rail(entry, devices, where),
+                           _count(entry["dummies"], f"{where}.dummies"),
                            _length(entry["margin_um"], f"{where}.margin_um"))
 
 
-def _group_entry(entry, where: str) -> GroupRequirement:
+def _group_entry(entry, where: str, least: int) -> GroupRequirement:
     entry = table_entry(entry, GROUP_KEYS, where)
-    groups = _nets(entry["groups"], f"{where}.groups")
+    groups = _nets(entry["groups"], f"{where}.groups", least=least)
     return GroupRequirement(text_value(entry["name"], f"{where}.name"), groups, _rail(entry, groups, where),
+                            _count(entry["dummies"], f"{where}.dummies"),
                             _length(entry["tolerance_um"], f"{where}.tolerance_um"))
+
+
+def _mirror(entry, where: str) -> GroupRequirement:
+    return _group_entry(entry, where, least=2)
+
+
+def _array(entry, where: str) -> GroupRequirement:
+    # An array of one group, such as the LNA's input device, still has its end dummies checked.
+    return _group_entry(entry, where, least=1)
+
+
+def _string(entry, where: str) -> StringRequirement:
+    stated = entry.get("dummies") if isinstance(entry, dict) else None
+    no_dummies = isinstance(stated, int) and not isinstance(stated, bool) and stated == 0
+    if no_dummies and "rail" in entry:
+        raise InputError(f"{where}.rail: a string with no dummies has no rail")
+    entry = table_entry(entry, STRING_KEYS if no_dummies else STRING_KEYS | {"rail"}, where)
+    ends = _nets(entry["ends"], f"{where}.ends", exactly=2)
+    dummies = _count(entry["dummies"], f"{where}.dummies")
+    rail = None if no_dummies else _rail(entry, ends, where)
+    return StringRequirement(text_value(entry["name"], f"{where}.name"), ends, rail, dummies)
 
 
 def _entries(data: dict, key: str, parse) -> tuple:
@@ -139,26 +200,30 @@ def load_constraints(path: Path) -> Constraints:
     data, cell = read_file(path)
 
     pairs = _entries(data, "pair", _pair)
-    mirrors = _entries(data, "mirror", _group_entry)
-    arrays = _entries(data, "array", _group_entry)
+    mirrors = _entries(data, "mirror", _mirror)
+    arrays = _entries(data, "array", _array)
+    strings = _entries(data, "string", _string)
     rings = data.get("guard_ring")
-    if not pairs and not mirrors and not arrays and not (isinstance(rings, list) and rings):
+    if not pairs and not mirrors and not arrays and not strings and not (isinstance(rings, list) and rings):
         raise InputError("no [[guard_ring]], [[pair]] or [[mirror]] entry")
-    return Constraints(cell, pairs, mirrors, arrays)
+    return Constraints(cell, pairs, mirrors, arrays, strings)
 
 
 # layout
 
 @dataclass(frozen=True, eq=False)
 class Device:
-    """One gate or one kit npn of the flattened layout, in database units.
+    """One gate, one kit npn or one kit poly resistor body of the flattened layout, in database units.
 
     An npn is the kit's device marker (TRANS) with the emitter windows inside
     it, so that a unit of several emitters is one device. Its box, area and
     moments are those of its emitter windows, as a gate's are those of the
-    gate. `size` holds the gate's width and length, or the width and length of
-    each emitter window. `terminals` holds (terminal, net) in the order of
-    TERMINALS, one entry for each distinct net of a terminal.
+    gate and a resistor's those of its body. `kind` is mos, npn or the
+    resistor's model. `size` holds the gate's or the body's width and length,
+    or the width and length of each emitter window. `terminals` holds
+    (terminal, net) in the order of TERMINALS, one entry for each distinct net
+    of a terminal. Devices of one kind with the same `unit` are one drawn unit:
+    the gates on one Activ island, or an npn or resistor on its own.
 
     `twice_area` and the moments are whole numbers, so that centroids come
     out exact: the centroid is (moment_x, moment_y) / (3 * twice_area).
@@ -170,6 +235,7 @@ class Device:
     moment_y: int
     size: tuple
     terminals: tuple
+    unit: int
 
     @property
     def centre(self) -> tuple:
@@ -212,7 +278,7 @@ class Extraction:
                 return f"it has no {terminal}"
             for net in nets:
                 if rail not in self.names_of(net):
-                    article = "a" if terminal == "diffusion" else "its"
+                    article = {"diffusion": "a", "end": "an"}.get(terminal, "its")
                     return f"{article} {terminal} is on {_net_text(self, net)}"
         return None
 
@@ -270,17 +336,19 @@ def _terminals(pairs) -> tuple:
     return tuple(dict.fromkeys(pairs))
 
 
-def _mos_devices(l2n, gates, poly, diffusion) -> list:
+def _mos_devices(l2n, activ, gates, poly, diffusion) -> list:
     diffusion_edges = diffusion.edges()
     devices = []
-    for gate in gates.each():
-        sides = diffusion.interacting(db.Region(gate))
-        nets = [("diffusion", _net(l2n, diffusion, _inside_point(side))) for side in sides.each()]
-        twice_area, moment_x, moment_y = _polygon_moments(gate)
-        width = Fraction(round((db.Region(gate).edges() & diffusion_edges).length()), 2)
-        length = Fraction(twice_area, 2) / width if width else Fraction(0)
-        terminals = _terminals([("gate", _net(l2n, poly, _inside_point(gate)))] + nets)
-        devices.append(Device("mos", gate.bbox(), twice_area, moment_x, moment_y, ((width, length),), terminals))
+    for island, outline in enumerate(activ.merged().each()):
+        for gate in gates.interacting(db.Region(outline)).each():
+            sides = diffusion.interacting(db.Region(gate))
+            nets = [("diffusion", _net(l2n, diffusion, _inside_point(side))) for side in sides.each()]
+            twice_area, moment_x, moment_y = _polygon_moments(gate)
+            width = Fraction(round((db.Region(gate).edges() & diffusion_edges).length()), 2)
+            length = Fraction(twice_area, 2) / width if width else Fraction(0)
+            terminals = _terminals([("gate", _net(l2n, poly, _inside_point(gate)))] + nets)
+            devices.append(Device("mos", gate.bbox(), twice_area, moment_x, moment_y, ((width, length),), terminals,
+                                  island))
     return devices
 
 
@@ -291,7 +359,7 @@ def _npn_devices(l2n, markers, sources) -> list:
     marker gives the terminal the net of the conductor at that polygon.
     """
     devices = []
-    for marker in markers.each():
+    for index, marker in enumerate(markers.each()):
         inside = db.Region(marker)
         found = [(terminal, conductor, polygon) for terminal, conductor, polygons in sources
                  for polygon in polygons.interacting(inside).each()]
@@ -312,7 +380,22 @@ def _npn_devices(l2n, markers, sources) -> list:
         terminals = sorted(((terminal, _net(l2n, conductor, _inside_point(polygon))) for terminal, conductor, polygon
                             in found), key=lambda item: order.index(item[0]))
         devices.append(Device("npn", box, twice_area, moment_x, moment_y, tuple(sorted(sizes)),
-                              _terminals(terminals)))
+                              _terminals(terminals), index))
+    return devices
+
+
+def _resistor_devices(l2n, bodies: dict, poly) -> list:
+    """One device for each rppd or rsil body; its width is half the edge that it shares with its GatPoly heads."""
+    devices = []
+    for kind, region in bodies.items():
+        for body in region.each():
+            heads = poly.interacting(db.Region(body))
+            terminals = _terminals([("end", _net(l2n, poly, _inside_point(head))) for head in heads.each()])
+            twice_area, moment_x, moment_y = _polygon_moments(body)
+            width = Fraction(round((db.Region(body).edges() & heads.edges()).length()), 2)
+            length = Fraction(twice_area, 2) / width if width else Fraction(0)
+            devices.append(Device(kind, body.bbox(), twice_area, moment_x, moment_y, ((width, length),), terminals,
+                                  len(devices)))
     return devices
 
 
@@ -335,10 +418,22 @@ def extract(layout, top) -> Extraction:
     base = (((nsd_block - activ_mask) & high_speed) | ((activ_mask - activ - nsd_block) & high_voltage)) - windows
     collectors = (diffusion & markers).not_overlapping(windows | activ_mask | nsd_block)
 
+    # poly resistor bodies, derived as the kit's LVS derives them
+    # GatPoly under the resistor markers conducts nothing, so a body's two heads stay apart.
+    polyres, res, psd, salblock, nsd = (_region(layout, top, layer)
+                                        for layer in (tech.POLYRES, tech.RES, tech.PSD, tech.SALBLOCK, NSD))
+    excluded = db.Region()
+    for layer in RESISTOR_EXCLUDED:
+        excluded += _region(layout, top, layer)
+    marked = (polyres & _region(layout, top, tech.EXTBLOCK)).interacting(poly) - excluded
+    bodies = {"rppd": (marked & psd & salblock) - nsd - nsd_block,
+              "rsil": (marked & res) - (psd | salblock | nsd | nsd_block)}
+    poly_conductor = poly - (polyres | res)
+
     # connectivity
     # An EmWind emitter is contacted by the Metal1 over it, an EmWiHV emitter through the Activ under it.
     l2n = db.LayoutToNetlist(top.name, layout.dbu)
-    conductors = {"diffusion": diffusion, "poly": poly, "base": base, **emitters, **regions}
+    conductors = {"diffusion": diffusion, "poly": poly_conductor, "base": base, **emitters, **regions}
     for name, region in conductors.items():
         l2n.register(region, name)
         l2n.connect(region)
@@ -371,7 +466,8 @@ def extract(layout, top) -> Extraction:
     # devices
     sources = [("base", base, base), ("collector", diffusion, collectors)]
     sources += [("emitter", region, region) for region in emitters.values()]
-    devices = _mos_devices(l2n, gates, poly, diffusion) + _npn_devices(l2n, markers, sources)
+    devices = (_mos_devices(l2n, activ, gates, poly_conductor, diffusion) + _npn_devices(l2n, markers, sources)
+               + _resistor_devices(l2n, bodies, poly_conductor))
     devices.sort(key=lambda device: (device.centre[1], device.centre[0]))
     return Extraction(layout, top, devices, names, labels)
 
@@ -410,9 +506,10 @@ def _net_text(extraction, net) -> str:
 
 def _size_text(extraction, device) -> str:
     unit = extraction.unit
-    if device.kind == "mos":
+    if device.kind != "npn":
         (width, length), = device.size
-        return f"width {_um(width * unit)} um and length {_um(length * unit)} um"
+        model = f" in {device.kind}" if device.kind in RESISTOR_KINDS else ""
+        return f"width {_um(width * unit)} um and length {_um(length * unit)} um{model}"
     windows = [f"{_um(width * unit)} by {_um(length * unit)} um" for width, length in device.size]
     if len(set(windows)) == 1:
         plural = "s" if len(windows) != 1 else ""
@@ -483,45 +580,195 @@ def _centroid(devices) -> tuple:
             Fraction(sum(device.moment_y for device in devices), 3 * twice_area))
 
 
-def _end_fault(extraction, device, neighbour, member_net, rail: str, kind: str) -> str:
-    """Why the outermost device of a row is not a dummy beside the given group device, or None."""
-    where = f"the outermost device at {_at(extraction, device)}"
+@dataclass(frozen=True, eq=False)
+class Unit:
+    """The devices of one drawn unit in a row: the gates on one Activ island, or one npn or resistor body."""
+    devices: tuple
+
+    @property
+    def kind(self) -> str:
+        return self.devices[0].kind
+
+    @property
+    def centre(self) -> tuple:
+        return _centroid(self.devices)
+
+    @property
+    def signature(self) -> tuple:
+        return self.kind, tuple(sorted(device.size for device in self.devices))
+
+
+def _units(devices) -> list:
+    """The units of the devices, from the left."""
+    found = {}
+    for device in devices:
+        found.setdefault((device.kind, device.unit), []).append(device)
+    return sorted((Unit(tuple(members)) for members in found.values()), key=lambda unit: unit.centre[0])
+
+
+def _unit_size(extraction, unit) -> tuple:
+    """(preposition, text) of the unit's size, as in 'a dummy of width ...' and 'it has width ...'."""
+    if len(unit.devices) == 1:
+        [device] = unit.devices
+        return "with" if device.kind == "npn" else "of", _size_text(extraction, device)
+    sizes = list(dict.fromkeys(_size_text(extraction, device) for device in unit.devices))
+    if len(sizes) == 1:
+        return "with", f"{len(unit.devices)} gates of {sizes[0]}"
+    return "with", f"gates of {', '.join(sizes)}"
+
+
+def _place_text(extraction, unit, position: int) -> str:
+    """The unit by its place from the row end, the outermost first."""
+    if position == 0:
+        return f"the outermost device at {_at(extraction, unit)}"
+    ordinal = ORDINALS[position] if position < len(ORDINALS) else f"number {position + 1}"
+    return f"the {ordinal} device from that end at {_at(extraction, unit)}"
+
+
+def _dummies_text(count: int) -> str:
+    return f"{count} dummy" if count == 1 else f"{count} dummies"
+
+
+def _dummy_fault(extraction, where: str, unit, neighbour, labels: dict, rail: str, kind: str, beside: bool):
+    """Why the unit is not a dummy of the neighbouring matched unit's kind and size, or None."""
     article = "an" if kind[0] in "aeiou" else "a"
-    if device in member_net:
-        return f"{where} is one of the {member_net[device]} devices, not {article} {kind} dummy"
-    fault = extraction.dummy_fault(device, rail)
-    if fault is not None:
-        return f"{where} is no {kind} dummy, {fault}"
-    if (device.kind, device.size) != (neighbour.kind, neighbour.size):
-        preposition = "of" if device.kind == "mos" else "with"
-        return (f"{where} is {article} {kind} dummy {preposition} {_size_text(extraction, device)}, but the "
-                f"{member_net[neighbour]} device next to it has {_size_text(extraction, neighbour)}")
+    if unit in labels:
+        return f"{where} is one of the {labels[unit][0]}, not {article} {kind} dummy"
+    for device in unit.devices:
+        fault = extraction.dummy_fault(device, rail)
+        if fault is not None:
+            return f"{where} is no {kind} dummy, {fault}"
+    if unit.signature != neighbour.signature:
+        preposition, size = _unit_size(extraction, unit)
+        nearness = "next to it" if beside else "nearest to it"
+        return (f"{where} is {article} {kind} dummy {preposition} {size}, but the {labels[neighbour][1]} "
+                f"{nearness} has {_unit_size(extraction, neighbour)[1]}")
     return None
 
 
-def check_dummies(extraction, nets: tuple, rail: str, kind: str):
-    """(passed, detail) for the dummies on the rail at both ends of each row of the named devices."""
-    groups = _groups(extraction, nets, rail)
-    member_net = {device: net for net, members in zip(nets, groups) for device in members}
-    rows = _rows(member_net)
+def _end_fault(extraction, sequence: list, labels: dict, rail, kind: str, dummies: int):
+    """(shortfall, reason) when one end of a row, read from the outside in, does not hold the stated dummies
+    and then a matched unit, else None."""
+    neighbour = next(unit for unit in sequence if unit in labels)
+    for position, unit in enumerate(sequence[:dummies]):
+        where = _place_text(extraction, unit, position)
+        fault = _dummy_fault(extraction, where, unit, neighbour, labels, rail, kind, position == dummies - 1)
+        if fault is not None:
+            if dummies == 1:
+                return f"has no {kind} dummy on {rail}", fault
+            found = "none" if position == 0 else str(position)
+            return f"has {found} of its {dummies} {kind} dummies on {rail}", fault
+
+    unit = sequence[dummies]
+    if unit in labels:
+        return None
+    where = _place_text(extraction, unit, dummies)
+    shortfall = f"has more than its {_dummies_text(dummies)} on {rail}" if dummies else "has no matched device outermost"
+    if rail is not None and all(extraction.is_dummy(device, rail) for device in unit.devices):
+        article = "an" if kind[0] in "aeiou" else "a"
+        return shortfall, f"{where} is {article} {kind} dummy as well, where the matched devices should begin"
+    return shortfall, f"{where} is none of the matched devices"
+
+
+def _row_faults(extraction, labels: dict, in_row, rail, kind: str, dummies: int) -> tuple:
+    """(faults, rows) for the stated dummies at both ends of each row of the labelled devices.
+
+    `in_row(bottom, top)` gives the other devices that stand in a row beside
+    the matched ones. The count is of units, so that a dummy of two gate
+    fingers is one dummy.
+    """
+    rows = _rows(labels)
     unit = extraction.unit
     faults = []
     for number, (bottom, top, members) in enumerate(rows, 1):
-        tied = [device for device in extraction.devices if device not in member_net
-                and _overlap(bottom, top, device.box) and extraction.is_tied(device, rail)]
-        line = sorted(members + tied, key=lambda device: device.centre[0])
-        ordered = sorted(members, key=lambda device: device.centre[0])
-        for end, device, neighbour in (("left", line[0], ordered[0]), ("right", line[-1], ordered[-1])):
-            fault = _end_fault(extraction, device, neighbour, member_net, rail, kind)
+        line = _units(members + in_row(bottom, top))
+        unit_labels = {each: labels[device] for each in line for device in each.devices if device in labels}
+        for end, sequence in (("left", line), ("right", line[::-1])):
+            fault = _end_fault(extraction, sequence, unit_labels, rail, kind, dummies)
             if fault is not None:
-                parts = "emitters" if all(member.kind == "npn" for member in members) else "gates"
+                kinds = {member.kind for member in members}
+                parts = PARTS[kinds.pop()] if len(kinds) == 1 else "devices"
                 span = f"{parts} at y {_um(bottom * unit)} to {_um(top * unit)} um"
-                faults.append(f"row {number} of {len(rows)} ({span}) has no {kind} dummy on {rail} "
-                              f"at its {end} end: {fault}")
+                shortfall, reason = fault
+                faults.append(f"row {number} of {len(rows)} ({span}) {shortfall} at its {end} end: {reason}")
+    return faults, rows
+
+
+def _dummy_outcome(faults: list, rows: list, rail, dummies: int) -> tuple:
     if faults:
         return False, "; ".join(faults)
     plural = "s" if len(rows) != 1 else ""
-    return True, f"dummies on {rail} at both ends of {len(rows)} row{plural} of matched devices"
+    if dummies == 0:
+        return True, f"a matched device at both ends of {len(rows)} row{plural}, with no dummy as the entry states"
+    return True, (f"{_dummies_text(dummies)} on {rail} at both ends of {len(rows)} row{plural} "
+                  f"of matched devices")
+
+
+def check_dummies(extraction, nets: tuple, rail: str, kind: str, dummies: int):
+    """(passed, detail) for the stated number of dummies on the rail at both ends of each row of the named devices.
+
+    The row holds the named devices and every other device tied to the rail,
+    so that a device with no terminal on the rail belongs to some other structure.
+    """
+    groups = _groups(extraction, nets, rail)
+    labels = {device: (f"{net} devices", f"{net} device") for net, members in zip(nets, groups) for device in members}
+
+    def in_row(bottom, top):
+        return [device for device in extraction.devices if device not in labels
+                and _overlap(bottom, top, device.box) and extraction.is_tied(device, rail)]
+
+    faults, rows = _row_faults(extraction, labels, in_row, rail, kind, dummies)
+    return _dummy_outcome(faults, rows, rail, dummies)
+
+
+def _string_members(extraction, requirement: StringRequirement) -> list:
+    """The resistor bodies that join the entry's first end to its second through nets that no label names."""
+    first, last = requirement.ends
+    watched = {first, last} | ({requirement.rail} if requirement.rail else set())
+    for texts in sorted(extraction.names.values(), key=sorted):
+        shorted = sorted(texts & watched)
+        if len(shorted) > 1:
+            raise EntryError(f"{' and '.join(shorted)} are one net in the layout")
+
+    bodies = [device for device in extraction.devices if device.kind in RESISTOR_KINDS]
+    reached = {net for net, texts in extraction.names.items() if first in texts}
+    members = []
+    grown = True
+    while grown:
+        grown = False
+        for body in bodies:
+            ends = body.nets("end")
+            if body not in members and any(net in reached for net in ends):
+                members.append(body)
+                reached |= {net for net in ends if not extraction.names_of(net)}
+                grown = True
+
+    for net in (first, last):
+        if not any(net in extraction.names_of(end) for body in bodies for end in body.nets("end")):
+            unlabelled = "" if net in extraction.labels else ", and no label of the top cell names it"
+            raise EntryError(f"no rppd or rsil body has an end on net {net}{unlabelled}")
+    if not any(last in extraction.names_of(end) for body in members for end in body.nets("end")):
+        raise EntryError(f"no chain of rppd or rsil bodies through unnamed nets joins {first} to {last}")
+    return members
+
+
+def check_string_dummies(extraction, requirement: StringRequirement):
+    """(passed, detail) for the stated number of dummies on the rail at both ends of the string's row.
+
+    A string's row holds only its own bodies, so every rppd or rsil body in the
+    row counts, tied to the rail or not, and a string with no dummies still
+    fails when some body stands beyond its segments.
+    """
+    first, last = requirement.ends
+    labels = {body: (f"segments from {first} to {last}", f"segment from {first} to {last}")
+              for body in _string_members(extraction, requirement)}
+
+    def in_row(bottom, top):
+        return [device for device in extraction.devices if device not in labels
+                and device.kind in RESISTOR_KINDS and _overlap(bottom, top, device.box)]
+
+    faults, rows = _row_faults(extraction, labels, in_row, requirement.rail, "string", requirement.dummies)
+    return _dummy_outcome(faults, rows, requirement.rail, requirement.dummies)
 
 
 def check_symmetry(extraction, requirement: PairRequirement):
@@ -570,8 +817,15 @@ def check_symmetry(extraction, requirement: PairRequirement):
 
 
 def check_centroid(extraction, requirement: GroupRequirement):
-    """(passed, detail) for the distance of each group's gate or emitter centroid from the common one."""
+    """(passed, detail) for the distance of each group's gate or emitter centroid from the common one.
+
+    A group that stands alone is its own common centroid, so the outcome says
+    that nothing was compared rather than giving a distance of 0.
+    """
     groups = _groups(extraction, requirement.groups, requirement.rail)
+    if len(groups) == 1:
+        return True, (f"{requirement.groups[0]} is the only group, so its centroid is the common centroid "
+                      f"and no other group is compared with it")
     common = _centroid([device for members in groups for device in members])
     squares = []
     for net, members in zip(requirement.groups, groups):
@@ -599,7 +853,7 @@ def _outcome(check: str, subject: str, work, *arguments) -> Outcome:
 
 
 def check_file(path: Path, gds_dir: Path) -> list:
-    """One outcome for each check of each [[pair]], [[mirror]] and [[array]] entry.
+    """One outcome for each check of each [[pair]], [[mirror]], [[array]] and [[string]] entry.
 
     A constraints file that cannot be read gives one failure of its own, and a
     GDS that cannot be read fails every check.
@@ -614,12 +868,14 @@ def check_file(path: Path, gds_dir: Path) -> list:
     for pair in constraints.pairs:
         subject = f"{cell} pair {pair.name}"
         work.append(("symmetry", subject, check_symmetry, (pair,)))
-        work.append(("dummies", subject, check_dummies, (pair.devices, pair.rail, "pair")))
+        work.append(("dummies", subject, check_dummies, (pair.devices, pair.rail, "pair", pair.dummies)))
     for kind, entries in (("mirror", constraints.mirrors), ("array", constraints.arrays)):
         for entry in entries:
             subject = f"{cell} {kind} {entry.name}"
-            work.append(("dummies", subject, check_dummies, (entry.groups, entry.rail, kind)))
+            work.append(("dummies", subject, check_dummies, (entry.groups, entry.rail, kind, entry.dummies)))
             work.append(("centroid", subject, check_centroid, (entry,)))
+    for string in constraints.strings:
+        work.append(("dummies", f"{cell} string {string.name}", check_string_dummies, (string,)))
     if not work:
         return []
 
