@@ -6,13 +6,14 @@ import pytest
 from quadbias.blocks import HbtArray, Mirror
 from quadbias.checks import guard_ring, matching
 from quadbias.primitives import Mos, ResistorString
-from test_matching_check import assert_fails, assert_passes, mirror_text
-from test_matching_npn import array_text, build, removed, units
+from test_matching_check import assert_fails, assert_passes, mirror_text, pair_text
+from test_matching_npn import array_text, build, removed
 
 # kit layers as numbers, not as the technology table has them
 GATPOLY = (5, 0)
 CONT = (6, 0)
 NSD = (7, 0)
+METAL1_TEXT = (8, 25)
 RES = (24, 0)
 POLYRES = (128, 0)
 
@@ -62,16 +63,6 @@ def check_array(directory, array, edit=None, dummies="1") -> dict:
 
 # editing the written layout
 
-def without_gate_poly(position: int):
-    """The unit at the position swapped for a copy of its cell with no GatPoly."""
-    def edit(target, top):
-        unit = units_of(top)[position]
-        bare = target.cell(target.cell(unit.cell_index).dup().cell_index())
-        bare.shapes(target.layer(*GATPOLY)).clear()
-        unit.cell_index = bare.cell_index()
-    return edit
-
-
 def units_of(top) -> list:
     """The top cell's transistor unit instances from the left."""
     placed = [instance for instance in top.each_inst() if instance.cell.name.startswith("nmos_")]
@@ -84,21 +75,31 @@ def removed_unit(position: int):
     return edit
 
 
+def without_gate_poly(position: int):
+    """Swap the unit at the position for a copy of its cell with no GatPoly."""
+    def edit(target, top):
+        unit = units_of(top)[position]
+        bare = target.cell(target.cell(unit.cell_index).dup().cell_index())
+        bare.shapes(target.layer(*GATPOLY)).clear()
+        unit.cell_index = bare.cell_index()
+    return edit
+
+
 def segment_columns(target, top) -> list:
     """(left, right) of each drawn segment, from its PolyRes, from the left."""
     return sorted((box.left, box.right) for box in
                   (shape.box for shape in top.shapes(target.layer(*POLYRES)).each()))
 
 
-def erased(position: int, layers=(GATPOLY, POLYRES, RES, CONT), end=None):
-    """The shapes of the segment at the position on the layers, at its lower end only when end is 'lower'."""
+def erased(position: int, layers=(GATPOLY, POLYRES, RES, CONT), lower_only=False):
+    """Erase the shapes of the segment at the position on the layers, only those below its body when lower_only."""
     def edit(target, top):
         left, right = segment_columns(target, top)[position]
         body = next(shape.box for shape in top.shapes(target.layer(*POLYRES)).each() if shape.box.left == left)
         for layer in layers:
             shapes = top.shapes(target.layer(*layer))
             doomed = [shape for shape in shapes.each() if left <= shape.box.left and shape.box.right <= right
-                      and (end is None or shape.box.top <= body.bottom)]
+                      and (not lower_only or shape.box.top <= body.bottom)]
             assert doomed or layer == RES
             for shape in doomed:
                 shapes.erase(shape)
@@ -208,7 +209,7 @@ def test_built_string_outer_dummy_under_nsd_fails(tmp_path, string):
 
 
 def test_built_string_dummy_cut_from_the_rail_fails(tmp_path):
-    outcome = check_string(tmp_path, SERIES, erased(-1, (CONT,), end="lower"))
+    outcome = check_string(tmp_path, SERIES, erased(-1, (CONT,), lower_only=True))
     assert_fails(outcome, "has no", "at its right end",
                  "the outermost device", "is no string dummy, an end is on an unnamed net")
 
@@ -247,10 +248,17 @@ def test_string_ends_that_no_body_joins_fail(tmp_path, ends, words):
     assert_fails(outcome, words)
 
 
+def test_string_broken_in_the_middle_fails(tmp_path):
+    # The columns read dummy R1 R2 R3 R4 dummy, so erasing R2 leaves a on R1 and b on R4 with no chain between.
+    outcome = check_string(tmp_path, SINGLE, erased(2), dummies="1")
+    assert_fails(outcome, "no chain of rppd or rsil bodies through unnamed nets joins a to b")
+
+
 def test_string_end_shorted_to_the_rail_fails(tmp_path):
     def edit(target, top):
-        rail = next(shape for shape in top.shapes(target.layer(8, 25)).each() if shape.text.string == "rail")
-        top.shapes(target.layer(8, 25)).insert(db.Text("a", rail.text.trans))
+        labels = top.shapes(target.layer(*METAL1_TEXT))
+        rail = next(shape for shape in labels.each() if shape.text.string == "rail")
+        labels.insert(db.Text("a", rail.text.trans))
 
     outcome = check_string(tmp_path, SINGLE, edit, dummies="1")
     assert_fails(outcome, "a and rail are one net")
@@ -301,6 +309,7 @@ STRING_ENTRY = string_text("dummy_example")
 
 
 @pytest.mark.parametrize("text, words", [
+    (pair_text("dummy_example").replace("dummies = 1\n", ""), "pair[0]: missing keys dummies"),
     (MIRROR_ENTRY.replace("dummies = 1\n", ""), "mirror[0]: missing keys dummies"),
     (ARRAY_ENTRY.replace("dummies = 1\n", ""), "array[0]: missing keys dummies"),
     (STRING_ENTRY.replace("dummies = 2\n", ""), "string[0]: missing keys dummies"),
@@ -310,7 +319,10 @@ STRING_ENTRY = string_text("dummy_example")
     (mirror_text("dummy_example", dummies="-1"), "mirror[0].dummies: -1 is not a whole number of dummies of 0 or more"),
     (mirror_text("dummy_example", dummies="true"), "mirror[0].dummies: True is not a whole number"),
     (mirror_text("dummy_example", dummies="[2]"), "mirror[0].dummies: [2] is not a whole number"),
+    (pair_text("dummy_example", dummies="0.5"), "pair[0].dummies: 0.5 is not a whole number"),
+    (pair_text("dummy_example", dummies="-1"), "pair[0].dummies: -1"),
     (array_text("dummy_example", dummies="-2"), "array[0].dummies: -2"),
+    (array_text("dummy_example", dummies='"1"'), "array[0].dummies: '1'"),
     (string_text("dummy_example", dummies='"two"'), "string[0].dummies: 'two'"),
     (string_text("dummy_example", dummies="-1"), "string[0].dummies: -1"),
     (string_text("dummy_example", rail=None), "string[0]: missing keys rail"),

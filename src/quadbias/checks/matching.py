@@ -1,11 +1,12 @@
-"""Matching checks on the built GDS against the [[pair]], [[mirror]], [[array]] and [[string]] entries of `constraints/<cell>.toml`.
+"""Matching checks on the built GDS against the matching entries of `constraints/<cell>.toml`.
 
-Like the guard-ring check, these read only the layout file and the constraints
-file. A device is a gate, a kit npn or a kit poly resistor body of the
-flattened layout, nets are traced from diffusion, GatPoly and the npn's base
-and emitter windows through the contacts and vias up to Metal4, and only the
-labels of the top cell name them, so the port labels of a unit cell name
-nothing at the top level.
+The entries are [[pair]], [[mirror]], [[array]] and [[string]]. Like the
+guard-ring check, these read only the layout file and the constraints file.
+A device is a gate, a kit npn or a kit poly resistor body of the flattened
+layout, nets are traced from diffusion, GatPoly and the npn's base and emitter
+windows through the contacts and vias up to Metal4, and only the labels of the
+top cell name them, so the port labels of a unit cell name nothing at the top
+level.
 """
 
 import math
@@ -82,7 +83,7 @@ class GroupRequirement:
 
 @dataclass(frozen=True)
 class StringRequirement:
-    """A [[string]] entry: a row of resistor bodies joined from one end net to the other, `rail` None without dummies."""
+    """A [[string]] entry, the resistor bodies joined from one end net to the other, `rail` None without dummies."""
     name: str
     ends: tuple
     rail: str
@@ -663,7 +664,9 @@ def _end_fault(extraction, sequence: list, labels: dict, rail, kind: str, dummie
     if unit in labels:
         return None
     where = _place_text(extraction, unit, dummies)
-    shortfall = f"has more than its {_dummies_text(dummies)} on {rail}" if dummies else "has no matched device outermost"
+    shortfall = "has no matched device outermost"
+    if dummies:
+        shortfall = f"has more than its {_dummies_text(dummies)} on {rail}"
     if rail is not None and all(extraction.is_dummy(device, rail) for device in unit.devices):
         article = "an" if kind[0] in "aeiou" else "a"
         return shortfall, f"{where} is {article} {kind} dummy as well, where the matched devices should begin"
