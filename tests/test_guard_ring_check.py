@@ -1,5 +1,6 @@
 """The own guard-ring check on drawn rings and on the catalogue build."""
 
+import re
 import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +10,8 @@ import pytest
 
 from quadbias.__main__ import build, main
 from quadbias.checks import guard_ring
+from quadbias.primitives import GuardRing
+from quadbias.views import gds
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -228,6 +231,120 @@ def test_contact_gap_round_a_corner_is_measured_straight(tmp_path, corner, acros
         assert_fails(outcome, "no contact")
 
 
+def changed_contacts(source: Path, cell: str, directory: Path, change) -> Path:
+    """Write the built cell to `directory` after `change` has worked on its contact shapes."""
+    layout = db.Layout()
+    layout.read(str(source / f"{cell}.gds"))
+    change(layout.cell(cell).shapes(layout.find_layer(*CONT)))
+    path = directory / f"{cell}.gds"
+    layout.write(str(path))
+    return path
+
+
+def contact_at(shapes, box: db.Box):
+    [shape] = [shape for shape in shapes.each() if shape.box == box]
+    return shape
+
+
+def without(shapes, boxes: list):
+    for box in boxes:
+        shapes.erase(contact_at(shapes, box))
+
+
+def built_ring(directory: Path, ring: GuardRing) -> Path:
+    """GDS and constraints of a ring described in the test, with the catalogue's 1 um tolerance."""
+    gds.write(ring, directory / f"{ring.name}.gds")
+    path = directory / f"{ring.name}.toml"
+    path.write_text(constraints(cell=ring.name, net="tap", kind=ring.kind, encloses=(), gap="1.0"))
+    return path
+
+
+def place(outcome) -> tuple:
+    x, y = re.search(r"no contact near \(([-0-9.]+), ([-0-9.]+)\) um", outcome.detail).groups()
+    return float(x), float(y)
+
+
+def test_gap_beside_a_narrow_hole_is_measured_along_the_band(catalogue_gds, tmp_path):
+    # Without these four contacts the left side has none from y 0.26 to 1.635 um, 1.75 um along the band,
+    # while the contacts of the right side lie 0.505 um away across the 0.365 um hole.
+    name = "ring_ptap_0p365x2_w0p3"
+    deleted = [db.Box(100, y, 260, y + 160) for y in (100, 480, 865, 1250)]
+    changed_contacts(catalogue_gds, name, tmp_path, lambda shapes: without(shapes, deleted))
+    [outcome] = guard_ring.check_file(ROOT / f"constraints/{name}.toml", tmp_path)
+    assert_fails(outcome, "no contact near")
+    x, y = place(outcome)
+    assert 0.03 <= x <= 0.33 and 0.26 <= y <= 1.635, outcome.line()
+
+
+def opened_side(shapes, side: str, gap: int):
+    """Leave out the third and fourth contacts of the left column or bottom row and move the fifth to `gap` nm."""
+    axis = 1 if side == "left" else 0
+    first = min(shape.box.left if side == "left" else shape.box.bottom for shape in shapes.each())
+    row = sorted((shape.box for shape in shapes.each()
+                  if (shape.box.left if side == "left" else shape.box.bottom) == first),
+                 key=lambda box: box.p1.y if axis else box.p1.x)
+    without(shapes, row[2:4])
+    shift = row[1].p2.y + gap - row[4].p1.y if axis else row[1].p2.x + gap - row[4].p1.x
+    assert 0 < shift <= 10
+    contact_at(shapes, row[4]).box = row[4].moved(0, shift) if axis else row[4].moved(shift, 0)
+
+
+@pytest.mark.parametrize("width, height, kind, side", [(0.365, 2.0, "ptap", "left"), (2.0, 0.21, "ntap", "bottom")])
+@pytest.mark.parametrize("extra", [0, 5])
+def test_gap_beside_a_narrow_hole_against_tolerance(tmp_path, width, height, kind, side, extra):
+    ring = GuardRing(width, height, kind)
+    source = tmp_path / "built"
+    source.mkdir()
+    path = built_ring(source, ring)
+    changed_contacts(source, ring.name, tmp_path, lambda shapes: opened_side(shapes, side, 1000 + extra))
+    [outcome] = guard_ring.check_file(path, tmp_path)
+    if extra:
+        assert_fails(outcome, "no contact")
+    else:
+        assert outcome.passed, outcome.line()
+
+
+@pytest.mark.parametrize("shift, passes", [(0, False), (200, True)])
+def test_gap_round_a_corner_of_a_narrow_hole(catalogue_gds, tmp_path, shift, passes):
+    # Without the middle and right contacts of the bottom side, the bottom left contact is 0.924 um from the
+    # top right one straight across the 0.21 um hole but 1.097 um along the band round the hole's end.
+    # Moved 0.2 um to the right it is 0.898 um from it along the band.
+    name = "ring_ntap_0p715x0p21_w0p3"
+    corner = db.Box(310, 310, 470, 470)
+
+    def change(shapes):
+        without(shapes, [db.Box(815, 310, 975, 470), db.Box(1325, 310, 1485, 470)])
+        contact_at(shapes, corner).box = corner.moved(shift, 0)
+
+    changed_contacts(catalogue_gds, name, tmp_path, change)
+    [outcome] = guard_ring.check_file(ROOT / f"constraints/{name}.toml", tmp_path)
+    if passes:
+        assert outcome.passed, outcome.line()
+    else:
+        assert_fails(outcome, "no contact")
+
+
+@pytest.mark.parametrize("shape", [
+    db.Region(db.Box(0, 0, 160, 160)),
+    db.Region(db.Box(0, 0, 1000, 300)) + db.Region(db.Box(0, 0, 300, 900)),
+    db.Region(db.Box(0, 0, 1000, 800)) - db.Region(db.Box(300, 300, 700, 500)),
+])
+@pytest.mark.parametrize("radius", [100, 333])
+def test_round_growth_matches_klayout_on_rectilinear_shapes(shape, radius):
+    grown = guard_ring._round_grown(shape, radius)
+    assert (grown ^ shape.minkowski_sum(guard_ring._disc(radius))).is_empty()
+
+
+def test_round_growth_of_a_slanted_shape_is_the_hull_of_its_vertex_sums():
+    corners = [db.Point(0, 0), db.Point(700, 0), db.Point(0, 1900)]
+    disc = list(guard_ring._disc(100).each_point_hull())
+    sums = {(corner.x + point.x, corner.y + point.y) for corner in corners for point in disc}
+    [grown] = guard_ring._round_grown(db.Region(db.Polygon(corners)), 100).merged().each()
+    assert grown.is_convex()
+    assert all((point.x, point.y) in sums for point in grown.each_point_hull())
+    assert all(grown.inside(db.Point(x, y)) for x, y in sums)
+
+
 def test_ring_without_contacts_fails(tmp_path):
     drawing = ring()
     drawing.shapes = [(layer, box) for layer, box in drawing.shapes if layer != CONT]
@@ -429,6 +546,7 @@ def test_cell_not_in_gds_fails(tmp_path):
     (constraints(gap='"0.5"'), "max_contact_gap_um"),
     (constraints(gap="true"), "max_contact_gap_um"),
     (constraints(gap="0"), "max_contact_gap_um"),
+    (constraints(gap="0.0004"), "max_contact_gap_um"),
     (constraints().replace('encloses = ["device"]', 'encloses = "device"'), "encloses"),
     (constraints().replace('net = "b"', "net = 3"), "net"),
     (constraints(kind="pwell"), "kind"),

@@ -4,8 +4,8 @@ The check reads only the layout file and the constraints file, never the
 generator's descriptions, so a generator bug that drops a ring cannot also
 drop the requirement for it. A ring passes when some merged tap polygon with
 a hole holds the named devices, Metal1 closes a loop over it, its contacts
-leave no stretch longer than the tolerance, and a label on its Metal1 names
-the required net.
+leave no stretch of the ring longer than the tolerance, and a label on its
+Metal1 names the required net.
 """
 
 import math
@@ -102,8 +102,8 @@ def _requirement(entry, where: str) -> RingRequirement:
         raise InputError(f"{where}.encloses: {encloses!r} is not a list of cell names")
     names = tuple(text_value(name, f"{where}.encloses") for name in encloses)
     gap = entry["max_contact_gap_um"]
-    if isinstance(gap, bool) or not isinstance(gap, (int, float)) or not math.isfinite(gap) or gap <= 0:
-        raise InputError(f"{where}.max_contact_gap_um: {gap!r} is not a positive length in um")
+    if isinstance(gap, bool) or not isinstance(gap, (int, float)) or not math.isfinite(gap) or gap < tech.DBU_UM:
+        raise InputError(f"{where}.max_contact_gap_um: {gap!r} is not a length in um of at least {tech.DBU_UM}")
     return RingRequirement(net, kind, names, float(gap))
 
 
@@ -211,27 +211,137 @@ def _spans(part, outline: db.Region, opening: db.Region) -> bool:
     return not (touching & opening).is_empty() and not (touching - outline).is_empty()
 
 
+def _corner_pockets(hole: db.Polygon, leg: int, clearance: int) -> db.Region:
+    """Triangles in the hole's convex corners, with legs of `leg` along the two edges.
+
+    Each leg stops `clearance` short of the middle of its edge, so that the
+    pockets of a narrow hole stay apart and clear of the opposite side.
+    """
+    points = list(hole.each_point_hull())
+    area = sum(a.x * b.y - b.x * a.y for a, b in zip(points, points[1:] + points[:1]))
+    pockets = db.Region()
+    for index, corner in enumerate(points):
+        before, after = points[index - 1], points[(index + 1) % len(points)]
+        turn = (corner.x - before.x) * (after.y - corner.y) - (corner.y - before.y) * (after.x - corner.x)
+        if turn * area <= 0:
+            continue
+        ends = []
+        for neighbour in (before, after):
+            edge = corner.distance(neighbour)
+            length = min(leg, edge / 2 - clearance)
+            if length <= 0:
+                break
+            ends.append(db.Point(round(corner.x + (neighbour.x - corner.x) * length / edge),
+                                 round(corner.y + (neighbour.y - corner.y) * length / edge)))
+        if len(ends) == 2:
+            pockets.insert(db.Polygon([corner] + ends))
+    return pockets & db.Region(hole)
+
+
+def _counterclockwise(outline) -> list:
+    """(x, y) of a convex polygon's points counterclockwise from the lowest, leftmost one."""
+    points = [(point.x, point.y) for point in outline]
+    area = sum(x0 * y1 - x1 * y0 for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]))
+    if area < 0:
+        points.reverse()
+    start = points.index(min(points, key=lambda point: (point[1], point[0])))
+    return points[start:] + points[:start]
+
+
+def _convex_sum(first: list, second: list) -> db.Polygon:
+    """Minkowski sum of two convex polygons given counterclockwise from their lowest points.
+
+    Walk both outlines at once, taking the edge that turns least at each step.
+    """
+    first_end, second_end = len(first), len(second)
+    first, second = first + first[:2], second + second[:2]
+    first_at = second_at = 0
+    points = []
+    while first_at < first_end or second_at < second_end:
+        (x, y), (dx, dy) = first[first_at], second[second_at]
+        points.append(db.Point(x + dx, y + dy))
+        along = (first[first_at + 1][0] - x, first[first_at + 1][1] - y)
+        beside = (second[second_at + 1][0] - dx, second[second_at + 1][1] - dy)
+        turn = along[0] * beside[1] - along[1] * beside[0]
+        if second_at == second_end or (first_at < first_end and turn > 0):
+            first_at += 1
+        elif first_at == first_end or turn < 0:
+            second_at += 1
+        else:
+            first_at += 1
+            second_at += 1
+    return db.Polygon(points)
+
+
+def _round_grown(region: db.Region, radius: int) -> db.Region:
+    """The region grown by a disc.
+
+    Sum each convex piece with the disc here, since klayout's own
+    minkowski_sum took most of the check's run time.
+    """
+    disc = _counterclockwise(_disc(radius).each_point_hull())
+    grown = region.dup()
+    for polygon in region.each_merged():
+        for piece in polygon.decompose_convex():
+            grown.insert(_convex_sum(_counterclockwise(piece.each_point()), disc))
+    return grown
+
+
+def _grown(contacts: db.Region, band: db.Region, reach: int, limit: int) -> db.Region:
+    """Contacts grown by `reach` with round corners, keeping to the band.
+
+    A contact whose reach holds nothing of the band but one rectangle grows
+    in one step, since a disc in a rectangle cannot leave it and come back.
+    The others, beside a corner or a narrow hole, grow in steps under
+    `limit`, each step clipped to the band.
+    """
+    straight, bent = db.Region(), db.Region()
+    for contact in contacts.each_merged():
+        window = band & db.Region(contact.bbox().enlarged(reach, reach))
+        if window.count() == 1 and next(window.each()).is_box():
+            straight.insert(contact)
+        else:
+            bent.insert(contact)
+
+    count = reach // limit + 1
+    for index in range(count):
+        step = reach // count + (1 if index < reach % count else 0)
+        bent = (_round_grown(bent, step) & band).merged()
+    return ((_round_grown(straight, reach) & band) + bent).merged()
+
+
 def _uncovered_stretch(ring, hole, contacts: db.Region, gap_um: float, dbu: float):
     """Centre in um of a gap in the ring's chain of contacts, else None.
 
-    Each contact is grown by half the tolerance with round corners, so two
-    contacts join only when their edges are within the tolerance of each
-    other, straight or round a corner. The chain is broken when some path
-    clear of every grown contact leads from outside the ring into the hole.
-    Round a corner the joined chain cuts across the hole's corner, so only
-    the part of the hole beyond half the tolerance from the ring counts,
-    unless the hole is too small to have one.
+    Each contact is grown by half the tolerance with round corners, keeping
+    to the ring, so two contacts join only when they are within the
+    tolerance of each other along the band. The chain is broken when some
+    path clear of every grown contact leads from outside the ring into the
+    hole.
+    A triangular pocket in each corner of the hole lets the growth cut across
+    the corner, so a gap round a corner is measured straight wherever that
+    line stays within the pocket. Contacts beside a corner or a narrow hole
+    grow in steps under half of Act.b, the narrowest hole allowed, and each
+    pocket stops half of Act.b short of the middle of its edges, so no step
+    reaches across a hole or from one pocket to the next. Round a right-angled
+    bend the steps can shorten the way by up to 0.41 of a step, but never
+    below the straight distance.
+    Only the hole outside the pockets counts, since a chain that joins across
+    a corner leaves the pocket's tip on its outer side.
     Work at twice the database resolution so that half of a tolerance with an
     odd number of nm is still a whole step; sizing by half a unit would round.
     """
     double = db.ICplxTrans(2.0)
     reach = round(gap_um / dbu)
-    ring_region = db.Region(ring).transformed(double)
+    limit = round(tech.rule("Act.b") / dbu)
     outline = db.Region(_hull(ring)).transformed(double)
+    ring_region = db.Region(ring).transformed(double)
     opening = db.Region(hole).transformed(double)
-    core = opening.sized(-reach)
-    target = core if not core.is_empty() else opening
-    covered = contacts.transformed(double).minkowski_sum(_disc(reach)).merged()
+    pockets = _corner_pockets(hole.transformed(double), 2 * reach, limit)
+    target = opening - pockets
+    if target.is_empty():
+        target = opening
+    covered = _grown(contacts.transformed(double), ring_region + pockets, reach, limit)
     plane = db.Region(outline.bbox().enlarged(2 * reach + 2, 2 * reach + 2))
     for piece in (plane - covered).each():
         if _spans(piece, outline, target):
