@@ -9,7 +9,11 @@ import pytest
 
 from quadbias.blocks import HbtArray, Pair
 from quadbias.blocks.hbt_array import strap_resistance
+from quadbias.blocks.mirror import EVEN_ROW_RULE, MIDDLE_SLOT_RULE, one_row_order
+from quadbias.geometry import to_nm
 from quadbias.primitives import NpnUnit
+from quadbias.tech import sg13g2 as tech
+from quadbias.tech.sg13g2 import rule
 from quadbias.views import cdl, gds, spice
 
 
@@ -60,13 +64,28 @@ def test_array_refuses_bad_counts(counts, words):
 
 
 def test_two_odd_groups_need_an_even_number_of_rows():
-    with pytest.raises(ValueError, match=r"2 groups of odd count in each of 1 rows, and a common centroid in one row "
-                                         r"allows at most one group of odd count; use an even number of rows"):
+    with pytest.raises(ValueError) as refused:
         HbtArray("npn13G2", 1, (1, 3))
+    assert str(refused.value) == (f"counts: (1, 3) have no common centroid in one row, since {EVEN_ROW_RULE}; "
+                                  f"use an even number of rows")
+    with pytest.raises(ValueError) as refused:
+        HbtArray("npn13G2", 1, (3, 3, 3), rows=3)
+    assert str(refused.value) == (f"counts: (3, 3, 3) leave (1, 1, 1) in each of 3 rows, which have no common "
+                                  f"centroid in one row, since {MIDDLE_SLOT_RULE}; use an even number of rows")
     assert HbtArray("npn13G2", 1, (2, 6), rows=2).rows == 2
 
 
-@pytest.mark.parametrize("counts, rows", [((1, 8), 1), ((8, 64), 4), ((2, 6), 2), ((4,), 1)])
+@pytest.mark.parametrize("counts, rows", [((3, 3, 3), 1), ((9, 9, 9), 3), ((3, 9, 15), 3)])
+def test_odd_rows_take_the_one_row_order_when_the_groups_share_its_middle(counts, rows):
+    array = HbtArray("npn13G2", 1, counts, rows=rows)
+    per_row = [count // rows for count in counts]
+    expected = [f"group{group}" for group in one_row_order(per_row)]
+    for row in array.layout_rows():
+        assert [slot.group for slot in row[1:-1]] == expected
+
+
+@pytest.mark.parametrize("counts, rows", [((1, 8), 1), ((8, 64), 4), ((2, 6), 2), ((4,), 1), ((3, 3, 3), 1),
+                                          ((9, 9, 9), 3), ((3, 9, 15), 3)])
 def test_every_group_shares_the_array_centroid(counts, rows):
     array = HbtArray("npn13G2", 1, counts, rows=rows)
     places = defaultdict(list)
@@ -117,3 +136,67 @@ def test_emitter_strap_resistance_equals_the_squares_of_the_drawn_wires(tmp_path
 def test_ring_width_off_the_grid_is_refused():
     with pytest.raises(ValueError, match=r"width: 0\.302 um is off the 0\.005 um manufacturing grid"):
         HbtArray("npn13G2", 1, (1,), ring_width=0.302)
+
+
+# pSD between rows
+
+PSD_SPACE = to_nm(rule("pSD.b"))
+UNITS = [("npn13G2", nx) for nx in range(1, 11)] + [("npn13G2V", nx) for nx in range(1, 5)]
+# Units per row of each group. Groups of odd count share a row's middle only where the one-row order allows.
+EVEN_ROWS = [(1,), (2,), (1, 1), (1, 2), (2, 2), (1, 1, 1), (1, 2, 2), (2, 2, 2)]
+ODD_ROWS = [(1,), (2,), (1, 2), (2, 2), (1, 2, 2), (2, 2, 2), (3, 3, 3)]
+ARRANGEMENTS = [(per_row, rows) for rows in (1, 2, 3, 4) for per_row in (EVEN_ROWS if rows % 2 == 0 else ODD_ROWS)]
+
+
+def drawn_psd(cell) -> db.Region:
+    """The merged pSD of the flattened layout."""
+    layout, top = gds.draw(cell)
+    top.flatten(True)
+    return db.Region(top.shapes(layout.find_layer(tech.PSD.layer, tech.PSD.datatype))).merged()
+
+
+def row_boxes(psd: db.Region) -> list:
+    """Bounding boxes of the pSD inside the ring's pSD, from the bottom."""
+    polygons = sorted(psd.each(), key=lambda polygon: polygon.bbox().area())
+    ring, rows = polygons[-1], sorted((polygon.bbox() for polygon in polygons[:-1]), key=lambda box: box.bottom)
+    assert all(ring.bbox().contains(box.p1) and ring.bbox().contains(box.p2) for box in rows)
+    return rows
+
+
+def row_gaps(psd: db.Region) -> list:
+    """Spaces in nm between the pSD of neighbouring rows, from the bottom."""
+    rows = row_boxes(psd)
+    return [upper.bottom - lower.top for lower, upper in zip(rows, rows[1:])]
+
+
+@pytest.mark.parametrize("per_row, rows", ARRANGEMENTS, ids=lambda value: str(value))
+@pytest.mark.parametrize("model, nx", UNITS)
+def test_rows_merge_their_psd_or_clear_psd_b(model, nx, per_row, rows):
+    array = HbtArray(model, nx, tuple(count * rows for count in per_row), rows=rows)
+    psd = drawn_psd(array)
+    gaps = row_gaps(psd)
+    assert len(gaps) < rows or rows == 1
+    assert all(gap >= PSD_SPACE for gap in gaps)
+    assert psd.space_check(PSD_SPACE).is_empty()
+
+
+@pytest.mark.parametrize("array", [
+    HbtArray("npn13G2", 2, (2, 2, 2), rows=2),
+    HbtArray("npn13G2", 10, (2, 2, 2), rows=2),
+    HbtArray("npn13G2", 2, (4, 4, 4), rows=4, ring_width=0.365),
+    HbtArray("npn13G2", 8, (4, 4, 4), rows=4, ring_width=0.495),
+], ids=lambda array: array.name)
+def test_rows_of_three_groups_clear_psd_b(array):
+    psd = drawn_psd(array)
+    assert row_gaps(psd) == [PSD_SPACE] * (array.rows - 1)
+    assert psd.space_check(PSD_SPACE).is_empty()
+
+
+def test_row_gap_measurement_sees_a_narrow_gap():
+    # Grow the lower row's pSD up to 0.11 um below the upper row.
+    psd = drawn_psd(HbtArray("npn13G2", 2, (2, 2, 2), rows=2))
+    lower = row_boxes(psd)[0]
+    gap, = row_gaps(psd)
+    grown = (psd + db.Region(db.Box(lower.left, lower.top, lower.right, lower.top + gap - 110))).merged()
+    assert row_gaps(grown) == [110]
+    assert not grown.space_check(PSD_SPACE).is_empty()

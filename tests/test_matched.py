@@ -2,12 +2,16 @@
 
 import re
 from collections import Counter
+from fractions import Fraction
+from itertools import combinations
 
 import klayout.db as db
 import pytest
 
 from quadbias.blocks import Mirror, Pair
-from quadbias.blocks.mirror import centroid_order, interleave
+from quadbias.blocks.mirror import (EVEN_ROW_RULE, MIDDLE_SLOT_RULE, centroid_order, interleave, one_row_order,
+                                   shared_centroid)
+from quadbias.checks import matching
 from quadbias.cell import Instance
 from quadbias.geometry import Box
 from quadbias.primitives import Mos
@@ -85,16 +89,103 @@ def test_interleave_spreads_each_group_evenly():
     assert centroid_order([1, 4, 2]) == [1, 2, 1, 0, 1, 2, 1]
 
 
-@pytest.mark.parametrize("ratio", [(3, 5), (1, 3), (1, 1, 1)])
-def test_one_row_refuses_two_groups_of_odd_count(ratio):
-    with pytest.raises(ValueError, match=r"groups of odd count, and a common centroid in one row allows at most one "
-                                         r"group of odd count; use rows=2"):
+@pytest.mark.parametrize("ratio, rule", [
+    ((3, 5), EVEN_ROW_RULE),
+    ((1, 3), EVEN_ROW_RULE),
+    ((3, 3), EVEN_ROW_RULE),
+    ((1, 1, 1), MIDDLE_SLOT_RULE),
+    ((1, 1, 3), MIDDLE_SLOT_RULE),
+    ((3, 3, 3, 3), EVEN_ROW_RULE),
+])
+def test_one_row_refuses_a_ratio_without_a_common_centroid(ratio, rule):
+    with pytest.raises(ValueError) as refused:
         Mirror(UNIT, ratio)
+    assert str(refused.value) == f"ratio: {ratio} has no common centroid in one row, since {rule}; use rows=2"
 
 
 @pytest.mark.parametrize("ratio", [(1, 4), (2, 3), (1, 4, 2)])
 def test_one_odd_group_is_accepted_in_one_row(ratio):
     assert Mirror(UNIT, ratio).rows == 1
+    assert [slot.group for slot in Mirror(UNIT, ratio).layout_rows()[0][1:-1]] == [
+        ("in", "out1", "out2")[group] for group in centroid_order(list(ratio))]
+
+
+# Each pair differs from a refused ratio above by one unit or one group.
+@pytest.mark.parametrize("ratio", [(3, 3, 3), (1, 3, 3), (3, 5, 1), (3, 3, 3, 3, 3), (1, 3, 3, 3, 3), (2, 3, 5, 7)])
+def test_several_odd_groups_share_the_middle_in_one_row(ratio):
+    order = one_row_order(list(ratio))
+    assert Counter(order) == dict(enumerate(ratio))
+    middle = Fraction(len(order) - 1, 2)
+    for group, count in enumerate(ratio):
+        assert Fraction(sum(slot for slot, each in enumerate(order) if each == group), count) == middle
+
+
+def test_three_equal_groups_take_the_slots_of_the_issue():
+    assert shared_centroid([3, 3, 3]) == [0, 1, 2, 2, 0, 1, 1, 2, 0]
+
+
+def exhaustive(counts: list) -> bool:
+    """Whether some split of the slots gives every group the middle as centroid, by trying every split."""
+    total = sum(counts)
+
+    def split(free, group):
+        if group == len(counts):
+            return True
+        return any(split(free - set(chosen), group + 1) for chosen in combinations(sorted(free), counts[group])
+                   if 2 * sum(chosen) == counts[group] * (total - 1))
+    return split(set(range(total)), 0)
+
+
+def small_ratios():
+    for total in range(2, 15):
+        for groups in range(2, 5):
+            for cuts in combinations(range(1, total), groups - 1):
+                yield [right - left for left, right in zip((0,) + cuts, cuts + (total,))]
+
+
+def test_search_agrees_with_trying_every_split():
+    # Every ratio of 2 to 4 groups and up to 14 units, in every order, with the search alone, rules aside
+    decided = Counter()
+    for counts in small_ratios():
+        order = shared_centroid(counts)
+        assert (order is not None) == exhaustive(counts), counts
+        decided[order is not None] += 1
+        if order is not None:
+            assert Counter(order) == dict(enumerate(counts))
+    assert decided[True] > 100 and decided[False] > 100
+
+
+@pytest.mark.parametrize("counts", [[1, 3, 5, 7, 9, 11, 13], [1] + [3] * 10, [15, 17, 19], [5] * 9])
+def test_search_places_realistic_sizes(counts):
+    order = shared_centroid(counts)
+    middle = Fraction(sum(counts) - 1, 2)
+    for group, count in enumerate(counts):
+        assert Fraction(sum(slot for slot, each in enumerate(order) if each == group), count) == middle
+
+
+def test_search_refuses_an_even_row_with_odd_groups():
+    assert shared_centroid([3, 5]) is None
+    assert shared_centroid([1, 3]) is None
+    assert shared_centroid([1, 1, 1]) is None
+
+
+def test_three_equal_groups_share_the_centroid_in_the_built_layout():
+    mirror = Mirror(UNIT, (3, 3, 3))
+    extraction = matching.extract(*gds.draw(mirror))
+    groups = {}
+    for device in extraction.devices:
+        names = extraction.entry_names(device)
+        drains = sorted(names & {"in", "out1", "out2"})
+        if drains:
+            groups.setdefault(drains[0], []).append(device)
+    # three units of two gates each
+    assert {name: len(devices) for name, devices in groups.items()} == {"in": 6, "out1": 6, "out2": 6}
+    centroids = set()
+    for devices in groups.values():
+        area = 3 * sum(device.twice_area for device in devices)
+        centroids.add((Fraction(sum(device.moment_x for device in devices), area),
+                       Fraction(sum(device.moment_y for device in devices), area)))
+    assert len(centroids) == 1
 
 
 @pytest.mark.parametrize("ratio", [(3, 5), (1, 1, 1), (1, 4)])

@@ -273,7 +273,9 @@ def test_only_metal_labels_of_the_top_cell_name_pair_nets(tmp_path, layer, passe
 
 @pytest.mark.parametrize("array, groups, rows", [(TWO_ROWS, ("e1", "e2"), 2), (TWO_ROWS, ("c2", "c1"), 2),
                                                  (ONE_ROW, ("e1", "e2"), 1),
-                                                 (HbtArray("npn13G2V", 1, (1, 2)), ("c1", "c2"), 1)])
+                                                 (HbtArray("npn13G2V", 1, (1, 2)), ("c1", "c2"), 1),
+                                                 (HbtArray("npn13G2", 1, (3, 3, 3)), ("e1", "e2", "e3"), 1),
+                                                 (HbtArray("npn13G2", 1, (9, 9, 9), rows=3), ("e1", "e2", "e3"), 3)])
 def test_npn_array_passes(tmp_path, array, groups, rows):
     outcomes = check_array(tmp_path, array, groups=groups)
     assert_passes(outcomes["dummies"])

@@ -99,12 +99,15 @@ def size_sweep() -> list:
         Pair(Mos("nmos", 0.305, 0.455, 3, gate_sides=2), "interdigitated", ring_width=0.305),
         Mirror(Mos("nmos", 0.30, 0.45, 1), (1, 2), dummies=2),
         Mirror(Mos("pmos", 0.335, 0.405, 3, gate_sides=2), (2, 1), rows=2),
+        Mirror(Mos("nmos", 1.0, 1.0, 2), (3, 3, 3)),
     ]
     bipolar_edges = [
         HbtArray("npn13G2", 10, (1,)),
         HbtArray("npn13G2V", 4, (1,), dummies=2),
         HbtArray("npn13G2", 1, (2, 6), rows=2),
         HbtArray("npn13G2", 1, (2, 2, 2), rows=2),
+        HbtArray("npn13G2", 10, (2, 2, 2), rows=2),
+        HbtArray("npn13G2", 2, (4, 4, 4), rows=4, ring_width=0.365),
         Pair(NpnUnit("npn13G2", 1), common_source=False, ring_width=0.45),
     ]
     capacitors = [MimCap(1.14, 1.145), MimCap(1.145, 1.145), MimCap(3.335, 7.005), MimCap(1.14, 40.005),

@@ -6,7 +6,7 @@ from ..geometry import name_text, on_nm
 from ..primitives import NpnUnit
 from ..tech import sg13g2 as tech
 from .matched import MatchedRows, Slot
-from .mirror import CENTROID_RULE, centroid_order, interleave
+from .mirror import interleave, one_row_order
 
 
 @dataclass(frozen=True)
@@ -29,11 +29,14 @@ class HbtArray(MatchedRows):
         uneven = [count for count in self.counts if count % self.rows]
         if uneven:
             raise ValueError(f"counts: {self.counts} do not share out evenly over {self.rows} rows")
-        per_row = [count // self.rows for count in self.counts]
-        odd = [count for count in per_row if count % 2]
-        if len(self.counts) > 1 and len(odd) > 1 and self.rows % 2:
-            raise ValueError(f"counts: {self.counts} leave {len(odd)} groups of odd count in each of {self.rows} rows, "
-                             f"and a {CENTROID_RULE}; use an even number of rows")
+        if self.rows % 2:
+            per_row = [count // self.rows for count in self.counts]
+            try:
+                one_row_order(per_row)
+            except ValueError as reason:
+                shares = "" if self.rows == 1 else f" leave {tuple(per_row)} in each of {self.rows} rows, which"
+                raise ValueError(f"counts: {self.counts}{shares} have no common centroid in one row, since {reason}; "
+                                 f"use an even number of rows") from None
         object.__setattr__(self, "ring_width", on_nm(self.ring_width))
         self._validate_common()
 
@@ -65,13 +68,13 @@ class HbtArray(MatchedRows):
         dummy = [Slot("dummy", dict.fromkeys(("c", "b", "e", "sub"), "sub"), "R0")] * self.dummies
         rows = []
         for row_index in range(self.rows):
-            if len(odd) <= 1:
-                order = centroid_order(per_row)
-            else:
+            if len(odd) > 1 and self.rows % 2 == 0:
                 # Rows in pairs, the second reading the first backwards, share each group's centroid.
                 order = interleave(per_row)
                 if row_index % 2:
                     order = list(reversed(order))
+            else:
+                order = one_row_order(per_row)
             rows.append(dummy + [Slot(f"group{group}", self._nets(group), "R0") for group in order] + dummy)
         return rows
 

@@ -244,22 +244,29 @@ class MatchedRows(Cell):
                 return -min(box.bottom for box in up), -max(box.top for box in down)
             return max(box.top for box in up), min(box.bottom for box in down)
 
-        def outline(row_index):
-            """Top and bottom of a row's units, from the row's origin."""
-            box = self._unit_box()
+        def vertical(row_index, box):
+            """Top and bottom of a unit box in a row, from the row's origin."""
             if turned[row_index]:
                 return -box.bottom, -box.top
             return box.top, box.bottom
 
         # A row sits below its channel's tracks and never overlaps the units of the row above.
+        # Its pSD either merges with that of the row above or clears it by pSD.b.
+        unit_box, psd = self._unit_box(), self._unit_psd()
+        psd_space = to_nm(rule("pSD.b"))
         origins = [0]
         for row_index in range(1, len(rows)):
             count = channel_levels[row_index]
             top = origins[-1] + edges(row_index - 1)[1]
             room = 2 * FIRST_TRACK + (count - 1) * TRACK_PITCH if count else ROW_GAP
             below_tracks = top - room - edges(row_index)[0]
-            below_units = origins[-1] + outline(row_index - 1)[1] - outline(row_index)[0]
-            origins.append(min(below_tracks, below_units))
+            below_units = origins[-1] + vertical(row_index - 1, unit_box)[1] - vertical(row_index, unit_box)[0]
+            origin = min(below_tracks, below_units)
+            if psd is not None:
+                gap = origins[-1] + vertical(row_index - 1, psd)[1] - origin - vertical(row_index, psd)[0]
+                if 0 < gap < psd_space:
+                    origin -= psd_space - gap
+            origins.append(origin)
 
         def track_y(track):
             level = levels[track]
@@ -335,6 +342,13 @@ class MatchedRows(Cell):
 
     def _unit_box(self) -> Box:
         return self.unit.keep_out() if unit_kind(self.unit) == "mos" else self.unit.outline()
+
+    def _unit_psd(self):
+        """The bounding box of the unit's drawn pSD, or None for a unit without pSD."""
+        if unit_kind(self.unit) == "npn":
+            return self.unit.layer_box(tech.PSD)
+        boxes = [box for layer, box in self.unit.shapes() if layer == tech.PSD]
+        return bounding(boxes) if boxes else None
 
     # ring
 

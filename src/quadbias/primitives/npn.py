@@ -111,6 +111,17 @@ class NpnUnit(Cell):
         box = cell.bbox()
         return Box(box.left, box.bottom, box.right, box.top)
 
+    def layer_box(self, layer) -> Box:
+        """The bounding box of the kit's shapes on one layer, or None where the kit draws none."""
+        layout, cell = kit_layout(self.model, self.nx)
+        index = layout.find_layer(layer.layer, layer.datatype)
+        if index is None:
+            return None
+        box = cell.bbox(index)
+        if box.empty():
+            return None
+        return Box(box.left, box.bottom, box.right, box.top)
+
     def terminal(self, port: str) -> Box:
         """The pin shape that the kit labels with the port's letter."""
         return self._terminals()[port]

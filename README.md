@@ -81,7 +81,7 @@ lef.write(cell, layout, top, Path("mine") / f"{cell.name}.lef", "example.py")
 | `ResistorString` | `kind` (`"rppd"` or `"rsil"`), `width`, `length`, `segments`, `connection` (`"series"` or `"parallel"`), `dummies` |
 | `MimCap` | `width`, `length`, `units`, `rows` |
 
-A `Pair` has the ports `d1 g1 d2 g2 s b`, or `s1 s2` in place of `s` with `common_source=False`. A `Mirror` has `in` (the input's drain and gate), one drain `out1`, `out2` and so on per output group, `s` and `b`. In one row only one group may have an odd count, or the groups cannot share a centroid, so a ratio such as (3, 5) is refused unless `rows=2`, which places the doubled counts with the second row the point image of the first. Every unit is a repeated instance in the netlist, never `m=`.
+A `Pair` has the ports `d1 g1 d2 g2 s b`, or `s1 s2` in place of `s` with `common_source=False`. A `Mirror` has `in` (the input's drain and gate), one drain `out1`, `out2` and so on per output group, `s` and `b`. In one row the groups share a centroid when the slots of every group average to the row's middle. With at most one odd count the row reads the same from both ends, the odd group in the middle. With several odd counts we search for such a split of the slots, which 3:3:3 has (slots 0, 4 and 8 for the input), but which no even total such as 3:5 and no ratio with two groups of one unit has. A ratio without one is refused unless `rows=2`, which places the doubled counts with the second row the point image of the first. An `HbtArray` with an odd number of rows puts the same one-row order in every row and is refused on the same terms, while one with an even number of rows pairs its rows, the second reading the first backwards, and needs no such split. Every unit is a repeated instance in the netlist, never `m=`.
 
 A `Pair` takes an `NpnUnit` as well, with the ports `c1 b1 c2 b2 e sub`. An `HbtArray` of one group has the ports `c b e sub`, and one of several groups has a collector and an emitter per group (`c1 e1 c2 e2` and so on) with a common base `b`. Each row of an array holds an equal share of every group, so the counts must divide evenly by the rows. The emitter strap's drawn segments, as layer, length and width, come from `strap_segments("e")`, for the LNA study that models what sign-off does not extract. A `ResistorString` has the ports `a b rail sub`, where `rail` ties the dummies and `sub` is the segments' body terminal. A `MimCap` has `top` (the kit's PLUS, written first) and `bottom`.
 
