@@ -156,12 +156,18 @@ Findings R1 to R13
        ratio of 1:3 the single unit sits half a pitch off, and no check would
        notice.
      - Medium
-     - Mirror raises ValueError for such ratios unless two rows are allowed,
-       with counts doubled and cross-placed. The own layout check compares the
-       centroids of each matched group named in the constraints file.
-     - ``test_one_row_refuses_two_groups_of_odd_count`` and
+     - Mirror raises ValueError in one row only for a ratio whose groups have
+       no exact common centroid there, such as 1:3 and 3:5, unless two rows
+       are allowed, with counts doubled and cross-placed. Ratios such as 3:3:3
+       that have one are placed by an exact search. The own layout check
+       compares the centroids of each matched group named in the constraints
+       file.
+     - ``test_one_row_refuses_a_ratio_without_a_common_centroid``,
+       ``test_several_odd_groups_share_the_middle_in_one_row``,
+       ``test_search_agrees_with_trying_every_split`` and
        ``test_two_rows_double_every_group`` in ``tests/test_matched.py`` cover
-       both ratios. The centroid check's tests in
+       these ratios, and the catalogue's 3:3:3 mirror in one row passes the
+       centroid check in ``make check-layout``. The centroid check's tests in
        ``tests/test_matching_check.py`` include an offset at its tolerance and one
        just past it, and the catalogue's (3, 5) mirror in two rows passes
        it in ``make check-layout``.

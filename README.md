@@ -47,7 +47,7 @@ Then come the matched blocks.
 | `hbt_npn13g2v_nx2_2_rows1_dummies1_ring_w0p3` | two npn13G2V of Nx=2 for the larger collector-emitter limit |
 | `pair_q_npn13g2_nx2_interdigitated_common_dummies1_ring_w0p3` | a matched npn13G2 pair, interdigitated, with a common emitter |
 
-After them comes a fixed size sweep of 60 cells (`size_sweep()` in `src/quadbias/catalogue.py`) that signs off like the rest. It holds the smallest device of each kind, finger widths and lengths at odd multiples of 5 nm with one and two gate sides, the widest lone devices whose far Activ edge still lies within the latch-up distance of their tie, a ringed device at that limit of its ring, rings up to 2 um wide, the smallest ptap and ntap rings that Act.b and Act.e allow, pairs and mirrors of the smallest units with two dummies at each end, npn arrays at the largest emitter count of each model, MIM plates at the smallest side and area, and resistor strings at the smallest segment.
+After them comes a fixed size sweep of 63 cells (`size_sweep()` in `src/quadbias/catalogue.py`) that signs off like the rest. It holds the smallest device of each kind, finger widths and lengths at odd multiples of 5 nm with one and two gate sides, the widest lone devices whose far Activ edge still lies within the latch-up distance of their tie, a ringed device at that limit of its ring, rings up to 2 um wide, the smallest ptap and ntap rings that Act.b and Act.e allow, pairs and mirrors of the smallest units with two dummies at each end, a 3:3:3 mirror in one row, npn arrays at the largest emitter count of each model, two three-group npn arrays of two and four rows whose rows sit at the pSD.b spacing, MIM plates at the smallest side and area, and resistor strings at the smallest segment.
 
 A device standing alone needs a tie within the kit's latch-up distance (LU.a, LU.b), so a `Mos` without a ring is drawn with `body_tie=True`. A lone device too wide for one tie stripe, or a ringed device whose middle lies too far from its ring, is refused when it is described.
 
