@@ -7,7 +7,7 @@ from quadbias.blocks import HbtArray, Mirror
 from quadbias.checks import guard_ring, matching
 from quadbias.primitives import Mos, ResistorString
 from test_matching_check import assert_fails, assert_passes, mirror_text, pair_text
-from test_matching_npn import array_text, build, removed
+from test_matching_npn import array_text, build, check, removed
 
 # kit layers as numbers, not as the technology table has them
 GATPOLY = (5, 0)
@@ -32,31 +32,21 @@ def string_text(cell: str, ends=("a", "b"), rail="rail", dummies="2", name="segm
     return f'cell = "{cell}"\n\n[[string]]\nname = "{name}"\nends = [{names}]\n{rail_line}dummies = {dummies}\n'
 
 
-def outcomes_of(directory, cell, text: str, edit=None) -> dict:
-    build(directory, cell, edit)
-    path = directory / f"{cell.name}.toml"
-    path.write_text(text)
-    outcomes = matching.check_file(path, directory)
-    found = {outcome.check: outcome for outcome in outcomes}
-    assert len(found) == len(outcomes), [outcome.line() for outcome in outcomes]
-    return found
-
-
 def check_mirror(directory, edit=None, dummies="2") -> dict:
     text = mirror_text(MIRROR.name, groups=("in", "out1"), dummies=dummies)
-    outcomes = outcomes_of(directory, MIRROR, text, edit)
+    outcomes = check(directory, MIRROR, text, edit)
     assert set(outcomes) == {"dummies", "centroid"}
     return outcomes
 
 
 def check_string(directory, string, edit=None, **options) -> matching.Outcome:
-    outcomes = outcomes_of(directory, string, string_text(string.name, **options), edit)
+    outcomes = check(directory, string, string_text(string.name, **options), edit)
     assert set(outcomes) == {"dummies"}
     return outcomes["dummies"]
 
 
 def check_array(directory, array, edit=None, dummies="1") -> dict:
-    outcomes = outcomes_of(directory, array, array_text(array.name, groups=("e",), dummies=dummies), edit)
+    outcomes = check(directory, array, array_text(array.name, groups=("e",), dummies=dummies), edit)
     assert set(outcomes) == {"dummies", "centroid"}
     return outcomes
 
@@ -144,7 +134,7 @@ def test_built_mirror_stated_count_other_than_drawn_fails(tmp_path, stated, word
 
 def test_two_finger_dummy_counts_as_one(tmp_path):
     mirror = Mirror(Mos("nmos", 1.0, 1.0, 2), (1, 4, 2))
-    outcomes = outcomes_of(tmp_path, mirror, mirror_text(mirror.name, groups=("in", "out1", "out2")))
+    outcomes = check(tmp_path, mirror, mirror_text(mirror.name, groups=("in", "out1", "out2")))
     assert_passes(outcomes["dummies"])
     assert "1 dummy on b at both ends" in outcomes["dummies"].detail
 
@@ -160,7 +150,7 @@ def test_two_finger_dummy_with_one_gate_poly_left_fails(tmp_path):
         thinner.shapes(target.layer(*GATPOLY)).erase(fingers[-1])
         unit.cell_index = thinner.cell_index()
 
-    outcome = outcomes_of(tmp_path, mirror, mirror_text(mirror.name, groups=("in", "out1", "out2")), edit)["dummies"]
+    outcome = check(tmp_path, mirror, mirror_text(mirror.name, groups=("in", "out1", "out2")), edit)["dummies"]
     assert_fails(outcome, "has no mirror dummy on b at its right end", "is a mirror dummy of width 1 um",
                  "has 2 gates of width 1 um and length 1 um")
 
@@ -296,7 +286,7 @@ def test_built_one_group_array_stated_count_other_than_drawn_fails(tmp_path, sta
 
 
 def test_one_group_array_on_a_missing_net_fails(tmp_path):
-    outcomes = outcomes_of(tmp_path, ONE_GROUP, array_text(ONE_GROUP.name, groups=("e9",)))
+    outcomes = check(tmp_path, ONE_GROUP, array_text(ONE_GROUP.name, groups=("e9",)))
     for outcome in outcomes.values():
         assert_fails(outcome, "no npn has a collector or emitter on net e9")
 
