@@ -33,6 +33,8 @@ class LnaSizes:
     c_out_pf: float = 5.0
     c_cascode_pf: float = 5.0
     c_bias_pf: float = 5.0
+    c_supply_pf: float = 10.0
+    r_supply_ohm: float = 10.0
 
 
 # The plan's preliminary point, before the sizing code settles it

@@ -1,0 +1,21 @@
+LNA core's ringing after a kick at its output, in its package
+
+.include lna_bench.inc
+
+* LNA core under test
+Xcore rf_in emit rf_out vdd gnd vbias vcas lna_core_q1_nx8_2_q2_nx4_2_rl240_riso5000_cbe1p02_cout5_ccascode5_cbias5_csupply10_rsupply10
+
+* kick, 1 fC into the output pad, as design review R14 gave it
+Ikick 0 rf_out pulse(0 0.1m 0.5n 2p 2p 8p 1)
+
+.control
+* ringing of the output in the first and the last 2 ns of a 10 ns watch after the kick
+* A ringing that dies away reads near 0, and one that lasts or grows reads 1 or more.
+tran 0.5p 10.5n 0 1p
+meas tran early_swing PP v(rf_out) from=0.5n to=2.5n
+meas tran late_swing PP v(rf_out) from=8.5n to=10.5n
+let kick_ratio = late_swing / early_swing
+print kick_ratio
+.endc
+
+.end
