@@ -36,6 +36,24 @@ TERMINAL_LABELS = {"C": "c", "B": "b", "E": "e"}
 TEXT = (63, 0)
 
 
+@contextlib.contextmanager
+def _silent_stdout():
+    """Python's stdout and file descriptor 1 both on the null device.
+
+    KLayout's logger writes the kit's import warnings to the descriptor past sys.stdout, where
+    they would land in every build's output and in anything that reads it.
+    """
+    sys.stdout.flush()
+    saved = os.dup(1)
+    try:
+        with open(os.devnull, "w") as null, contextlib.redirect_stdout(io.StringIO()):
+            os.dup2(null.fileno(), 1)
+            yield
+    finally:
+        os.dup2(saved, 1)
+        os.close(saved)
+
+
 def _kit_library():
     """The kit's PCell library, loaded once; its import prints warnings that we drop."""
     library = db.Library.library_by_name("SG13_dev")
@@ -51,7 +69,7 @@ def _kit_library():
     # The kit's loader writes each preprocessed module under one fixed name in the temporary folder and
     # deletes it, so two builds at once delete each other's files. Give this import a folder of its own.
     shared = tempfile.tempdir
-    with tempfile.TemporaryDirectory() as private, contextlib.redirect_stdout(io.StringIO()):
+    with tempfile.TemporaryDirectory() as private, _silent_stdout():
         tempfile.tempdir = private
         try:
             importlib.import_module("sg13g2_pycell_lib")
@@ -69,7 +87,7 @@ def kit_layout(model: str, nx: int):
     _kit_library()
     layout = db.Layout()
     layout.dbu = tech.DBU_UM
-    with contextlib.redirect_stdout(io.StringIO()):
+    with _silent_stdout():
         variant = layout.create_cell(model, "SG13_dev", {"Nx": nx})
     if variant is None:
         raise RuntimeError(f"the kit's PCell library has no {model}")
