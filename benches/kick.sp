@@ -14,8 +14,15 @@ Ikick 0 rf_out pulse(0 0.1m 0.5n 2p 2p 8p 1)
 tran 0.5p 10.5n 0 1p
 meas tran early_swing PP v(rf_out) from=0.5n to=2.5n
 meas tran late_swing PP v(rf_out) from=8.5n to=10.5n
-let kick_ratio = late_swing / early_swing
-print kick_ratio
+
+* ratio where the kick shows
+* Without the kick the solver's own noise of tens of picovolts still reads as a ratio, and one
+* under 0.5, while the kick moves rf_out by millivolts. A run whose early swing stays under 1 uV
+* prints no ratio.
+if early_swing > 1u
+  let kick_ratio = late_swing / early_swing
+  print kick_ratio
+end
 .endc
 
 .end
