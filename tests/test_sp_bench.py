@@ -1,19 +1,21 @@
-"""The sp bench's 290 K correction on a matched pad, its off-tile models and its core, in plain ngspice."""
+"""The sp bench's 290 K correction and stability factor on small networks, its off-tile models and its core."""
 
 import math
 import re
 import shutil
 from pathlib import Path
 
+import numpy
 import pytest
 
 from quadbias import catalogue
 from quadbias.blocks import LnaCore
-from quadbias.ngspice import figure, run
+from quadbias.ngspice import NUMBER, figure, run
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/sp.sp"
 CORRECTION_LABEL = "* noise figure referred to 290 K"
+STABILITY_LABEL = "* Edwards-Sinsky factor over the specification's band and up to 60 GHz"
 
 # A matched 50 ohm T pad of 3 dB, whose noise factor at its own temperature T is its loss
 PAD_DB = 3.0
@@ -27,27 +29,31 @@ REFERRED = [(-40, 2.55), (27, 3.07), (125, 3.74)]
 FREQUENCY_HZ = 1.575e9
 
 
+def labelled_lines(bench: Path, label: str, end: str = "") -> list:
+    """A bench's own lines from its label up to the next line `end`."""
+    lines = bench.read_text().splitlines()
+    start = lines.index(label)
+    return lines[start:lines.index(end, start)]
+
+
 def correction_lines() -> list:
-    """The bench's own lines from its label to the next blank line."""
-    lines = BENCH.read_text().splitlines()
-    start = lines.index(CORRECTION_LABEL)
-    end = lines.index("", start)
-    return lines[start:end]
+    return labelled_lines(BENCH, CORRECTION_LABEL)
 
 
 def run_deck(folder: Path, name: str, lines: list) -> str:
     return run(folder, name, "\n".join(lines) + "\n")
 
 
+PORTS = ["Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50", "Vport2 port2 0 dc 0 ac 0 portnum 2 z0 50"]
+PAD = [
+    f"Rinput port1 middle {SERIES_OHM:.6f}",
+    f"Rshunt middle 0 {SHUNT_OHM:.6f}",
+    f"Routput middle port2 {SERIES_OHM:.6f}",
+]
+
+
 def pad_deck(temperature) -> list:
-    deck = [
-        "matched 3 dB pad between the sp ports",
-        "Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50",
-        "Vport2 port2 0 dc 0 ac 0 portnum 2 z0 50",
-        f"Rinput port1 middle {SERIES_OHM:.6f}",
-        f"Rshunt middle 0 {SHUNT_OHM:.6f}",
-        f"Routput middle port2 {SERIES_OHM:.6f}",
-    ]
+    deck = ["matched 3 dB pad between the sp ports"] + PORTS + PAD
     if temperature is not None:
         deck.append(f".temp {temperature}")
     deck += [".control", f"sp lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g} 1",
@@ -88,28 +94,252 @@ def test_figure_refuses_a_garbled_or_missing_line(log):
         figure(log, "nf_db")
 
 
-def test_offtile_models_have_the_architecture_values(tmp_path):
-    """Impedance of each off-tile model at 1.575 GHz, from the committed generated include."""
-    shutil.copyfile(ROOT / "benches/lna_design.inc", tmp_path / "lna_design.inc")
-    shutil.copyfile(ROOT / "benches/offtile.inc", tmp_path / "offtile.inc")
-    models = ["offtile_lg", "offtile_ls", "offtile_dc_block"]
-    deck = ["off-tile models", ".include lna_design.inc", ".include offtile.inc"]
-    for model in models:
-        deck += [f"V{model} {model} 0 dc 0 ac 1", f"X{model} {model} 0 {model}"]
-    deck += [f".ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}", ".control", "run"]
-    for model in models:
-        deck += [f"let {model}_real = real(-1 / i(V{model}))", f"let {model}_imag = imag(-1 / i(V{model}))",
-                 f"print {model}_real {model}_imag"]
-    log = run_deck(tmp_path, "offtile", deck + [".endc", ".end"])
+# The Edwards-Sinsky factor
 
+# A two-port with S11 = S12 = 0 has mu = 1 / |S22|. Its port 2 sees 100 ohm and a series
+# resonator at each dip, of 2 kohm reactance at its resonance, whose negative resistance brings
+# mu there to the stated value. The dips sit on points of the bench's sweep.
+LOAD_OHM = 100
+DIP_REACTANCE_OHM = 2000
+
+# dips as {sweep point: mu there}, and the sweep points of the least mu in each window
+DIPS = [
+    ({40: 0.98, 80: 1.02}, 40, 40),
+    ({40: 1.02, 80: 0.98}, 40, 80),
+    ({0: 0.98}, 0, 0),
+    ({71: 0.98}, 71, 71),
+    ({72: 0.98}, 71, 72),
+    ({111: 0.98}, 71, 111),
+]
+DIP_NAMES = ["least_at_1_ghz", "least_at_10_ghz", "least_at_the_first_point", "least_at_the_last_point_under_6_ghz",
+             "least_at_the_first_point_over_6_ghz", "least_at_the_last_point"]
+
+# an unmatched non-reciprocal two-port, on which every term of mu counts
+UNEVEN = [
+    "Rinput port1 input 30",
+    "Linput input middle 3n",
+    "Rshunt middle 0 200",
+    "Cshunt middle 0 1p",
+    "Routput middle port2 10",
+    "Gforward port2 0 middle 0 20m",
+]
+
+
+def sweep_frequency(point: int) -> float:
+    """A frequency of the bench's sweep, 40 points a decade from 100 MHz."""
+    return 100e6 * 10 ** (point / 40)
+
+
+def measured(log: str, name: str) -> tuple:
+    """The value and the frequency that a `meas` line prints once as `name = number at= number`."""
+    found = re.findall(rf"^{name}\s+=\s+({NUMBER}) at=\s*({NUMBER})[ \t]*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{name} is measured {len(found)} times, not once")
+    return float(found[0][0]), float(found[0][1])
+
+
+def stability_deck(network: list, extra: list = (), ports: list = PORTS) -> list:
+    deck = ["two-port between the sp ports"] + ports + network + [".control"]
+    return deck + labelled_lines(BENCH, STABILITY_LABEL, ".endc") + list(extra) + [".endc", ".end"]
+
+
+def dip(point: int, mu: float) -> tuple:
+    omega = 2 * math.pi * sweep_frequency(point)
+    conductance = (mu - 1) / (50 * (mu + 1)) - 1 / LOAD_OHM
+    return 1 / conductance, DIP_REACTANCE_OHM / omega, 1 / (omega * DIP_REACTANCE_OHM)
+
+
+def dipped_network(dips: dict) -> list:
+    network = ["Rsource port1 0 50", "Gforward port2 0 port1 0 0.1", f"Rload port2 0 {LOAD_OHM}"]
+    for point, mu in dips.items():
+        resistance, inductance, capacitance = dip(point, mu)
+        network += [f"Rdip{point} port2 dip{point}_r {resistance:.12g}",
+                    f"Ldip{point} dip{point}_r dip{point}_l {inductance:.12g}",
+                    f"Cdip{point} dip{point}_l 0 {capacitance:.12g}"]
+    return network
+
+
+def dipped_mu(frequency: float, dips: dict) -> float:
+    omega = 2 * math.pi * frequency
+    admittance = 1 / LOAD_OHM
+    for point, mu in dips.items():
+        resistance, inductance, capacitance = dip(point, mu)
+        admittance += 1 / (resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance))
+    return abs((1 + 50 * admittance) / (1 - 50 * admittance))
+
+
+@pytest.mark.parametrize("dips, band_point, wide_point", DIPS, ids=DIP_NAMES)
+def test_each_window_reads_its_own_least_mu(tmp_path, dips, band_point, wide_point):
+    log = run_deck(tmp_path, "dips", stability_deck(dipped_network(dips)))
+
+    for name, point in (("mu_min", band_point), ("mu_wide_min", wide_point)):
+        value, frequency = measured(log, name)
+        assert frequency == pytest.approx(sweep_frequency(point), rel=1e-6)
+        assert value == pytest.approx(dipped_mu(sweep_frequency(point), dips), rel=1e-4)
+
+
+def test_matched_pad_reads_the_inverse_of_its_power_gain(tmp_path):
+    log = run_deck(tmp_path, "pad", stability_deck(PAD))
+
+    for name in ("mu_min", "mu_wide_min"):
+        assert measured(log, name)[0] == pytest.approx(10 ** (PAD_DB / 10), rel=1e-4)
+
+
+def test_bench_mu_agrees_with_mu_from_its_printed_s_parameters(tmp_path):
+    point = 40
+    pairs = [(row, column) for row in (1, 2) for column in (1, 2)]
+    extra = [f"let frequency_at = real(frequency[{point}])", f"let mu_at = mu[{point}]"]
+    for row, column in pairs:
+        extra += [f"let s{row}{column}_real = real(S_{row}_{column}[{point}])",
+                  f"let s{row}{column}_imag = imag(S_{row}_{column}[{point}])",
+                  f"print s{row}{column}_real s{row}{column}_imag"]
+    log = run_deck(tmp_path, "uneven", stability_deck(UNEVEN, extra + ["print frequency_at mu_at"]))
+
+    s = {pair: complex(figure(log, "s{}{}_real".format(*pair)), figure(log, "s{}{}_imag".format(*pair)))
+         for pair in pairs}
+    delta = s[1, 1] * s[2, 2] - s[1, 2] * s[2, 1]
+    mu = (1 - abs(s[1, 1]) ** 2) / (abs(s[2, 2] - s[1, 1].conjugate() * delta) + abs(s[1, 2] * s[2, 1]))
+    assert figure(log, "frequency_at") == pytest.approx(sweep_frequency(point), rel=1e-6)
+    assert figure(log, "mu_at") == pytest.approx(mu, rel=1e-5)
+
+
+def test_run_with_one_port_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_deck(tmp_path, "one_port", stability_deck(PAD + ["Rtermination port2 0 50"], ports=PORTS[:1]))
+
+
+# Ls's three bond wires, with lengths in cm as Grover's formulas take them
+LS_WIRE_CM = 0.065
+LS_WIRE_RADIUS_CM = 0.00125
+LS_WIRE_PITCH_CM = 0.01
+
+# each off-tile model driven on its own instance
+OFFTILE = [
+    "Vsource source 0 dc 0 ac 1",
+    "Vheld rf_in 0 dc 0",
+    "Xinput source rf_in emit 0 offtile_input",
+    "Vbundle bundle 0 dc 0 ac 1",
+    "Xbundle bundle_source 0 bundle 0 offtile_input",
+    "Rbundle_source bundle_source 0 1g",
+    "Voutput rf_out 0 dc 0 ac 1",
+    "Vload load 0 dc 0",
+    "Xoutput rf_out load 0 offtile_output",
+    "Vsupply supply 0 dc 0 ac 1",
+    "Vvdd vdd 0 dc 0",
+    "Xrails supply vdd 0 offtile_rails",
+]
+# the input path's current, impedances, and the open emit pad's voltage over that current
+OFFTILE_FIGURES = {
+    "input_current": "-i(Vsource)",
+    "block": "(v(source) - v(xinput.chip)) / input_current",
+    "chip": "(v(xinput.chip) - v(xinput.wire)) / input_current",
+    "input_wire": "v(xinput.wire) / input_current",
+    "coupling": "v(emit) / input_current",
+    "bundle": "-1 / i(Vbundle)",
+    "output_wire": "1 / i(Vload)",
+    "supply": "-1 / i(Vsupply)",
+}
+RETURNS = [
+    "Vinput_pad input_pad 0 dc 0 ac 1",
+    "Vinput_return input_return 0 dc 0",
+    "Xinput_pad 0 input_pad input_pad_emit input_return offtile_input",
+    "Voutput_pad output_pad 0 dc 0 ac 1",
+    "Voutput_return output_return 0 dc 0",
+    "Xoutput_pad output_pad 0 output_return offtile_output",
+    "Vground ground 0 dc 0 ac 1",
+    "Xground ground_supply 0 ground offtile_rails",
+    "Vground_supply ground_supply 0 dc 0",
+]
+# the pads' admittances and the ground wire's
+RETURN_FIGURES = {
+    "input_pad": "i(Vinput_return)",
+    "output_pad": "i(Voutput_return)",
+    "ground": "-i(Vground)",
+}
+
+
+def offtile_figures(folder: Path, models: list, figures: dict) -> dict:
+    """Complex figures of off-tile models at 1.575 GHz, from the committed includes."""
+    shutil.copyfile(ROOT / "benches/lna_design.inc", folder / "lna_design.inc")
+    shutil.copyfile(ROOT / "benches/offtile.inc", folder / "offtile.inc")
+    deck = ["off-tile models", ".include lna_design.inc", ".include offtile.inc"] + models
+    deck += [f".ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}", ".control", "run"]
+    for name, expression in figures.items():
+        deck += [f"let {name} = {expression}", f"let {name}_real = real({name})", f"let {name}_imag = imag({name})",
+                 f"print {name}_real {name}_imag"]
+    log = run_deck(folder, "offtile", deck + [".endc", ".end"])
+    return {name: complex(figure(log, f"{name}_real"), figure(log, f"{name}_imag")) for name in figures}
+
+
+def bond_wire(inductance: float, quality: float) -> complex:
+    omega = 2 * math.pi * FREQUENCY_HZ
+    return omega * inductance / quality + 1j * omega * inductance
+
+
+def grover_self_nh(length: float, radius: float) -> float:
+    return 2 * length * (math.log(2 * length / radius) - 0.75)
+
+
+def grover_mutual_nh(length: float, distance: float) -> float:
+    return 2 * length * (math.log(2 * length / distance) - 1 + distance / length)
+
+
+def ls_wires_nh() -> numpy.ndarray:
+    """Inductance matrix of the three Ls wires side by side."""
+    own = grover_self_nh(LS_WIRE_CM, LS_WIRE_RADIUS_CM)
+    neighbour = grover_mutual_nh(LS_WIRE_CM, LS_WIRE_PITCH_CM)
+    far = grover_mutual_nh(LS_WIRE_CM, 2 * LS_WIRE_PITCH_CM)
+    return numpy.array([[own, neighbour, far], [neighbour, own, neighbour], [far, neighbour, own]])
+
+
+def in_parallel(matrix: numpy.ndarray) -> complex:
+    return 1 / numpy.linalg.inv(matrix).sum()
+
+
+def test_ls_wires_give_the_stated_inductance_by_grover():
+    wires = ls_wires_nh()
+
+    assert (wires[0, 0], wires[0, 1], wires[0, 2]) == pytest.approx((0.506, 0.223, 0.153), abs=5e-4)
+    assert in_parallel(wires) == pytest.approx(0.301, abs=5e-4)
+
+
+def test_offtile_models_have_the_architecture_values(tmp_path):
+    measured = offtile_figures(tmp_path, OFFTILE, OFFTILE_FIGURES)
     sizes = next(cell for cell in catalogue.schematics() if isinstance(cell, LnaCore)).sizes
     omega = 2 * math.pi * FREQUENCY_HZ
-    assert figure(log, "offtile_lg_imag") == pytest.approx(omega * sizes.lg_nh * 1e-9, rel=1e-4)
-    assert figure(log, "offtile_lg_real") == pytest.approx(omega * sizes.lg_nh * 1e-9 / 30, rel=1e-4)
-    assert figure(log, "offtile_ls_imag") == pytest.approx(omega * sizes.ls_nh * 1e-9, rel=1e-4)
-    assert figure(log, "offtile_ls_real") == pytest.approx(omega * sizes.ls_nh * 1e-9 / 20, rel=1e-4)
-    assert figure(log, "offtile_dc_block_imag") == pytest.approx(-1 / (omega * 100e-12), rel=1e-4)
-    assert figure(log, "offtile_dc_block_real") == pytest.approx(0.2, rel=1e-4)
+
+    # Lg from the chip inductor and the rf_in wire
+    assert (measured["chip"] + measured["input_wire"]).imag == pytest.approx(omega * sizes.lg_nh * 1e-9, rel=1e-4)
+    assert measured["chip"] == pytest.approx(bond_wire((sizes.lg_nh - 1) * 1e-9, 30), rel=1e-4)
+    assert measured["input_wire"] == pytest.approx(bond_wire(1e-9, 20), rel=1e-4)
+    assert measured["block"] == pytest.approx(0.2 - 1j / (omega * 100e-12), rel=1e-4)
+
+    # Ls from Grover's wires scaled to ls_inductance, each with three times the resistance of Q = 20
+    # The middle wire carries less than a third of the current, which puts the resistance 1.6
+    # percent over wL / 20.
+    ls = sizes.ls_nh * 1e-9
+    wires = ls_wires_nh() * ls / in_parallel(ls_wires_nh())
+    bundle = in_parallel(3 * omega * ls / 20 * numpy.eye(3) + 1j * omega * wires)
+    assert measured["bundle"].imag / omega == pytest.approx(ls, rel=0.01)
+    assert measured["bundle"] == pytest.approx(bundle, rel=1e-4)
+
+    # A current from the source towards the rf_in pad raises the open emit pad.
+    assert measured["coupling"] == pytest.approx(1j * omega * 0.05e-9, rel=1e-4)
+
+    assert measured["output_wire"] == pytest.approx(bond_wire(1e-9, 20), rel=1e-4)
+    assert measured["supply"] == pytest.approx(bond_wire(1e-9, 20), rel=1e-4)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "ngspice makes every node named gnd, a subcircuit's port among them, the global node 0 unless "
+    "no_auto_gnd is set, so the pads return to the bench's ground and the ground wire joins 0 to 0"))
+def test_pads_and_ground_wire_return_through_the_tile_gnd(tmp_path):
+    measured = offtile_figures(tmp_path, RETURNS, RETURN_FIGURES)
+    omega = 2 * math.pi * FREQUENCY_HZ
+
+    assert measured["input_pad"] == pytest.approx(1j * omega * 0.15e-12, rel=1e-4)
+    assert measured["output_pad"] == pytest.approx(1j * omega * 0.15e-12, rel=1e-4)
+    assert measured["ground"] == pytest.approx(1 / bond_wire(0.1e-9, 20), rel=1e-4)
 
 
 def test_bench_instantiates_the_catalogue_core():
