@@ -17,6 +17,7 @@
 * Grover's formulas give each wire 0.506 nH, 0.223 nH of mutual inductance to its neighbour and
 * 0.153 nH to the far wire, 0.301 nH in parallel. The wires keep those ratios for any ls_inductance,
 * and each carries three times the resistance that Q = 20 gives Ls, since three share the current.
+* The outer wires carry a little more of it, so the bundle's Q comes out 2 percent under 20.
 .param ls_wire_inductance = {ls_inductance * 1.68344}
 .param ls_neighbour_coupling = 0.441352
 .param ls_far_coupling = 0.302870

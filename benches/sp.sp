@@ -24,11 +24,14 @@ if $?temp
 end
 
 * Edwards-Sinsky factor over the specification's band and up to 60 GHz
-sp dec 40 100meg 60g 0
+* The sweep is linear in 10 MHz steps, so that 6 and 60 GHz are points of it, and its first
+* 591 points run from 0.1 to 6 GHz.
+sp lin 5991 100meg 60g 0
 let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
 let mu = (1 - mag(S_1_1)^2) / (mag(S_2_2 - conj(S_1_1) * delta) + mag(S_1_2 * S_2_1))
-meas sp mu_min MIN mu from=100meg to=6g
-meas sp mu_wide_min MIN mu from=100meg to=60g
+let mu_min = vecmin(mu[0,590])
+let mu_wide_min = vecmin(mu)
+print mu_min mu_wide_min
 .endc
 
 .end

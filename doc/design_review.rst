@@ -1,19 +1,21 @@
 Design review findings
 ======================
 
-This is the project's own table of the thirteen findings of the design review
-of the first plan. Findings R1 to R10 come from the first round of that review,
-and R11 to R13 from one more reviewer of the collector-current servo that the
-first round introduced. The fixes are the ones the architecture plan now
-carries, and each row names the test or run that must cover its finding.
+This is the project's own table of the eighteen findings of the design review
+of the plan. Findings R1 to R10 come from the first round of that review, R11
+to R13 from one more reviewer of the collector-current servo that the first
+round introduced, and R14 to R18 from one reviewer of the LNA's gain decision,
+which put the package into every RF bench. The fixes are the ones the
+architecture plan now carries, and each row names the test or run that must
+cover its finding.
 
 Status
 ------
 
-R10 is covered by built tests, and R4 to R7 by tests at schematic level, with
-their rows on the laid-out tile still open. None of R1 to R3, R8, R9 or R11 to
-R13 is covered yet. The
-library so far holds the technology table, the Mos, GuardRing, NpnUnit,
+R10 is covered by built tests, and R4 to R7 and R14 to R17 by tests and rows at
+schematic level, with their rows on the drawn core and the laid-out tile still
+open. None of R1 to R3, R8, R9, R11 to R13 or R18 is covered yet. The library
+so far holds the technology table, the Mos, GuardRing, NpnUnit,
 ResistorString and MimCap primitives, the RingedMos, Pair, Mirror and HbtArray
 blocks, the SPICE, CDL, GDS and LEF writers, the own guard-ring, symmetry,
 dummy and centroid checks and the mirror bench. HbtArray gives the drawn
@@ -26,9 +28,10 @@ own.
 
 The failing cases and their numbers are the review's own, from its schematic
 ngspice runs on the kit's models without layout or extraction. We have not
-rerun any of them, and nothing in this document has been run.
+rerun any of them. The runs that cover R14 to R17 are our own, and the noise
+study gives their figures and the commit that made them.
 
-Findings R1 to R13
+Findings R1 to R18
 ------------------
 
 .. list-table::
@@ -208,6 +211,64 @@ Findings R1 to R13
      - The bias bench's headroom figures at the crossings, and the ic_error
        row. Not built or run yet. Listed as ``release1:run:crossings`` and
        ``gps_lna:spec:ic_error``.
+   * - R14
+     - With Q2's base decoupled to a tile ground behind a 1 nH wire, and 1 nH
+       wires on rf_in and rf_out, a 0.1 mA kick at rf_out grew into a sustained
+       130 mV swing at 30 GHz at tt, and the collector's DC level moved by
+       0.14 V. The stability factor was at least 1.16 from 0.1 to 6 GHz and -1
+       at 26.6 GHz, so the specification's row passed.
+     - High
+     - The tile's ground is the paddle through several down bonds (0.1 nH),
+       every decoupling capacitor returns there, the signal bond wires are in
+       the off-tile include, and our own stability row runs from 0.1 to 60 GHz
+       beside a transient kick that must die away.
+     - The LNA core's own rows ``core_stability_wide`` and ``core_kick`` on the
+       sp and kick benches, held on the schematic through their
+       ``/schematic`` items at all three corners. The rows on the extracted
+       core are listed as ``gps_lna:spec:core_stability_wide`` and
+       ``gps_lna:spec:core_kick`` until the core is drawn.
+   * - R15
+     - With both 0.15 pF pads returning behind a 1 nH ground wire, mu fell to
+       -0.04 at 5.96 GHz at fast_cold, and a passive load of 12.3 + j49 ohm at
+       rf_out sustained a 0.74 V oscillation at 4.8 GHz. mu at fast_cold was
+       0.62, 0.94 and 1.13 for 0.5, 0.3 and 0.1 nH of ground wire.
+     - High
+     - The 0.1 nH paddle ground of R14, with the pads in every RF bench.
+     - ``core_stability`` and ``core_stability_wide`` with the pads of
+       ``benches/offtile.inc`` in place, and the paddle ground at 0.3 nH in the
+       sensitivity table of the noise study.
+   * - R16
+     - With 1 nH on each rail, 0.5 to 20 pF from vdd to gnd gave mu from 0.31
+       to 0.87 at fast_cold, and 5 pF gave 0.53 at 1.68 GHz and S22 of
+       -0.77 dB at tt. The bias blocks add such capacitance whether planned or
+       not.
+     - High
+     - The tile's decoupling is damped by a series resistor, and the sp bench
+       runs with the tile's real capacitance between the rails.
+     - The core's damped decoupling (a cap_cmim in series with an rppd from vdd
+       to gnd) is in its netlist, and ``core_stability`` and
+       ``core_stability_wide`` hold it. The bench with the extracted core's
+       own capacitance between the rails belongs to the drawn core and is
+       listed under ``release1:block:lna_core``.
+   * - R17
+     - Three 25 um wires of 0.6 mm at 100 um pitch give 0.26 nH with their
+       mutual inductance, so 0.3 nH needs wires of at most about 0.65 mm. An
+       rf_in wire beside them has about 0.15 nH of mutual inductance, and
+       either sign broke S11 (-8.5 dB at slow_hot, -9.4 dB at fast_cold).
+     - Medium
+     - A ground pad between the rf_in and emit pads, 0.05 nH of coupling in
+       the off-tile include, and plus or minus 0.15 nH in the sensitivity
+       runs.
+     - The coupling in ``benches/offtile.inc`` and its test in
+       ``tests/test_sp_bench.py``, and the sensitivity table of the noise
+       study.
+   * - R18
+     - Two tones at -40 dBm gave IIP3 of -13.2, -12.8 and -13.0 dBm at the
+       three corners with the pads, against the stretch row's -12 dBm.
+     - Low
+     - None, since a stretch row gates nothing. The iip3 bench prints it.
+     - The iip3 bench is not built yet. The stretch row stays not measured
+       and has no pending row, since sign-off only notes it.
 
 Later review of the plan
 ------------------------

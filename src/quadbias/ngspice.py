@@ -19,11 +19,12 @@ def kit() -> Path:
 def prepare(folder: Path) -> dict:
     """Put the kit's .spiceinit in a run folder and return the environment that a run there needs.
 
-    ngspice runs two threads unless num_threads is set, so the copy sets one. The machine sets
-    PDK to another kit, so the environment names this one.
+    ngspice runs two threads unless num_threads is set, so the copy sets one. It also makes every
+    node named gnd its ground, where the tile's gnd is a node of its own, so the copy turns that off
+    as sign-off's runs do. The machine sets PDK to another kit, so the environment names this one.
     """
     spiceinit = (kit() / "libs.tech/ngspice/.spiceinit").read_text()
-    (Path(folder) / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    (Path(folder) / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\nset no_auto_gnd\n")
     return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
 
