@@ -3,12 +3,14 @@
 import math
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from quadbias.analysis import smallsignal
-from quadbias.analysis.bipolar import (BOLTZMANN, CHARGE, DC_BLOCK_F, DC_BLOCK_OHM, FREQUENCY_HZ, BiasNode,
-                                       HybridPi, NoiseParameters, Stage, input_impedance, noise_factor,
-                                       noise_figure_db, noise_parameters, stage_noise_parameters)
+from quadbias.analysis.bipolar import (BOLTZMANN, CHARGE, DC_BLOCK_F, DC_BLOCK_OHM, FREQUENCY_HZ, BiasNode, Cascode,
+                                       HybridPi, NoiseParameters, Package, Stage, _Circuit, input_impedance,
+                                       noise_factor, noise_figure_db, noise_parameters, s_parameters,
+                                       stage_noise_parameters)
 
 OMEGA = 2 * math.pi * FREQUENCY_HZ
 
@@ -158,6 +160,93 @@ def test_decoupled_bias_node_keeps_its_noise_out_of_the_base():
     assert noise_figure_db(undecoupled) - noise_figure_db(stage) > 0.3
 
 
+# Coupled inductors
+
+@pytest.mark.parametrize("mutual", [0.4e-9, -0.4e-9])
+def test_coupled_inductors_in_series_add_twice_their_mutual_inductance(mutual):
+    aiding = _Circuit(FREQUENCY_HZ)
+    aiding.coupled(("a", "b", 1e-9), ("b", "gnd", 2e-9), mutual)
+    # The second inductor turned round carries its current the other way through the coupling.
+    opposing = _Circuit(FREQUENCY_HZ)
+    opposing.coupled(("a", "b", 1e-9), ("gnd", "b", 2e-9), mutual)
+
+    for circuit, sign in ((aiding, 1), (opposing, -1)):
+        impedance = complex(circuit.solve({"a": np.ones(1)})("a")[0])
+        assert impedance == pytest.approx(1j * OMEGA * (3e-9 + sign * 2 * mutual), rel=1e-12)
+
+
+@pytest.mark.parametrize("mutual", [0.3e-9, -0.3e-9])
+def test_coupled_inductor_with_a_loaded_partner_gives_the_transformer_impedances(mutual):
+    first, second, load = 1e-9, 0.5e-9, 20.0
+    circuit = _Circuit(FREQUENCY_HZ)
+    circuit.coupled(("a", "gnd", first), ("b", "gnd", second), mutual)
+    circuit.admittance("b", "gnd", 1 / load)
+    voltage = circuit.solve({"a": np.ones(1)})
+    secondary = load + 1j * OMEGA * second
+
+    assert complex(voltage("a")[0]) == pytest.approx(1j * OMEGA * first + (OMEGA * mutual) ** 2 / secondary,
+                                                     rel=1e-12)
+    assert complex(voltage("b")[0]) == pytest.approx(1j * OMEGA * mutual * load / secondary, rel=1e-12)
+
+
+@pytest.mark.parametrize("first, second, mutual", [
+    (1e-9, 4e-9, 2e-9 * (1 + 1e-9)),
+    (1e-9, 4e-9, -2e-9 * (1 + 1e-9)),
+    (0.0, 1e-9, 0.0),
+    (1e-9, -1e-9, 0.0),
+])
+def test_coupled_inductors_refuse_a_pair_that_is_not_passive(first, second, mutual):
+    with pytest.raises(ValueError, match="not a passive pair"):
+        _Circuit(FREQUENCY_HZ).coupled(("a", "b", first), ("c", "d", second), mutual)
+
+
+def test_coupled_inductors_take_a_coupling_just_under_one():
+    circuit = _Circuit(FREQUENCY_HZ)
+    circuit.coupled(("a", "gnd", 1e-9), ("b", "gnd", 4e-9), 2e-9 * (1 - 1e-9))
+    circuit.admittance("b", "gnd", 1 / 50)
+
+    assert math.isfinite(abs(circuit.solve({"a": np.ones(1)})("a")[0]))
+
+
+# Package
+
+def packaged(package, lg=12e-9):
+    """The stage with Q2, the bias node and the supply decoupling, in the package."""
+    cascode = Cascode(q2=replace(DEVICE, gm=0.05), rl=300.0, c_supply=10e-12, r_supply=10.0)
+    return Stage(q1=DEVICE, lg=lg, ls=0.3e-9, cbe=0.3e-12, strap_l=0.05e-9, strap_r=0.2, cascode=cascode,
+                 package=package, temperature_k=300.0)
+
+
+def test_a_package_of_nothing_is_the_stage_without_one():
+    empty = Package(signal_wire=0.0, coupling=0.0, pad=0.0, ground=0.0, supply=0.0)
+    with_empty, without = packaged(empty), packaged(None)
+
+    assert input_impedance(with_empty) == pytest.approx(input_impedance(without), rel=1e-12)
+    assert s_parameters(with_empty)[1] == pytest.approx(s_parameters(without)[1], rel=1e-12)
+    assert noise_figure_db(with_empty) == pytest.approx(noise_figure_db(without), rel=1e-12)
+    assert input_impedance(packaged(Package())) != pytest.approx(input_impedance(without), rel=1e-3)
+
+
+@pytest.mark.parametrize("mutual", [0.05e-9, -0.15e-9])
+def test_rf_in_wire_coupling_adds_twice_its_reactance_to_the_input_loop(mutual):
+    # A device without gain passes the input current from base to emitter through its capacitance,
+    # so the rf_in wire and Ls carry one loop current in the directions the package names.
+    passive = replace(IDEAL, gm=1e-12, cpi=1e-12)
+    bare = Package(coupling=0.0, pad=0.0, ground=0.0)
+    coupled = replace(bare, coupling=mutual)
+
+    def zin(package):
+        return input_impedance(Stage(q1=passive, lg=5e-9, ls=0.3e-9, cbe=0.0, bias=None, package=package))
+
+    assert zin(coupled) - zin(bare) == pytest.approx(2j * OMEGA * mutual, rel=1e-9)
+
+
+def test_stage_takes_lg_equal_to_the_rf_in_wire():
+    stage = packaged(Package(), lg=1e-9)
+
+    assert stage.chip_inductance == 0.0 and stage.lg_resistance == 0.0
+
+
 @pytest.mark.parametrize("fields", [
     {"gm": 0.0}, {"gm": -0.1}, {"gm": math.nan}, {"gm": "0.1"}, {"gm": True},
     {"rb": -1e-12}, {"re": -1.0}, {"cpi": math.inf}, {"beta": 0.0}, {"ic": 0.0}, {"temperature_k": -1.0},
@@ -179,6 +268,18 @@ def test_hybrid_pi_takes_values_just_inside_its_limits():
     (lambda: Stage(q1=DEVICE, lg=1e-9, ls=1e-9, cbe=1e-12, lg_quality=0.0), "Stage.lg_quality"),
     (lambda: Stage(q1=DEVICE, lg=1e-9, ls=1e-9, cbe=1e-12, bias=5000.0), "Stage.bias"),
     (lambda: BiasNode(riso=0.0), "BiasNode.riso"),
+    (lambda: Stage(q1=DEVICE, lg=1e-9, ls=1e-9, cbe=1e-12, package="QFN"), "Stage.package"),
+    (lambda: packaged(Package(), lg=1e-9 * (1 - 1e-9)), "Stage.lg"),
+    (lambda: packaged(Package(coupling=math.sqrt(1e-9 * 0.3e-9))), "Stage.ls"),
+    (lambda: packaged(Package(coupling=-math.sqrt(1e-9 * 0.3e-9))), "Stage.ls"),
+    (lambda: Package(coupling=math.nan), "Package.coupling"),
+    (lambda: Package(coupling=True), "Package.coupling"),
+    (lambda: Package(wire_quality=0.0), "Package.wire_quality"),
+    (lambda: Package(pad=-1e-15), "Package.pad"),
+    (lambda: Package(ground="0.1n"), "Package.ground"),
+    (lambda: Cascode(q2=DEVICE, rl=300.0, source_ohm=0.0), "Cascode.source_ohm"),
+    (lambda: Cascode(q2=DEVICE, rl=300.0, c_supply=-1e-12), "Cascode.c_supply"),
+    (lambda: Cascode(q2=DEVICE, rl=300.0, r_supply=math.inf), "Cascode.r_supply"),
     (lambda: noise_parameters(DEVICE, 0.0), "frequency"),
     (lambda: noise_parameters(DEVICE, math.nan), "frequency"),
     (lambda: noise_parameters(DEVICE, cbe=-1e-15), "cbe"),

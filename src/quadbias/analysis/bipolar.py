@@ -131,17 +131,57 @@ class BiasNode:
 
 @dataclass(frozen=True)
 class Cascode:
-    """Q2 on Q1's collector with its base decoupled by c_base, RL to the supply and the output coupling c_out."""
+    """Q2 on Q1's collector with RL to vdd and the output coupling c_out.
+
+    Q2's base is decoupled by c_base and fed from a source of `source_ohm`, an allowance for the
+    output resistance of the VBE stack that biases it. The supply decoupling on the tile is c_supply
+    in series with its damping resistor r_supply from vdd to the tile's ground, and none when
+    c_supply is zero.
+    """
 
     q2: HybridPi
     rl: float
     c_out: float = 5e-12
     c_base: float = 5e-12
+    source_ohm: float = 1000.0
+    c_supply: float = 0.0
+    r_supply: float = 0.0
 
     def __post_init__(self):
         if not isinstance(self.q2, HybridPi):
             raise ValueError(f"Cascode.q2: {self.q2!r} is not a HybridPi")
-        _check(self, ("rl", "c_out", "c_base"))
+        _check(self, ("rl", "c_out", "c_base", "source_ohm"), ("c_supply", "r_supply"))
+
+
+@dataclass(frozen=True)
+class Package:
+    """The bond wires, pads and ground of the core's package in SI units, as the architecture's off-tile table gives them.
+
+    The rf_in wire is the last part of Lg, so Lg's chip inductor holds the rest of it, and the
+    rf_out wire runs from the rf_out pad to the output port. The rf_in wire couples to Ls by the
+    mutual inductance `coupling`, positive for current towards the chip in the wire and from the
+    emit pin to the paddle in Ls. Both pads return to the tile's ground, which reaches the paddle
+    through the `ground` wire, and the `supply` wire joins vdd to the board's bypass, an AC ground
+    at the paddle. Each wire carries the series resistance w0 L / wire_quality at 1.575 GHz. The
+    paddle is the ground of the two ports.
+    """
+
+    signal_wire: float = 1e-9
+    wire_quality: float = 20.0
+    coupling: float = 0.05e-9
+    pad: float = 0.15e-12
+    ground: float = 0.1e-9
+    supply: float = 1e-9
+
+    def __post_init__(self):
+        _check(self, ("wire_quality",), ("signal_wire", "pad", "ground", "supply"))
+        coupling = self.coupling
+        if not isinstance(coupling, Real) or isinstance(coupling, bool) or not math.isfinite(coupling):
+            raise ValueError(f"Package.coupling: {coupling!r} is not a finite number")
+
+    def wire(self, inductance: float, frequency: float) -> complex:
+        """Impedance of a bond wire of `inductance` with its series resistance."""
+        return 2 * math.pi * (FREQUENCY_HZ / self.wire_quality + 1j * frequency) * inductance
 
 
 @dataclass(frozen=True)
@@ -150,9 +190,13 @@ class Stage:
 
     The source drives the DC block, Lg and the base pin. Cbe joins the base pin and Q1's own
     emitter, the emitter strap (strap_l, strap_r) runs from there to the emit pin, and Ls goes from
-    the pin to ground. Lg and Ls carry the series resistance w0 L / Q of their quality factors at
-    1.575 GHz. Without a cascode Q1's collector drives the 50 ohm output port directly.
-    Resistors are at `temperature_k`, the devices at their own temperature.
+    the pin to ground. Lg's chip inductor and Ls carry the series resistance w0 L / Q of their
+    quality factors at 1.575 GHz. Without a cascode Q1's collector drives the 50 ohm output port
+    directly. Resistors are at `temperature_k`, the devices at their own temperature.
+
+    With a package, Lg counts the rf_in wire, Ls returns to the paddle, and everything else that
+    the core returns to ground (the pads, the decoupling, the bias sources and the devices'
+    substrate) returns to the tile's ground. Without one, every ground and vdd is ideal.
     """
 
     q1: HybridPi
@@ -165,6 +209,7 @@ class Stage:
     ls_quality: float = LS_QUALITY
     bias: BiasNode | None = BiasNode()
     cascode: Cascode | None = None
+    package: Package | None = None
     temperature_k: float = REFERENCE_K
 
     def __post_init__(self):
@@ -174,11 +219,26 @@ class Stage:
             raise ValueError(f"Stage.bias: {self.bias!r} is not a BiasNode")
         if self.cascode is not None and not isinstance(self.cascode, Cascode):
             raise ValueError(f"Stage.cascode: {self.cascode!r} is not a Cascode")
+        if self.package is not None and not isinstance(self.package, Package):
+            raise ValueError(f"Stage.package: {self.package!r} is not a Package")
         _check(self, ("lg_quality", "ls_quality", "temperature_k"), ("lg", "ls", "cbe", "strap_l", "strap_r"))
+        if self.package is not None:
+            # The sizing writes Lg in nH, so a rounding error of the wire's own value is not a shortfall.
+            if self.lg < self.package.signal_wire * (1 - 1e-12):
+                raise ValueError(f"Stage.lg: {self.lg!r} H is less than the package's rf_in wire of "
+                                 f"{self.package.signal_wire!r} H, which Lg counts")
+            if self.package.coupling and self.package.coupling ** 2 >= self.package.signal_wire * self.ls:
+                raise ValueError(f"Stage.ls: {self.ls!r} H with the rf_in wire's {self.package.signal_wire!r} H "
+                                 f"cannot carry a mutual inductance of {self.package.coupling!r} H")
+
+    @property
+    def chip_inductance(self) -> float:
+        """Lg's chip inductor, the part of Lg that the package's rf_in wire leaves."""
+        return max(self.lg - (self.package.signal_wire if self.package is not None else 0.0), 0.0)
 
     @property
     def lg_resistance(self) -> float:
-        return 2 * math.pi * FREQUENCY_HZ * self.lg / self.lg_quality
+        return 2 * math.pi * FREQUENCY_HZ * self.chip_inductance / self.lg_quality
 
     @property
     def ls_resistance(self) -> float:
@@ -221,6 +281,23 @@ class _Circuit:
         if capacitance:
             self.admittance(a, b, 1j * self.omega * capacitance)
 
+    def coupled(self, first, second, mutual):
+        """Two inductors, each an (a, b, inductance), with a mutual inductance positive for currents from a to b in both.
+
+        The branch currents are the inverse of the inductance matrix over j w times the branch
+        voltages, stamped as two self admittances and two transconductances.
+        """
+        (a, b, first_inductance), (c, d, second_inductance) = first, second
+        determinant = first_inductance * second_inductance - mutual ** 2
+        if first_inductance <= 0 or second_inductance <= 0 or determinant <= 0:
+            raise ValueError(f"inductances {first_inductance!r} H and {second_inductance!r} H with a mutual "
+                             f"inductance of {mutual!r} H are not a passive pair")
+        scale = 1 / (1j * self.omega * determinant)
+        self.admittance(a, b, second_inductance * scale)
+        self.admittance(c, d, first_inductance * scale)
+        self.transconductance(a, b, c, d, -mutual * scale)
+        self.transconductance(c, d, a, b, -mutual * scale)
+
     def transconductance(self, out_plus, out_minus, control_plus, control_minus, gm):
         """Current gm (v(control_plus) - v(control_minus)) flowing from out_plus through the source to out_minus."""
         self.controlled.append((out_plus, out_minus, control_plus, control_minus, gm))
@@ -228,7 +305,7 @@ class _Circuit:
     def current_noise(self, a, b, density):
         self.noise.append((a, b, density))
 
-    def hybrid_pi(self, device, base, collector, emitter, name):
+    def hybrid_pi(self, device, base, collector, emitter, name, substrate="gnd"):
         """Stamp a HybridPi with its internal nodes named after `name`."""
         inner_base, inner_emitter = f"{name}_b", f"{name}_e"
         self.impedance(base, inner_base, device.rb, device.temperature_k)
@@ -236,7 +313,7 @@ class _Circuit:
         self.capacitor(inner_base, inner_emitter, device.cpi)
         self.admittance(inner_base, inner_emitter, device.gm / device.beta)
         self.capacitor(inner_base, collector, device.cmu)
-        self.capacitor(collector, "gnd", device.ccs)
+        self.capacitor(collector, substrate, device.ccs)
         self.transconductance(collector, inner_emitter, inner_base, inner_emitter, device.gm)
         current = device.collector_current
         self.current_noise(inner_base, inner_emitter, 2 * CHARGE * current / device.beta)
@@ -363,34 +440,59 @@ def _stage_circuit(stage: Stage, frequency: float):
     circuit = _Circuit(frequency)
     omega = circuit.omega
     temperature = stage.temperature_k
+    package = stage.package
+    tile = "gnd" if package is None else "tile"
 
     # Input network
     circuit.impedance("input", "block", DC_BLOCK_OHM + 1 / (1j * omega * DC_BLOCK_F), temperature)
-    circuit.impedance("block", "base", stage.lg_resistance + 1j * omega * stage.lg, temperature)
+    circuit.impedance("block", "wire", stage.lg_resistance + 1j * omega * stage.chip_inductance, temperature)
     circuit.capacitor("base", "emitter", stage.cbe)
 
     # Q1 with its emitter strap and Ls
-    circuit.hybrid_pi(stage.q1, "base", "collector", "emitter", "q1")
+    circuit.hybrid_pi(stage.q1, "base", "collector", "emitter", "q1", tile)
     circuit.impedance("emitter", "pin", stage.strap_r + 1j * omega * stage.strap_l, temperature)
-    circuit.impedance("pin", "gnd", stage.ls_resistance + 1j * omega * stage.ls, temperature)
+    circuit.impedance("ls_end", "gnd", stage.ls_resistance, temperature)
+    if package is None:
+        circuit.impedance("wire", "base", 0)
+        circuit.impedance("pin", "ls_end", 1j * omega * stage.ls)
+    else:
+        wire = package.wire(package.signal_wire, frequency)
+        circuit.impedance("wire_end", "base", wire.real, temperature)
+        if package.coupling:
+            circuit.coupled(("wire", "wire_end", package.signal_wire), ("pin", "ls_end", stage.ls), package.coupling)
+        else:
+            circuit.impedance("wire", "wire_end", 1j * wire.imag)
+            circuit.impedance("pin", "ls_end", 1j * omega * stage.ls)
+        circuit.capacitor("base", tile, package.pad)
+        circuit.impedance(tile, "gnd", package.wire(package.ground, frequency), temperature)
 
     # Bias node through Riso
     if stage.bias is not None:
         bias = stage.bias
         circuit.impedance("base", "bias", bias.riso, temperature)
-        circuit.capacitor("bias", "gnd", bias.c_bias)
-        circuit.admittance("bias", "gnd", 1 / bias.source_ohm)
-        circuit.current_noise("bias", "gnd", (bias.noise_v / bias.source_ohm) ** 2)
+        circuit.capacitor("bias", tile, bias.c_bias)
+        circuit.admittance("bias", tile, 1 / bias.source_ohm)
+        circuit.current_noise("bias", tile, (bias.noise_v / bias.source_ohm) ** 2)
 
-    # Cascode, load and output port
+    # Cascode, load, supply and output port
     if stage.cascode is None:
         circuit.admittance("collector", "gnd", 1 / SYSTEM_OHM)
         return circuit, "collector"
     cascode = stage.cascode
-    circuit.hybrid_pi(cascode.q2, "cascode_base", "load", "collector", "q2")
-    circuit.capacitor("cascode_base", "gnd", cascode.c_base)
-    circuit.impedance("load", "gnd", cascode.rl, temperature)
-    circuit.capacitor("load", "output", cascode.c_out)
+    circuit.hybrid_pi(cascode.q2, "cascode_base", "load", "collector", "q2", tile)
+    circuit.capacitor("cascode_base", tile, cascode.c_base)
+    circuit.impedance("cascode_base", tile, cascode.source_ohm, temperature)
+    circuit.impedance("load", "vdd", cascode.rl, temperature)
+    circuit.capacitor("load", "rf_out", cascode.c_out)
+    if package is None:
+        circuit.impedance("vdd", "gnd", 0)
+        circuit.impedance("rf_out", "output", 0)
+    else:
+        circuit.impedance("vdd", "gnd", package.wire(package.supply, frequency), temperature)
+        circuit.capacitor("rf_out", tile, package.pad)
+        circuit.impedance("rf_out", "output", package.wire(package.signal_wire, frequency), temperature)
+    if cascode.c_supply:
+        circuit.impedance("vdd", tile, cascode.r_supply + 1 / (1j * omega * cascode.c_supply), temperature)
     circuit.admittance("output", "gnd", 1 / SYSTEM_OHM)
     return circuit, "output"
 
