@@ -1,21 +1,24 @@
-"""The LNA sizing's targets by its own figures, its refusals, and its figures against plain ngspice."""
+"""The LNA sizing's targets by its own figures, its refusals, its package against the benches, and its figures against plain ngspice."""
 
 import math
 import re
 import shutil
 import subprocess
 from dataclasses import FrozenInstanceError, replace
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from quadbias.analysis import sizing
-from quadbias.analysis.bipolar import (FREQUENCY_HZ, LG_QUALITY, LS_QUALITY, input_impedance, noise_figure_db,
-                                       s_parameters)
-from quadbias.analysis.sizing import (NF_TARGET_DB, ROPT_OHM, ROPT_TOLERANCE, S11_TARGET_DB, S21_TARGET_DB, Basis,
-                                      LnaSizes, SIZED, corner_figures, misses, size_lna, stage, worst_s11_db)
+from quadbias.analysis.bipolar import (DC_BLOCK_F, DC_BLOCK_OHM, FREQUENCY_HZ, Package, input_impedance,
+                                       noise_figure_db, s_parameters, stage_noise_parameters)
+from quadbias.analysis.sizing import (NF_TARGET_DB, S11_TARGET_DB, S21_TARGET_DB, Basis, LnaSizes, SIZED,
+                                      corner_figures, misses, size_lna, stage, worst_s11_db)
 from quadbias.analysis.smallsignal import CORNERS, Q1_VCE_V, small_signal
 from quadbias.ngspice import NUMBER, kit, prepare
 
+BENCHES = Path(__file__).parents[1] / "benches"
 
 
 @pytest.fixture(scope="module")
@@ -36,23 +39,28 @@ def test_written_sizes_are_what_the_sizing_returns(sized):
 
 def test_sizing_returns_frozen_sizes_with_the_practical_ls(sized):
     assert isinstance(sized, LnaSizes)
-    assert sized.ls_nh == Basis().ls_nh
-    assert 1 <= sized.q1_nx <= 10 and sized.q1_units in sizing.CANDIDATE_UNITS
+    assert sized.ls_nh == Basis().ls_nh == 0.3
+    assert sized.q1_nx in sizing.CANDIDATE_NX and sized.q1_units in sizing.CANDIDATE_UNITS
+    assert sized.q1_units % 2 == 0
     with pytest.raises(FrozenInstanceError):
         sized.ic_ma = 1.0
 
 
-def test_ropt_meets_50_ohm_at_tt(figures):
-    assert figures["tt"].ropt == pytest.approx(ROPT_OHM, rel=ROPT_TOLERANCE)
+def test_s21_meets_its_target_at_slow_hot(figures):
+    assert figures["slow_hot"].s21_db >= S21_TARGET_DB
+
+
+def test_nf_meets_its_target_at_slow_hot(figures):
+    assert figures["slow_hot"].nf_db <= NF_TARGET_DB
+
+
+def test_s11_meets_its_target_at_every_corner_and_over_the_capacitor_spread(sized, figures):
+    assert all(figures[corner].s11_db <= S11_TARGET_DB for corner in CORNERS)
+    assert worst_s11_db(sized) <= S11_TARGET_DB
 
 
 def test_real_part_of_zin_is_a_little_under_50_ohm_at_tt(figures):
     assert 40.0 < figures["tt"].zin.real < 50.0
-
-
-def test_s11_meets_its_target_at_fast_cold_and_over_the_capacitor_spread(sized, figures):
-    assert figures["fast_cold"].s11_db <= S11_TARGET_DB
-    assert worst_s11_db(sized) <= S11_TARGET_DB
 
 
 def test_match_is_centred(sized):
@@ -63,8 +71,11 @@ def test_match_is_centred(sized):
         assert worst_s11_db(moved) >= centre - 1e-9
 
 
-def test_nf_meets_its_target_at_slow_hot(figures):
-    assert figures["slow_hot"].nf_db <= NF_TARGET_DB
+def test_corner_figures_report_the_stages_noise_optimum(sized, figures):
+    # Ropt is reported though no target holds it at 50 ohm.
+    for corner in CORNERS:
+        noise = stage_noise_parameters(stage(sized, corner))
+        assert (figures[corner].ropt, figures[corner].xopt) == (noise.ropt, noise.xopt)
 
 
 def test_current_stays_within_the_budget(sized):
@@ -95,34 +106,27 @@ def test_q1_budget_is_the_target_or_the_limit_at_fast_cold_whichever_binds(targe
     assert Basis(total_target_ma=target_ma, total_limit_ma=limit_ma).q1_budget_ma == pytest.approx(budget_ma, rel=1e-12)
 
 
-def test_rl_gives_the_gain_target_or_sits_at_the_servo_drop(sized, figures):
+def test_rl_takes_the_servo_drop(sized):
     drop = Basis().load_drop_v
-    at_drop = sized.ic_ma * 1e-3 * sized.rl_ohm <= drop < sized.ic_ma * 1e-3 * (sized.rl_ohm + sizing.RL_STEP_OHM)
 
-    assert figures["slow_hot"].s21_db >= S21_TARGET_DB or at_drop
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: Ls of 0.5 nH and 0.75 V across RL cap the gain of the "
-                                       "centred match at slow_hot below 17 dB")
-def test_s21_meets_its_target_at_slow_hot(figures):
-    assert figures["slow_hot"].s21_db >= S21_TARGET_DB
+    assert sized.ic_ma * 1e-3 * sized.rl_ohm <= drop < sized.ic_ma * 1e-3 * (sized.rl_ohm + sizing.RL_STEP_OHM)
 
 
-def test_misses_name_each_target_just_past_its_limit(figures, sized):
+def test_misses_name_each_target_just_past_its_limit(figures):
     budget = Basis().q1_budget_ma
     inside = {
-        "tt": replace(figures["tt"], ropt=ROPT_OHM * (1 + ROPT_TOLERANCE) - 1e-6, zin=complex(49.99, 0)),
-        "slow_hot": replace(figures["slow_hot"], s21_db=S21_TARGET_DB, nf_db=NF_TARGET_DB),
+        "tt": replace(figures["tt"], zin=complex(49.99, 0), s11_db=S11_TARGET_DB),
+        "slow_hot": replace(figures["slow_hot"], s21_db=S21_TARGET_DB, nf_db=NF_TARGET_DB, s11_db=S11_TARGET_DB),
         "fast_cold": replace(figures["fast_cold"], s11_db=S11_TARGET_DB),
     }
     assert misses(inside, budget) == []
 
     past = [
-        ("tt", {"ropt": ROPT_OHM * (1 + ROPT_TOLERANCE) + 1e-6}, "Ropt at tt"),
-        ("tt", {"ropt": ROPT_OHM * (1 - ROPT_TOLERANCE) - 1e-6}, "Ropt at tt"),
         ("tt", {"zin": complex(50.0, 0)}, "Re\\(Zin\\) at tt"),
         ("slow_hot", {"s21_db": S21_TARGET_DB - 0.01}, "S21 at slow_hot"),
         ("slow_hot", {"nf_db": NF_TARGET_DB + 0.01}, "NF at slow_hot"),
+        ("tt", {"s11_db": S11_TARGET_DB + 0.01}, "S11 at tt"),
+        ("slow_hot", {"s11_db": S11_TARGET_DB + 0.01}, "S11 at slow_hot"),
         ("fast_cold", {"s11_db": S11_TARGET_DB + 0.01}, "S11 at fast_cold"),
     ]
     for corner, change, words in past:
@@ -131,19 +135,30 @@ def test_misses_name_each_target_just_past_its_limit(figures, sized):
     assert len(misses(inside, budget + 0.01)) == 1
 
 
+def test_misses_refuse_figures_without_a_corner(figures):
+    with pytest.raises(KeyError):
+        misses({corner: figures[corner] for corner in ("tt", "slow_hot")}, Basis().q1_budget_ma)
+
+
+def test_misses_take_no_rule_on_ropt(figures):
+    far = {corner: replace(figures[corner], ropt=500.0) for corner in CORNERS}
+
+    assert misses(far, Basis().q1_budget_ma) == misses(figures, Basis().q1_budget_ma)
+
+
 # Refusals
 
 def test_refuses_a_budget_that_no_array_can_meet():
-    with pytest.raises(ValueError, match="no Q1 array .* reaches Ropt 50 ohm"):
-        size_lna(Basis(total_target_ma=3.0))
+    with pytest.raises(ValueError, match="no Q1 array .* meets S21"):
+        size_lna(Basis(total_target_ma=1.5 + Basis().other_ma))
 
 
 def test_budget_at_the_design_current_sizes_and_one_step_under_refuses(sized):
     other = Basis().other_ma
 
     assert size_lna(Basis(total_target_ma=sized.ic_ma + other)) == sized
-    with pytest.raises(ValueError, match="Ropt"):
-        size_lna(Basis(total_target_ma=sized.ic_ma + other - sizing.FINE_STEP_MA))
+    with pytest.raises(ValueError, match="no Q1 array"):
+        size_lna(Basis(total_target_ma=sized.ic_ma + other - sizing.CURRENT_STEP_MA))
 
 
 def test_refuses_a_budget_under_the_search_floor():
@@ -157,6 +172,10 @@ def test_refuses_a_budget_under_the_search_floor():
     ({"strap_r_ohm": math.nan}, "Basis.strap_r_ohm"),
     ({"total_target_ma": "4.5"}, "Basis.total_target_ma"),
     ({"other_ma": True}, "Basis.other_ma"),
+    ({"cascode_source_ohm": 0.0}, "Basis.cascode_source_ohm"),
+    ({"lg_quality": 0.0}, "Basis.lg_quality"),
+    ({"lg_quality": math.inf}, "Basis.lg_quality"),
+    ({"package": "QFN"}, "Basis.package"),
 ])
 def test_basis_refuses_garbled_values(fields, words):
     with pytest.raises(ValueError, match=words):
@@ -173,47 +192,153 @@ def test_refuses_garbled_arguments(call, words):
         call()
 
 
+# Package against the benches
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, or ValueError."""
+    found = re.fullmatch(rf"({NUMBER})(meg|[fpnumkg])?", text.strip().lower())
+    if not found:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def bench_parameters(path):
+    """Each .param of a bench file, as text."""
+    parameters = {}
+    for line in path.read_text().splitlines():
+        found = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(.+?)\s*", line)
+        if line.startswith(".param"):
+            assert found, f"unread line in {path.name}: {line}"
+            assert found.group(1) not in parameters, f"{found.group(1)} is set twice in {path.name}"
+            parameters[found.group(1)] = found.group(2)
+    return parameters
+
+
+def element_value(path, name):
+    """The value of the one element line of `name` in a bench file."""
+    found = [line.split() for line in path.read_text().splitlines() if line.split()[:1] == [name]]
+    assert len(found) == 1, f"{name} is on {len(found)} lines of {path.name}"
+    return spice_number(found[0][-1])
+
+
+def test_package_is_the_off_tile_include():
+    basis = Basis()
+    package = basis.package
+    sizing_values = {
+        "design_frequency": FREQUENCY_HZ,
+        "lg_quality": basis.lg_quality,
+        "wire_quality": package.wire_quality,
+        "signal_wire_inductance": package.signal_wire,
+        "rf_in_coupling": package.coupling,
+        "pad_capacitance": package.pad,
+        "ground_inductance": package.ground,
+        "supply_inductance": package.supply,
+    }
+    # the three Ls wires, which the sizing takes as one inductor of ls_nh
+    bench_only = {"design_omega", "ls_wire_inductance", "ls_neighbour_coupling", "ls_far_coupling"}
+    parameters = bench_parameters(BENCHES / "offtile.inc")
+
+    assert set(parameters) == set(sizing_values) | bench_only
+    for name, value in sizing_values.items():
+        assert spice_number(parameters[name]) == pytest.approx(value, rel=1e-12), name
+    assert element_value(BENCHES / "offtile.inc", "Cblock") == pytest.approx(DC_BLOCK_F, rel=1e-12)
+    assert element_value(BENCHES / "offtile.inc", "Rblock") == pytest.approx(DC_BLOCK_OHM, rel=1e-12)
+
+
+def test_three_ls_wires_of_the_include_are_one_inductor_of_ls():
+    parameters = bench_parameters(BENCHES / "offtile.inc")
+    wire = float(re.fullmatch(r"\{ls_inductance \* (\S+)\}", parameters["ls_wire_inductance"]).group(1))
+    neighbour, far = (float(parameters[name]) for name in ("ls_neighbour_coupling", "ls_far_coupling"))
+    matrix = wire * np.array([[1, neighbour, far], [neighbour, 1, neighbour], [far, neighbour, 1]])
+
+    # per unit of ls_inductance, the three wires in parallel
+    assert 1 / np.sum(np.linalg.inv(matrix)) == pytest.approx(1.0, rel=2e-3)
+
+
+def test_bias_allowances_are_the_bench_stand_ins():
+    basis = Basis()
+
+    assert element_value(BENCHES / "lna_bench.inc", "Rbias") == basis.bias_source_ohm
+    assert element_value(BENCHES / "lna_bench.inc", "Rcascode") == basis.cascode_source_ohm
+
+
+@pytest.mark.parametrize("text", ["1x", "", "n", "1..5n", "{1n}"])
+def test_spice_number_refuses_garbled_text(text):
+    with pytest.raises(ValueError):
+        spice_number(text)
+
+
 # Figures against plain ngspice
 
-
-
 def sp_deck(sizes, corner, basis):
-    """The sized core with the kit's npn13G2 and ideal parts and bias, for ngspice's sp analysis."""
+    """The sized core in its package with the kit's npn13G2 and ideal parts and bias, for ngspice's sp analysis."""
     library, celsius, _ = CORNERS[corner]
     capacitor = sizing.CAPACITOR_FACTOR[corner]
+    load = sizing.load_factor(corner)
     ic = sizes.ic_ma * sizing.CURRENT_FACTOR[corner]
     q1 = small_signal(sizes.q1_nx, sizes.q1_units, ic, corner)
     q2 = small_signal(sizes.q2_nx, sizes.q2_units, ic, corner)
+    package = basis.package
     omega = 2 * math.pi * FREQUENCY_HZ
-    ls_ohm = omega * sizes.ls_nh * 1e-9 / LS_QUALITY
+    chip = sizes.lg_nh * 1e-9 - package.signal_wire
+    ls = sizes.ls_nh * 1e-9
+    ls_ohm = omega * ls / package.wire_quality
+
+    def wire_ohm(inductance):
+        return omega * inductance / package.wire_quality
+
     # The base source stands where the servo would, at the VBE that the reader found for this current.
-    base = q1.vbe + q1.ib * sizes.riso_ohm + ic * 1e-3 * (basis.strap_r_ohm + ls_ohm)
+    base = (q1.vbe + q1.ib * (sizes.riso_ohm + basis.bias_source_ohm)
+            + ic * 1e-3 * (1 + 1 / q1.beta) * (basis.strap_r_ohm + ls_ohm))
+    cascode = Q1_VCE_V + q2.vbe + q2.ib * basis.cascode_source_ohm
     lines = [
-        "sized core",
+        "sized core in its package",
         f".lib {kit()}/libs.tech/ngspice/models/cornerHBT.lib {library}",
         f".temp {celsius}",
         "Vport1 in 0 dc 0 ac 1 portnum 1 z0 50",
         "Cblock in block 100p",
-        "Rblock block lg 0.2",
-        f"Lg lg lgr {sizes.lg_nh}n",
-        f"Rlg lgr b {omega * sizes.lg_nh * 1e-9 / LG_QUALITY}",
+        "Rblock block chip 0.2",
+        f"Lchip chip chip_end {chip}",
+        f"Rchip chip_end wire {omega * chip / basis.lg_quality}",
+        f"Lwire wire wire_end {package.signal_wire}",
+        f"Rwire wire_end b {wire_ohm(package.signal_wire)}",
+        f"Cpad_in b tile {package.pad}",
         f"Cbe b e1 {sizes.cbe_pf * capacitor}p",
-        *[f"XQ1u{unit} mid b e1 0 npn13G2 Nx={sizes.q1_nx}" for unit in range(sizes.q1_units)],
+        *[f"XQ1u{unit} sense b e1 tile npn13G2 Nx={sizes.q1_nx}" for unit in range(sizes.q1_units)],
+        "Vsense mid sense 0",
         f"Lstrap e1 e2 {basis.strap_l_nh}n",
-        f"Rstrap e2 e3 {basis.strap_r_ohm}",
-        f"Ls e3 e4 {sizes.ls_nh}n",
+        f"Rstrap e2 emit {basis.strap_r_ohm}",
+        f"Ls emit e4 {ls}",
         f"Rls e4 0 {ls_ohm}",
+        f"Kinput Lwire Ls {package.coupling / math.sqrt(package.signal_wire * ls)}",
+        f"Lground tile ground_end {package.ground}",
+        f"Rground ground_end 0 {wire_ohm(package.ground)}",
         f"Riso b bias {sizes.riso_ohm}",
-        f"Cbias bias 0 {sizes.c_bias_pf * capacitor}p",
-        f"Vbias bias 0 {base}",
-        *[f"XQ2u{unit} load cascode mid 0 npn13G2 Nx={sizes.q2_nx}" for unit in range(sizes.q2_units)],
-        f"Ccascode cascode 0 {sizes.c_cascode_pf * capacitor}p",
-        f"Vcascode cascode 0 {Q1_VCE_V + q2.vbe}",
-        f"RL supply load {sizes.rl_ohm * sizing.load_factor(corner)}",
-        "Vsupply supply 0 2.5",
-        f"Cout load out {sizes.c_out_pf * capacitor}p",
+        f"Cbias bias tile {sizes.c_bias_pf * capacitor}p",
+        f"Rbias bias drive {basis.bias_source_ohm} noisy=0",
+        f"Vbias drive tile {base}",
+        *[f"XQ2u{unit} load cascode mid tile npn13G2 Nx={sizes.q2_nx}" for unit in range(sizes.q2_units)],
+        f"Ccascode cascode tile {sizes.c_cascode_pf * capacitor}p",
+        f"Rcascode cascode stack {basis.cascode_source_ohm}",
+        f"Vcascode stack tile {cascode}",
+        f"RL vdd load {sizes.rl_ohm * load}",
+        f"Csupply vdd damping {sizes.c_supply_pf * capacitor}p",
+        f"Rsupply damping tile {sizes.r_supply_ohm * load}",
+        f"Lsupply vdd supply_end {package.supply}",
+        f"Rsupply_wire supply_end board {wire_ohm(package.supply)}",
+        "Vsupply board 0 2.5",
+        f"Cout load rf_out {sizes.c_out_pf * capacitor}p",
+        f"Cpad_out rf_out tile {package.pad}",
+        f"Lout rf_out out_end {package.signal_wire}",
+        f"Rout out_end out {wire_ohm(package.signal_wire)}",
         "Vport2 out 0 dc 0 ac 0 portnum 2 z0 50",
         ".control",
+        "op",
+        "let ic_ma = 1000 * i(Vsense)",
+        "print ic_ma",
         f"sp lin 1 {FREQUENCY_HZ} {FREQUENCY_HZ} 1",
         "let zin_re = real(50 * (1 + S_1_1) / (1 - S_1_1))",
         "let s21_db = db(S_2_1)",
@@ -238,6 +363,8 @@ def test_sizing_figures_agree_with_plain_ngspice(sized, corner, tmp_path):
     assert run.returncode == 0, run.stderr
     printed = {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", run.stdout, re.MULTILINE)}
 
+    # The base source sets Q1's current within a percent of the corner's.
+    assert printed["ic_ma"] == pytest.approx(sized.ic_ma * sizing.CURRENT_FACTOR[corner], rel=0.01)
     model = stage(sized, corner, basis)
     assert input_impedance(model).real == pytest.approx(printed["zin_re"], abs=2.0)
     assert 20 * math.log10(abs(s_parameters(model)[1])) == pytest.approx(printed["s21_db"], abs=0.2)

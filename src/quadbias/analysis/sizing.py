@@ -1,9 +1,9 @@
 """The LNA core's sizes, from which the netlists and the benches are written, and the sizing that chooses them.
 
 The sizing reads npn13G2 small-signal values from ngspice at the three corners and sizes the
-stage with the bipolar noise model. Q1's array and collector current give a 50 ohm noise-optimal
-source resistance at tt, Cbe and Lg centre the input match over the corners and the capacitor
-spread, and RL is set for gain at slow_hot within the drop that the servo holds across it.
+stage in its package with the bipolar noise model. Q1's array and collector current are the least
+current that meets the gain, noise and match targets, Cbe and Lg centre the input match over the
+corners and the capacitor spread, and RL takes the drop that the servo holds across it.
 """
 
 import math
@@ -11,7 +11,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from .bipolar import (FREQUENCY_HZ, LG_QUALITY, SYSTEM_OHM, BiasNode, Cascode, Stage, input_impedance,
+from .bipolar import (FREQUENCY_HZ, LG_QUALITY, SYSTEM_OHM, BiasNode, Cascode, Package, Stage, input_impedance,
                       noise_figure_db, s_parameters, stage_noise_parameters)
 from .smallsignal import CORNERS, small_signals
 
@@ -41,12 +41,10 @@ class LnaSizes:
 PRELIMINARY = LnaSizes()
 
 # What size_lna() returns, written out so that a build needs no ngspice run; test_sizing holds the two equal.
-SIZED = LnaSizes(q1_units=2, q1_nx=8, q2_units=2, q2_nx=4, ic_ma=3.1, cbe_pf=1.02, ls_nh=0.5, lg_nh=8.4,
-                 rl_ohm=240.0, riso_ohm=5000.0, c_out_pf=5.0, c_cascode_pf=5.0, c_bias_pf=5.0)
+SIZED = LnaSizes(q1_units=4, q1_nx=8, q2_units=2, q2_nx=4, ic_ma=1.95, cbe_pf=0.24, ls_nh=0.3, lg_nh=16.3,
+                 rl_ohm=380.0, riso_ohm=5000.0, c_out_pf=5.0, c_cascode_pf=5.0, c_bias_pf=5.0)
 
 # Schematic targets of the architecture
-ROPT_OHM = 50.0
-ROPT_TOLERANCE = 0.05
 S21_TARGET_DB = 17.0
 S11_TARGET_DB = -12.0
 NF_TARGET_DB = 1.8
@@ -69,11 +67,10 @@ CANDIDATE_UNITS = (2, 4, 6, 8)
 CANDIDATE_NX = (2, 4, 6, 8, 10)
 
 # Search grids
-COARSE_STEP_MA = 0.5
+# The currents are read from ngspice a few steps at a time, so that a low design current costs few runs.
 LOWEST_CURRENT_MA = 1.0
-FINE_STEP_MA = 0.05
-FINE_POINTS = 6
-FINALISTS = 3
+CURRENT_STEP_MA = 0.05
+STEPS_PER_READ = 5
 CBE_LARGEST_PF = 3.0
 CBE_COARSE_PF = 0.05
 CBE_STEP_PF = 0.01
@@ -85,16 +82,19 @@ RL_STEP_OHM = 5.0
 
 @dataclass(frozen=True)
 class Basis:
-    """What the sizing takes as given, in the units of LnaSizes.
+    """What the sizing takes as given, in the units of LnaSizes, and the package as the stage model takes it.
 
-    Ls is the bond wire and package ground, about 0.5 nH. The emitter strap's 0.05 nH and 0.2 ohm
-    are an allowance until the strap computed from the drawn core replaces them. The servo holds
-    about 0.75 V across RL, where the architecture puts its sense inputs below vdd. The rest of the
-    tile draws 0.45 mA (servo, Rref copy and cascode stack 0.3 mA, reference 0.15 mA) in the
-    architecture's budget table. The bias node's source and noise are BiasNode's allowance.
+    Ls is three short bond wires in parallel to the exposed paddle, 0.3 nH with the Q of the
+    package's wires. Lg is a chip inductor of Q lg_quality followed by the rf_in wire. The package
+    holds the rest of the architecture's off-tile table, and benches/offtile.inc states the same
+    values. The emitter strap's 0.05 nH and 0.2 ohm are an allowance until the strap computed from
+    the drawn core replaces them. The servo holds about 0.75 V across RL, where the architecture
+    puts its sense inputs below vdd. The rest of the tile draws 0.45 mA (servo, Rref copy and
+    cascode stack 0.3 mA, reference 0.15 mA) in the architecture's budget table. The bias node's
+    source and noise are BiasNode's allowance, and Q2's base source is Cascode's.
     """
 
-    ls_nh: float = 0.5
+    ls_nh: float = 0.3
     strap_l_nh: float = 0.05
     strap_r_ohm: float = 0.2
     load_drop_v: float = 0.75
@@ -103,16 +103,26 @@ class Basis:
     other_ma: float = 0.45
     bias_source_ohm: float = BiasNode.source_ohm
     bias_noise_v: float = BiasNode.noise_v
+    cascode_source_ohm: float = Cascode.source_ohm
+    lg_quality: float = LG_QUALITY
+    package: Package = Package()
 
     def __post_init__(self):
         for name in ("ls_nh", "strap_l_nh", "strap_r_ohm", "load_drop_v", "total_target_ma", "total_limit_ma",
-                     "other_ma", "bias_source_ohm", "bias_noise_v"):
+                     "other_ma", "bias_source_ohm", "bias_noise_v", "cascode_source_ohm", "lg_quality"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value < 0:
                 raise ValueError(f"Basis.{name}: {value!r} is not a finite number of zero or more")
-        for name in ("ls_nh", "load_drop_v", "total_target_ma", "total_limit_ma", "bias_source_ohm"):
+        for name in ("ls_nh", "load_drop_v", "total_target_ma", "total_limit_ma", "bias_source_ohm",
+                     "cascode_source_ohm", "lg_quality"):
             if getattr(self, name) == 0:
                 raise ValueError(f"Basis.{name}: must be above zero")
+        if not isinstance(self.package, Package):
+            raise ValueError(f"Basis.package: {self.package!r} is not a Package")
+
+    @property
+    def signal_wire_nh(self) -> float:
+        return self.package.signal_wire * 1e9
 
     @property
     def q1_budget_ma(self) -> float:
@@ -159,13 +169,17 @@ def _devices(points, corner):
 def _stage(sizes: LnaSizes, devices, corner: str, basis: Basis, capacitor: float | None = None) -> Stage:
     q1, q2 = devices
     capacitor = CAPACITOR_FACTOR[corner] if capacitor is None else capacitor
+    load = load_factor(corner)
     return Stage(
         q1=q1.device, lg=sizes.lg_nh * 1e-9, ls=sizes.ls_nh * 1e-9, cbe=sizes.cbe_pf * 1e-12 * capacitor,
         strap_l=basis.strap_l_nh * 1e-9, strap_r=basis.strap_r_ohm,
+        lg_quality=basis.lg_quality, ls_quality=basis.package.wire_quality,
         bias=BiasNode(riso=sizes.riso_ohm, c_bias=sizes.c_bias_pf * 1e-12 * capacitor,
                       source_ohm=basis.bias_source_ohm, noise_v=basis.bias_noise_v),
-        cascode=Cascode(q2.device, sizes.rl_ohm * load_factor(corner), sizes.c_out_pf * 1e-12 * capacitor,
-                        sizes.c_cascode_pf * 1e-12 * capacitor),
+        cascode=Cascode(q2.device, sizes.rl_ohm * load, sizes.c_out_pf * 1e-12 * capacitor,
+                        sizes.c_cascode_pf * 1e-12 * capacitor, source_ohm=basis.cascode_source_ohm,
+                        c_supply=sizes.c_supply_pf * 1e-12 * capacitor, r_supply=sizes.r_supply_ohm * load),
+        package=basis.package,
         temperature_k=CORNERS[corner][1] + 273.15,
     )
 
@@ -184,17 +198,18 @@ def _centred_match(sizes: LnaSizes, devices: dict, basis: Basis):
     """Cbe and Lg on their grids that make the largest |S11| over the corners and the capacitor spread smallest.
 
     Zin is a bilinear function of any one branch admittance, so three solves per case give it
-    at every Cbe, and Lg adds its own series impedance. A coarse grid finds the region and a
-    fine one the point. Returns (cbe_pf, lg_nh, worst |S11|), or None when the best match needs
-    more Cbe or Lg than the search allows.
+    at every Cbe, and Lg's chip inductor adds its own series impedance ahead of the rf_in wire.
+    A coarse grid finds the region and a fine one the point. Returns (cbe_pf, lg_nh, worst |S11|),
+    or None when the best match needs more Cbe or Lg than the search allows.
     """
     omega = 2 * math.pi * FREQUENCY_HZ
-    per_nanohenry = 1e-9 * (omega / LG_QUALITY + 1j * omega)
+    per_nanohenry = 1e-9 * (omega / basis.lg_quality + 1j * omega)
+    wire = basis.signal_wire_nh
     probes = (0.0, 0.5, 1.0)
     maps = []
     for corner in CORNERS:
         for capacitor in CAPACITOR_SPREAD:
-            zs = [input_impedance(_stage(replace(sizes, cbe_pf=probe, lg_nh=0.0), devices[corner], corner, basis,
+            zs = [input_impedance(_stage(replace(sizes, cbe_pf=probe, lg_nh=wire), devices[corner], corner, basis,
                                          capacitor)) for probe in probes]
             # Z(x) = (a + b x) / (1 + c x) through the three probes
             matrix = np.array([[1, x, -x * z] for x, z in zip(probes, zs)], complex)
@@ -203,40 +218,46 @@ def _centred_match(sizes: LnaSizes, devices: dict, basis: Basis):
     def worst(cbe, lg):
         reflections = []
         for a, b, c in maps:
-            z = (a + b * cbe[:, None]) / (1 + c * cbe[:, None]) + lg[None, :] * per_nanohenry
+            z = (a + b * cbe[:, None]) / (1 + c * cbe[:, None]) + (lg[None, :] - wire) * per_nanohenry
             reflections.append(np.abs((z - SYSTEM_OHM) / (z + SYSTEM_OHM)))
         return np.max(reflections, axis=0)
 
     coarse_cbe = np.arange(0.0, CBE_LARGEST_PF + 1e-9, CBE_COARSE_PF)
-    coarse_lg = np.arange(0.0, LG_LARGEST_NH + 1e-9, LG_COARSE_NH)
+    coarse_lg = np.arange(math.ceil(wire / LG_COARSE_NH - 1e-9) * LG_COARSE_NH, LG_LARGEST_NH + 1e-9, LG_COARSE_NH)
     coarse = worst(coarse_cbe, coarse_lg)
     row, column = np.unravel_index(np.argmin(coarse), coarse.shape)
     if row == len(coarse_cbe) - 1 or column == len(coarse_lg) - 1:
         return None
     fine_cbe = np.round(coarse_cbe[row] + np.arange(-CBE_COARSE_PF, CBE_COARSE_PF + 1e-9, CBE_STEP_PF), 2)
     fine_lg = np.round(coarse_lg[column] + np.arange(-LG_COARSE_NH, LG_COARSE_NH + 1e-9, LG_STEP_NH), 1)
-    fine_cbe, fine_lg = fine_cbe[fine_cbe >= 0], fine_lg[fine_lg >= 0]
+    fine_cbe, fine_lg = fine_cbe[fine_cbe >= 0], fine_lg[fine_lg >= wire - 1e-9]
     fine = worst(fine_cbe, fine_lg)
     row, column = np.unravel_index(np.argmin(fine), fine.shape)
     return float(fine_cbe[row]), float(fine_lg[column]), float(fine[row, column])
 
 
-def _matched(q1_nx, q1_units, ic_ma, devices, basis):
-    """Sizes with the drop-limited RL and the centred match for one Q1 array and current, and tt's Ropt.
+def _drop_limited_rl(ic_ma: float, basis: Basis) -> float:
+    """The largest RL on its step whose drop at the design current stays within the servo's."""
+    return math.floor(basis.load_drop_v / (ic_ma * 1e-3) / RL_STEP_OHM + 1e-9) * RL_STEP_OHM
 
-    Without a match inside the search the sizes are None and Ropt is infinite.
+
+def _trial(q1_nx, q1_units, ic_ma, devices, basis):
+    """Sizes with the drop-limited RL and the centred match for one Q1 array and current, and their slow_hot NF.
+
+    Returns (sizes, NF at slow_hot), with None for the sizes when they miss a target or the match
+    lies outside the search.
     """
-    rl = math.floor(basis.load_drop_v / (ic_ma * 1e-3) / RL_STEP_OHM) * RL_STEP_OHM
-    trial = replace(PRELIMINARY, q1_nx=q1_nx, q1_units=q1_units, ic_ma=round(ic_ma, 3), ls_nh=basis.ls_nh, rl_ohm=rl)
+    trial = replace(PRELIMINARY, q1_nx=q1_nx, q1_units=q1_units, ic_ma=round(float(ic_ma), 3), ls_nh=basis.ls_nh,
+                    rl_ohm=_drop_limited_rl(ic_ma, basis))
     match = _centred_match(trial, devices, basis)
     if match is None:
         return None, math.inf
     trial = replace(trial, cbe_pf=match[0], lg_nh=match[1])
-    return trial, stage_noise_parameters(_stage(trial, devices["tt"], "tt", basis)).ropt
-
-
-def _slow_hot_nf(sizes, devices, basis):
-    return noise_figure_db(_stage(sizes, devices["slow_hot"], "slow_hot", basis))
+    slow_hot = _stage(trial, devices["slow_hot"], "slow_hot", basis)
+    noise = noise_figure_db(slow_hot)
+    meets = (_db(match[2]) <= S11_TARGET_DB and _db(s_parameters(slow_hot)[1]) >= S21_TARGET_DB
+             and noise <= NF_TARGET_DB)
+    return (trial if meets else None), noise
 
 
 def _read(points):
@@ -245,31 +266,24 @@ def _read(points):
     return [{corner: by_corner[corner][index] for corner in CORNERS} for index in range(len(points))]
 
 
-def _crossing(currents, ropts, level):
-    """The current at which Ropt falls to `level`, interpolated in log-log, or None if it never does."""
-    if ropts[0] <= level:
-        return currents[0]
-    for (low, high), (r_low, r_high) in zip(zip(currents, currents[1:]), zip(ropts, ropts[1:])):
-        if r_high <= level:
-            if math.isinf(r_low):
-                return high
-            slope = math.log(r_high / r_low) / math.log(high / low)
-            return low * (level / r_low) ** (1 / slope)
-    return None
-
-
 def size_lna(basis: Basis = Basis()) -> LnaSizes:
-    """Size the LNA core at the corners, or raise ValueError when no Q1 array reaches the noise match within the budget.
+    """Size the LNA core at the corners, or raise ValueError when no Q1 array meets the targets within the budget.
 
-    Q1 is the array that brings Ropt at tt within 5 percent of 50 ohm, with NF at slow_hot
-    within its target, at the least collector current, because the current is what the budget
-    limits. Cbe and Lg are centred anew for every trial current, since Cbe moves Ropt as much
-    as the current does. Ls stays at the practical bond wire, because
-    more inductance only lowers the gain of the matched stage, and Cbe then sets the real part
-    of Zin. RL is the smallest that gives the S21 target at slow_hot and no larger than the
-    servo's drop allows, so where the target is out of reach RL sits at the drop and misses()
-    names the shortfall. A coarse search ranks the arrays and a fine one settles the current,
-    one ngspice run per corner each.
+    The sizes meet S21 of at least 17 dB and NF of at most 1.8 dB at slow_hot, where Ic runs 10
+    percent low, and S11 of at most -12 dB at every corner with the capacitors at each end of
+    their spread, at the least collector current, because the current is what the budget limits.
+    Ropt need not lie at 50 ohm. Ls stays at the bond wires of the basis, because more inductance
+    only lowers the gain of the matched stage, and Cbe then sets the real part of Zin. Cbe and Lg
+    centre the match anew for every trial, since both move with the array and the current. RL is
+    the drop-limited value, the largest on its step whose drop at the design current stays within
+    the servo's, because Q2's headroom limits the drop and not RL, and a larger RL gives more gain.
+
+    Every array is tried at each current on the grid from the lowest upwards, and the first
+    current at which any array meets the targets is the design current. The targets need not hold
+    at every current above the least one, because the centred Cbe moves NF by tenths of a dB from
+    one step to the next, so a coarser search could step over the least current. Between arrays
+    that meet the targets at that current the lower NF at slow_hot wins. The devices are read a few
+    current steps at a time, in one ngspice run per corner.
     """
     if not isinstance(basis, Basis):
         raise ValueError(f"basis: {basis!r} is not a Basis")
@@ -278,56 +292,26 @@ def size_lna(basis: Basis = Basis()) -> LnaSizes:
         raise ValueError(f"the budget leaves Q1 {budget:.2f} mA, under the {LOWEST_CURRENT_MA} mA "
                          "that the search starts from")
     q2 = (PRELIMINARY.q2_nx, PRELIMINARY.q2_units)
-    edge = ROPT_OHM * (1 + ROPT_TOLERANCE)
-
-    # Coarse ranking of the arrays
-    currents = [*np.arange(LOWEST_CURRENT_MA, budget - 1e-9, COARSE_STEP_MA).round(3), round(budget, 3)]
     arrays = [(nx, units) for units in CANDIDATE_UNITS for nx in CANDIDATE_NX]
-    points = [(nx, units, *q2, current) for nx, units in arrays for current in currents]
-    devices = dict(zip(points, _read(points)))
-    crossings = {}
-    for nx, units in arrays:
-        trials = [_matched(nx, units, current, devices[(nx, units, *q2, current)], basis) for current in currents]
-        crossing = _crossing(currents, [ropt for _, ropt in trials], edge)
-        if crossing is None:
-            continue
-        # The noise figure at the first current past the crossing, which it rarely beats
-        above = next(index for index, current in enumerate(currents) if current >= crossing - 1e-9)
-        if _slow_hot_nf(trials[above][0], devices[(nx, units, *q2, currents[above])], basis) <= NF_TARGET_DB:
-            crossings[(nx, units)] = crossing
-    if not crossings:
-        raise ValueError(f"no Q1 array from {CANDIDATE_UNITS[0]} to {CANDIDATE_UNITS[-1]} units of Nx "
-                         f"{CANDIDATE_NX[0]} to {CANDIDATE_NX[-1]} reaches Ropt {ROPT_OHM:.0f} ohm at tt "
-                         f"with NF at slow_hot within {NF_TARGET_DB} dB inside Q1's budget of {budget:.2f} mA")
-    finalists = sorted(crossings, key=lambda array: (crossings[array], array[0] * array[1]))[:FINALISTS]
+    steps = math.floor((budget - LOWEST_CURRENT_MA) / CURRENT_STEP_MA + 1e-9)
+    currents = [round(LOWEST_CURRENT_MA + step * CURRENT_STEP_MA, 3) for step in range(steps + 1)]
 
-    # Fine search of the current for the finalists
-    points = []
-    for nx, units in finalists:
-        low = max(LOWEST_CURRENT_MA, math.floor(crossings[(nx, units)] / FINE_STEP_MA) * FINE_STEP_MA - FINE_STEP_MA)
-        for step in range(FINE_POINTS):
-            current = round(low + step * FINE_STEP_MA, 3)
-            if current <= budget + 1e-9:
-                points.append((nx, units, *q2, current))
-    qualified = []
-    for point, read in zip(points, _read(points)):
-        trial, ropt = _matched(*point[:2], point[-1], read, basis)
-        if abs(ropt / ROPT_OHM - 1) > ROPT_TOLERANCE:
-            continue
-        noise = _slow_hot_nf(trial, read, basis)
-        if noise <= NF_TARGET_DB:
-            qualified.append((trial.ic_ma, noise, trial, read))
-    if not qualified:
-        raise ValueError(f"no finalist Q1 array brings Ropt within {ROPT_TOLERANCE:.0%} of {ROPT_OHM:.0f} ohm "
-                         f"with NF at slow_hot within {NF_TARGET_DB} dB by Q1's budget of {budget:.2f} mA")
-    _, _, sizes, devices = min(qualified, key=lambda entry: entry[:2])
-
-    # RL for gain at slow_hot
-    for rl in np.arange(RL_STEP_OHM, sizes.rl_ohm + 1e-9, RL_STEP_OHM):
-        trial = replace(sizes, rl_ohm=float(rl))
-        if _db(s_parameters(_stage(trial, devices["slow_hot"], "slow_hot", basis))[1]) >= S21_TARGET_DB:
-            return trial
-    return sizes
+    for start in range(0, len(currents), STEPS_PER_READ):
+        batch = currents[start:start + STEPS_PER_READ]
+        points = [(nx, units, *q2, current) for current in batch for nx, units in arrays]
+        devices = dict(zip(points, _read(points)))
+        for current in batch:
+            met = []
+            for nx, units in arrays:
+                trial, noise = _trial(nx, units, current, devices[(nx, units, *q2, current)], basis)
+                if trial is not None:
+                    met.append((noise, trial))
+            if met:
+                return min(met, key=lambda entry: entry[0])[1]
+    raise ValueError(f"no Q1 array from {CANDIDATE_UNITS[0]} to {CANDIDATE_UNITS[-1]} units of Nx "
+                     f"{CANDIDATE_NX[0]} to {CANDIDATE_NX[-1]} meets S21 of {S21_TARGET_DB} dB and NF of "
+                     f"{NF_TARGET_DB} dB at slow_hot and S11 of {S11_TARGET_DB} dB at every corner from "
+                     f"{LOWEST_CURRENT_MA} mA up to Q1's budget of {budget:.2f} mA")
 
 
 def corner_figures(sizes: LnaSizes, basis: Basis = Basis()) -> dict:
@@ -352,16 +336,15 @@ def worst_s11_db(sizes: LnaSizes, basis: Basis = Basis()) -> float:
 
 def misses(figures: dict, ic_ma: float, basis: Basis = Basis()) -> list:
     """The targets that corner figures and a design current miss, one sentence each."""
-    tt, slow_hot, fast_cold = figures["tt"], figures["slow_hot"], figures["fast_cold"]
+    tt, slow_hot = figures["tt"], figures["slow_hot"]
     found = []
-    if abs(tt.ropt / ROPT_OHM - 1) > ROPT_TOLERANCE:
-        found.append(f"Ropt at tt is {tt.ropt:.1f} ohm, more than {ROPT_TOLERANCE:.0%} from {ROPT_OHM:.0f} ohm")
     if tt.zin.real >= SYSTEM_OHM:
         found.append(f"Re(Zin) at tt is {tt.zin.real:.1f} ohm, not under {SYSTEM_OHM:.0f} ohm")
     if slow_hot.s21_db < S21_TARGET_DB:
         found.append(f"S21 at slow_hot is {slow_hot.s21_db:.2f} dB, under the {S21_TARGET_DB:.0f} dB target")
-    if fast_cold.s11_db > S11_TARGET_DB:
-        found.append(f"S11 at fast_cold is {fast_cold.s11_db:.2f} dB, over the {S11_TARGET_DB:.0f} dB target")
+    for corner in CORNERS:
+        if figures[corner].s11_db > S11_TARGET_DB:
+            found.append(f"S11 at {corner} is {figures[corner].s11_db:.2f} dB, over the {S11_TARGET_DB:.0f} dB target")
     if slow_hot.nf_db > NF_TARGET_DB:
         found.append(f"NF at slow_hot is {slow_hot.nf_db:.2f} dB, over the {NF_TARGET_DB} dB target")
     if ic_ma > basis.q1_budget_ma + 1e-9:
