@@ -10,7 +10,7 @@ import pytest
 
 from quadbias import catalogue
 from quadbias.blocks import LnaCore
-from quadbias.ngspice import NUMBER, figure, run
+from quadbias.ngspice import figure, run
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/sp.sp"
@@ -97,24 +97,31 @@ def test_figure_refuses_a_garbled_or_missing_line(log):
 # The Edwards-Sinsky factor
 
 # A two-port with S11 = S12 = 0 has mu = 1 / |S22|. Its port 2 sees 100 ohm and a series
-# resonator at each dip, of 2 kohm reactance at its resonance, whose negative resistance brings
-# mu there to the stated value. The dips sit on points of the bench's sweep.
+# resonator at each dip, of 200 kohm reactance at its resonance, whose negative resistance brings
+# mu there to the stated value. The dips sit on points of the bench's sweep, which runs in 10 MHz
+# steps, and are so narrow that mu at the next points stays above 1.
 LOAD_OHM = 100
-DIP_REACTANCE_OHM = 2000
+DIP_REACTANCE_OHM = 200e3
 
-# dips as {sweep point: mu there}, and the sweep points of the least mu in each window
+# dips as {GHz: mu there}, and the frequency in GHz of the least mu in each window
 DIPS = [
-    ({40: 0.98, 80: 1.02}, 40, 40),
-    ({40: 1.02, 80: 0.98}, 40, 80),
-    ({0: 0.98}, 0, 0),
-    ({71: 0.98}, 71, 71),
-    ({72: 0.98}, 71, 72),
-    ({111: 0.98}, 71, 111),
+    ({1: 0.98, 10: 1.02}, 1, 1),
+    ({1: 1.02, 10: 0.98}, 1, 10),
+    ({1: 0.97, 3: 0.99}, 1, 1),
+    ({1: 0.99, 3: 0.97}, 3, 3),
+    ({1: 1.02, 10: 0.97, 30: 0.99}, 1, 10),
+    ({1: 1.02, 10: 0.99, 30: 0.97}, 1, 30),
+    ({0.1: 0.98}, 0.1, 0.1),
+    ({6: 0.98}, 6, 6),
+    ({6.01: 0.98}, 6, 6.01),
+    ({1: 1.02, 60: 0.98}, 1, 60),
 ]
-DIP_NAMES = ["least_at_1_ghz", "least_at_10_ghz", "least_at_the_first_point", "least_at_the_last_point_under_6_ghz",
-             "least_at_the_first_point_over_6_ghz", "least_at_the_last_point"]
+DIP_NAMES = ["least_at_1_ghz_under_10_ghz", "least_at_10_ghz_under_1_ghz", "least_at_1_ghz_under_3_ghz",
+             "least_at_3_ghz_under_1_ghz", "least_at_10_ghz_under_30_ghz", "least_at_30_ghz_under_10_ghz",
+             "least_at_the_first_point", "least_at_6_ghz", "least_just_over_6_ghz", "least_at_the_last_point"]
 
 # an unmatched non-reciprocal two-port, on which every term of mu counts
+# Its mu falls all the way from 0.1 to 60 GHz, so each window's least lies at the window's top.
 UNEVEN = [
     "Rinput port1 input 30",
     "Linput input middle 3n",
@@ -125,82 +132,69 @@ UNEVEN = [
 ]
 
 
-def sweep_frequency(point: int) -> float:
-    """A frequency of the bench's sweep, 40 points a decade from 100 MHz."""
-    return 100e6 * 10 ** (point / 40)
-
-
-def measured(log: str, name: str) -> tuple:
-    """The value and the frequency that a `meas` line prints once as `name = number at= number`."""
-    found = re.findall(rf"^{name}\s+=\s+({NUMBER}) at=\s*({NUMBER})[ \t]*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{name} is measured {len(found)} times, not once")
-    return float(found[0][0]), float(found[0][1])
-
-
 def stability_deck(network: list, extra: list = (), ports: list = PORTS) -> list:
     deck = ["two-port between the sp ports"] + ports + network + [".control"]
     return deck + labelled_lines(BENCH, STABILITY_LABEL, ".endc") + list(extra) + [".endc", ".end"]
 
 
-def dip(point: int, mu: float) -> tuple:
-    omega = 2 * math.pi * sweep_frequency(point)
+def dip(gigahertz: float, mu: float) -> tuple:
+    omega = 2 * math.pi * gigahertz * 1e9
     conductance = (mu - 1) / (50 * (mu + 1)) - 1 / LOAD_OHM
     return 1 / conductance, DIP_REACTANCE_OHM / omega, 1 / (omega * DIP_REACTANCE_OHM)
 
 
 def dipped_network(dips: dict) -> list:
     network = ["Rsource port1 0 50", "Gforward port2 0 port1 0 0.1", f"Rload port2 0 {LOAD_OHM}"]
-    for point, mu in dips.items():
-        resistance, inductance, capacitance = dip(point, mu)
-        network += [f"Rdip{point} port2 dip{point}_r {resistance:.12g}",
-                    f"Ldip{point} dip{point}_r dip{point}_l {inductance:.12g}",
-                    f"Cdip{point} dip{point}_l 0 {capacitance:.12g}"]
+    for number, (gigahertz, mu) in enumerate(dips.items()):
+        resistance, inductance, capacitance = dip(gigahertz, mu)
+        network += [f"Rdip{number} port2 dip{number}_r {resistance:.12g}",
+                    f"Ldip{number} dip{number}_r dip{number}_l {inductance:.12g}",
+                    f"Cdip{number} dip{number}_l 0 {capacitance:.12g}"]
     return network
 
 
-def dipped_mu(frequency: float, dips: dict) -> float:
-    omega = 2 * math.pi * frequency
+def dipped_mu(gigahertz: float, dips: dict) -> float:
+    omega = 2 * math.pi * gigahertz * 1e9
     admittance = 1 / LOAD_OHM
-    for point, mu in dips.items():
-        resistance, inductance, capacitance = dip(point, mu)
+    for dip_gigahertz, mu in dips.items():
+        resistance, inductance, capacitance = dip(dip_gigahertz, mu)
         admittance += 1 / (resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance))
     return abs((1 + 50 * admittance) / (1 - 50 * admittance))
 
 
-@pytest.mark.parametrize("dips, band_point, wide_point", DIPS, ids=DIP_NAMES)
-def test_each_window_reads_its_own_least_mu(tmp_path, dips, band_point, wide_point):
+@pytest.mark.parametrize("dips, band_gigahertz, wide_gigahertz", DIPS, ids=DIP_NAMES)
+def test_each_window_reads_its_own_least_mu(tmp_path, dips, band_gigahertz, wide_gigahertz):
     log = run_deck(tmp_path, "dips", stability_deck(dipped_network(dips)))
 
-    for name, point in (("mu_min", band_point), ("mu_wide_min", wide_point)):
-        value, frequency = measured(log, name)
-        assert frequency == pytest.approx(sweep_frequency(point), rel=1e-6)
-        assert value == pytest.approx(dipped_mu(sweep_frequency(point), dips), rel=1e-4)
+    assert figure(log, "mu_min") == pytest.approx(dipped_mu(band_gigahertz, dips), rel=1e-4)
+    assert figure(log, "mu_wide_min") == pytest.approx(dipped_mu(wide_gigahertz, dips), rel=1e-4)
 
 
 def test_matched_pad_reads_the_inverse_of_its_power_gain(tmp_path):
     log = run_deck(tmp_path, "pad", stability_deck(PAD))
 
     for name in ("mu_min", "mu_wide_min"):
-        assert measured(log, name)[0] == pytest.approx(10 ** (PAD_DB / 10), rel=1e-4)
+        assert figure(log, name) == pytest.approx(10 ** (PAD_DB / 10), rel=1e-4)
 
 
-def test_bench_mu_agrees_with_mu_from_its_printed_s_parameters(tmp_path):
-    point = 40
+@pytest.mark.parametrize("name, gigahertz", [("mu_min", 6), ("mu_wide_min", 60)])
+def test_bench_mu_agrees_with_mu_from_its_printed_s_parameters(tmp_path, name, gigahertz):
     pairs = [(row, column) for row in (1, 2) for column in (1, 2)]
-    extra = [f"let frequency_at = real(frequency[{point}])", f"let mu_at = mu[{point}]"]
+
+    # S-parameters at the window's top from a spot sweep after the bench's own
+    frequency = gigahertz * 1e9
+    extra = [f"sp lin 1 {frequency:g} {frequency:g} 0"]
     for row, column in pairs:
-        extra += [f"let s{row}{column}_real = real(S_{row}_{column}[{point}])",
-                  f"let s{row}{column}_imag = imag(S_{row}_{column}[{point}])",
+        extra += [f"let s{row}{column}_real = real(S_{row}_{column})",
+                  f"let s{row}{column}_imag = imag(S_{row}_{column})",
                   f"print s{row}{column}_real s{row}{column}_imag"]
-    log = run_deck(tmp_path, "uneven", stability_deck(UNEVEN, extra + ["print frequency_at mu_at"]))
+    log = run_deck(tmp_path, "uneven", stability_deck(UNEVEN, extra))
 
     s = {pair: complex(figure(log, "s{}{}_real".format(*pair)), figure(log, "s{}{}_imag".format(*pair)))
          for pair in pairs}
     delta = s[1, 1] * s[2, 2] - s[1, 2] * s[2, 1]
     mu = (1 - abs(s[1, 1]) ** 2) / (abs(s[2, 2] - s[1, 1].conjugate() * delta) + abs(s[1, 2] * s[2, 1]))
-    assert figure(log, "frequency_at") == pytest.approx(sweep_frequency(point), rel=1e-6)
-    assert figure(log, "mu_at") == pytest.approx(mu, rel=1e-5)
+    assert figure(log, name) == pytest.approx(mu, rel=1e-5)
 
 
 def test_run_with_one_port_fails(tmp_path):
@@ -330,9 +324,6 @@ def test_offtile_models_have_the_architecture_values(tmp_path):
     assert measured["supply"] == pytest.approx(bond_wire(1e-9, 20), rel=1e-4)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "ngspice makes every node named gnd, a subcircuit's port among them, the global node 0 unless "
-    "no_auto_gnd is set, so the pads return to the bench's ground and the ground wire joins 0 to 0"))
 def test_pads_and_ground_wire_return_through_the_tile_gnd(tmp_path):
     measured = offtile_figures(tmp_path, RETURNS, RETURN_FIGURES)
     omega = 2 * math.pi * FREQUENCY_HZ
