@@ -3,8 +3,14 @@
 .include lna_design.inc
 .include offtile.inc
 
+* emitter strap
+* Q1 and Cbe both sit on the core's emit pin, so the strap follows the pin here, as it follows
+* them in the sizing's model. Its values are the sizing's allowance until the drawn core has a strap.
+Lstrap emit strap {strap_inductance}
+Rstrap strap emit_pad {strap_resistance}
+
 * package
-Xinput port1 rf_in emit gnd offtile_input
+Xinput port1 rf_in emit_pad gnd offtile_input
 Xoutput rf_out port2 gnd offtile_output
 Xrails supply vdd gnd offtile_rails
 
@@ -30,7 +36,7 @@ Rbias drive vbias 1k
 
 * cascode base
 * An ideal source stands in for the VBE stack of the bias tree. At 1.6 V no base-collector
-* junction is forward biased by more than 0.24 V at the three corners of signoff sim sp
+* junction is forward biased by more than 0.14 V at the three corners of signoff sim sp
 * --schematic. Q2 at slow_hot comes nearest, where a VBE stack would have fallen with temperature.
 * Rcascode is about the output resistance of two diode-connected HBTs at 50 uA.
 Vcascode stack gnd 1.6

@@ -23,6 +23,7 @@ TOLERANCE = 0.01
 # A second sizing with other values, a 12 pF MIM over the largest device area among them
 OTHER = replace(PRELIMINARY, q1_units=6, q1_nx=2, q2_units=3, q2_nx=3, rl_ohm=400.0, riso_ohm=8000.0,
                 cbe_pf=0.9, c_out_pf=3.0, c_cascode_pf=12.0, c_bias_pf=7.5, c_supply_pf=20.0, r_supply_ohm=25.0,
+                c_snubber_pf=0.3, r_snubber_ohm=150.0,
                 lg_nh=8.2, ls_nh=0.35, ic_ma=2.5)
 
 SIZINGS = [PRELIMINARY, OTHER]
@@ -92,6 +93,8 @@ def test_every_unit_is_its_own_instance_on_its_nets(sizes):
     assert count("cap_cmim", ("vbias", "gnd")) == core.bias_decoupling.units
     assert count("cap_cmim", ("vdd", "damping")) == core.supply_decoupling.units
     assert count("rppd", ("damping", "gnd", "gnd")) == core.supply_damping.segments
+    assert count("rppd", ("collector", "snubber", "gnd")) == core.snubber_resistor.segments
+    assert count("cap_cmim", ("snubber", "gnd")) == core.snubber_capacitor.units
 
 
 @pytest.mark.parametrize("sizes", SIZINGS, ids=["preliminary", "other"])
@@ -105,6 +108,8 @@ def test_resistors_and_capacitors_lie_within_tolerance_of_the_sizes(sizes):
     assert mim_ff(core.bias_decoupling) == pytest.approx(1000 * sizes.c_bias_pf, rel=TOLERANCE)
     assert mim_ff(core.supply_decoupling) == pytest.approx(1000 * sizes.c_supply_pf, rel=TOLERANCE)
     assert rppd_ohm(core.supply_damping) == pytest.approx(sizes.r_supply_ohm, rel=TOLERANCE)
+    assert mim_ff(core.snubber_capacitor) == pytest.approx(1000 * sizes.c_snubber_pf, rel=TOLERANCE)
+    assert rppd_ohm(core.snubber_resistor) == pytest.approx(sizes.r_snubber_ohm, rel=TOLERANCE)
     assert core.load.kind == core.isolation.kind == core.supply_damping.kind == "rppd"
 
 
@@ -155,9 +160,10 @@ def test_kit_models_give_the_chosen_values(tmp_path):
             f".lib {kit()}/libs.tech/ngspice/models/cornerRES.lib res_typ",
             f".lib {kit()}/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
             ".include core.spice", ".temp 27"]
-    resistors = {"rl": core.load, "riso": core.isolation, "rsupply": core.supply_damping}
-    capacitors = {"cbe": core.base_emitter, "cout": core.output_coupling,
-                  "ccascode": core.cascode_decoupling, "cbias": core.bias_decoupling, "csupply": core.supply_decoupling}
+    resistors = {"rl": core.load, "riso": core.isolation, "rsupply": core.supply_damping,
+                 "rsnubber": core.snubber_resistor}
+    capacitors = {"cbe": core.base_emitter, "cout": core.output_coupling, "ccascode": core.cascode_decoupling,
+                  "cbias": core.bias_decoupling, "csupply": core.supply_decoupling, "csnubber": core.snubber_capacitor}
     for name, string in resistors.items():
         deck += [f"V{name} {name} 0 dc 0.1 ac 0", f"X{name} {name} 0 0 0 {string.name}"]
     for name, cap in capacitors.items():
@@ -177,6 +183,8 @@ def test_kit_models_give_the_chosen_values(tmp_path):
     assert figure(log, "cbias_ff") == pytest.approx(1000 * sizes.c_bias_pf, rel=TOLERANCE)
     assert figure(log, "rsupply_ohm") == pytest.approx(sizes.r_supply_ohm, rel=TOLERANCE)
     assert figure(log, "csupply_ff") == pytest.approx(1000 * sizes.c_supply_pf, rel=TOLERANCE)
+    assert figure(log, "rsnubber_ohm") == pytest.approx(sizes.r_snubber_ohm, rel=TOLERANCE)
+    assert figure(log, "csnubber_ff") == pytest.approx(1000 * sizes.c_snubber_pf, rel=TOLERANCE)
 
 
 def test_build_writes_netlists_and_the_design_include_but_no_layout(tmp_path):
@@ -200,4 +208,5 @@ def test_design_include_follows_the_sizes():
     text = design_include(OTHER, "test")
     parameters = dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.MULTILINE))
     assert parameters == {"design_collector_current": "2.5m", "slow_hot_collector_current": "2.25m",
-                          "fast_cold_collector_current": "2.75m", "lg_inductance": "8.2n", "ls_inductance": "0.35n"}
+                          "fast_cold_collector_current": "2.75m", "lg_inductance": "8.2n", "ls_inductance": "0.35n",
+                          "strap_inductance": "0.05n", "strap_resistance": "0.2"}

@@ -14,7 +14,8 @@ from quadbias.analysis import sizing
 from quadbias.analysis.bipolar import (DC_BLOCK_F, DC_BLOCK_OHM, FREQUENCY_HZ, Package, input_impedance,
                                        noise_figure_db, s_parameters, stage_noise_parameters)
 from quadbias.analysis.sizing import (NF_TARGET_DB, S11_TARGET_DB, S21_TARGET_DB, Basis, LnaSizes, SIZED,
-                                      corner_figures, misses, size_lna, stage, worst_s11_db)
+                                      corner_figures, end_s11_db, match_ratio, misses, size_lna, stage,
+                                      worst_s11_db)
 from quadbias.analysis.smallsignal import CORNERS, Q1_VCE_V, small_signal
 from quadbias.ngspice import NUMBER, kit, prepare
 
@@ -64,11 +65,57 @@ def test_real_part_of_zin_is_a_little_under_50_ohm_at_tt(figures):
 
 
 def test_match_is_centred(sized):
-    # One grid step of Cbe or Lg either way leaves the worst corner no better.
-    centre = worst_s11_db(sized)
+    # One grid step of Cbe or Lg either way leaves the worst case no better.
+    centre = match_ratio(sized)
+    assert centre <= 1
     for change in ({"cbe_pf": 0.01}, {"cbe_pf": -0.01}, {"lg_nh": 0.1}, {"lg_nh": -0.1}):
         moved = replace(sized, **{name: getattr(sized, name) + step for name, step in change.items()})
-        assert worst_s11_db(moved) >= centre - 1e-9
+        assert match_ratio(moved) >= centre - 1e-9
+
+
+@pytest.mark.parametrize("end", sizing.SENSITIVITY_ENDS, ids=lambda end: "_".join(f"{k}{v}" for k, v in end.items()))
+def test_s11_meets_the_specification_at_each_end_of_the_sensitivity_table(sized, end):
+    assert end_s11_db(sized, end) <= sizing.SPECIFICATION_S11_DB - sizing.S11_MARGIN_DB
+
+
+@pytest.mark.parametrize("coupling_nh", [
+    0.15,
+    pytest.param(-0.15, marks=pytest.mark.xfail(strict=True, reason="listed miss: with the rf_in wire's coupling "
+                                                "at -0.15 nH the real part of Zin falls to about half, and no "
+                                                "match that holds the corners meets -10 dB there")),
+])
+def test_s11_meets_the_specification_with_the_rf_in_coupling_at_either_end(sized, coupling_nh):
+    assert end_s11_db(sized, {"coupling_nh": coupling_nh}) <= sizing.SPECIFICATION_S11_DB
+
+
+def test_match_ratio_is_the_worst_case_over_its_own_limit(sized):
+    nominal = 10 ** (worst_s11_db(sized) / 20) / 10 ** ((S11_TARGET_DB - sizing.S11_MARGIN_DB) / 20)
+    ends = [10 ** (end_s11_db(sized, end) / 20) / 10 ** ((sizing.SPECIFICATION_S11_DB - sizing.S11_MARGIN_DB) / 20)
+            for end in sizing.SENSITIVITY_ENDS]
+
+    assert match_ratio(sized, ends=()) == pytest.approx(nominal, rel=1e-9)
+    assert match_ratio(sized) == pytest.approx(max(nominal, *ends), rel=1e-9)
+    # the same worst whichever order the ends come in
+    assert match_ratio(sized, ends=tuple(reversed(sizing.SENSITIVITY_ENDS))) == match_ratio(sized)
+
+
+@pytest.mark.parametrize("end", [{}, {"pad_pf": 0.2, "ls_nh": 0.3}, {"width_um": 1.0}, "pad_pf=0.2"])
+def test_moved_refuses_a_garbled_end(end):
+    with pytest.raises(ValueError, match="end"):
+        sizing.moved(LnaSizes(), Basis(), end)
+
+
+@pytest.mark.parametrize("end, changed", [
+    ({"ls_nh": 0.25}, lambda sizes, basis: sizes.ls_nh == 0.25),
+    ({"lg_quality": 20.0}, lambda sizes, basis: basis.lg_quality == 20.0),
+    ({"pad_pf": 0.2}, lambda sizes, basis: basis.package.pad == pytest.approx(0.2e-12)),
+    ({"ground_nh": 0.3}, lambda sizes, basis: basis.package.ground == pytest.approx(0.3e-9)),
+    ({"coupling_nh": -0.15}, lambda sizes, basis: basis.package.coupling == pytest.approx(-0.15e-9)),
+])
+def test_moved_changes_the_one_named_value(end, changed):
+    sizes, basis = sizing.moved(LnaSizes(), Basis(), end)
+    assert changed(sizes, basis)
+    assert (sizes == LnaSizes()) != (basis == Basis())
 
 
 def test_corner_figures_report_the_stages_noise_optimum(sized, figures):
@@ -327,6 +374,8 @@ def sp_deck(sizes, corner, basis):
         f"RL vdd load {sizes.rl_ohm * load}",
         f"Csupply vdd damping {sizes.c_supply_pf * capacitor}p",
         f"Rsupply damping tile {sizes.r_supply_ohm * load}",
+        f"Rsnubber load snubber {sizes.r_snubber_ohm * load}",
+        f"Csnubber snubber tile {sizes.c_snubber_pf * capacitor}p",
         f"Lsupply vdd supply_end {package.supply}",
         f"Rsupply_wire supply_end board {wire_ohm(package.supply)}",
         "Vsupply board 0 2.5",

@@ -24,7 +24,7 @@ def prepare(folder: Path) -> dict:
     as sign-off's runs do. The machine sets PDK to another kit, so the environment names this one.
     """
     spiceinit = (kit() / "libs.tech/ngspice/.spiceinit").read_text()
-    (Path(folder) / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\nset no_auto_gnd\n")
+    (Path(folder) / ".spiceinit").write_text(spiceinit + "\nset no_auto_gnd\nset num_threads=1\n")
     return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
 

@@ -135,8 +135,9 @@ class Cascode:
 
     Q2's base is decoupled by c_base and fed from a source of `source_ohm`, an allowance for the
     output resistance of the VBE stack that biases it. The supply decoupling on the tile is c_supply
-    in series with its damping resistor r_supply from vdd to the tile's ground, and none when
-    c_supply is zero.
+    in series with its damping resistor r_supply from vdd to the tile's ground, and the snubber is
+    c_snubber in series with r_snubber from Q2's collector to the tile's ground. Either is left out
+    when its capacitor is zero.
     """
 
     q2: HybridPi
@@ -146,11 +147,13 @@ class Cascode:
     source_ohm: float = 1000.0
     c_supply: float = 0.0
     r_supply: float = 0.0
+    c_snubber: float = 0.0
+    r_snubber: float = 0.0
 
     def __post_init__(self):
         if not isinstance(self.q2, HybridPi):
             raise ValueError(f"Cascode.q2: {self.q2!r} is not a HybridPi")
-        _check(self, ("rl", "c_out", "c_base", "source_ohm"), ("c_supply", "r_supply"))
+        _check(self, ("rl", "c_out", "c_base", "source_ohm"), ("c_supply", "r_supply", "c_snubber", "r_snubber"))
 
 
 @dataclass(frozen=True)
@@ -493,6 +496,8 @@ def _stage_circuit(stage: Stage, frequency: float):
         circuit.impedance("rf_out", "output", package.wire(package.signal_wire, frequency), temperature)
     if cascode.c_supply:
         circuit.impedance("vdd", tile, cascode.r_supply + 1 / (1j * omega * cascode.c_supply), temperature)
+    if cascode.c_snubber:
+        circuit.impedance("load", tile, cascode.r_snubber + 1 / (1j * omega * cascode.c_snubber), temperature)
     circuit.admittance("output", "gnd", 1 / SYSTEM_OHM)
     return circuit, "output"
 

@@ -35,14 +35,17 @@ class LnaSizes:
     c_bias_pf: float = 5.0
     c_supply_pf: float = 10.0
     r_supply_ohm: float = 10.0
+    c_snubber_pf: float = 0.2
+    r_snubber_ohm: float = 100.0
 
 
 # The plan's preliminary point, before the sizing code settles it
 PRELIMINARY = LnaSizes()
 
 # What size_lna() returns, written out so that a build needs no ngspice run; test_sizing holds the two equal.
-SIZED = LnaSizes(q1_units=4, q1_nx=8, q2_units=2, q2_nx=4, ic_ma=1.95, cbe_pf=0.24, ls_nh=0.3, lg_nh=16.3,
-                 rl_ohm=380.0, riso_ohm=5000.0, c_out_pf=5.0, c_cascode_pf=5.0, c_bias_pf=5.0)
+SIZED = LnaSizes(q1_units=6, q1_nx=8, q2_units=2, q2_nx=4, ic_ma=2.65, cbe_pf=0.29, ls_nh=0.3, lg_nh=12.8,
+                 rl_ohm=280.0, riso_ohm=5000.0, c_out_pf=5.0, c_cascode_pf=5.0, c_bias_pf=5.0, c_supply_pf=10.0,
+                 r_supply_ohm=10.0, c_snubber_pf=0.2, r_snubber_ohm=100.0)
 
 # Schematic targets of the architecture
 S21_TARGET_DB = 17.0
@@ -61,6 +64,20 @@ RPPD_TC1 = 170e-6
 RPPD_TC2 = 0.4e-6
 CAPACITOR_FACTOR = {"tt": 1.0, "slow_hot": 1.1, "fast_cold": 0.9}
 CAPACITOR_SPREAD = (0.9, 1.0, 1.1)
+
+# Margins that the sizing keeps beyond each target and row, since its model reads S11 up to 0.7 dB
+# lower and S21 up to 0.05 dB higher than the sp bench on the kit's parts at slow_hot.
+S11_MARGIN_DB = 0.75
+S21_MARGIN_DB = 0.1
+
+# Ends of the sensitivity table, at which S11 must still meet the specification's row at every
+# corner. The rf_in wire's coupling of plus or minus 0.15 nH is not among them. The real part of Zin
+# follows Ls, the strap and that coupling together, and no match holds S11 over 0.2 to 0.5 nH of
+# their sum at every corner, so the ground pad between the rf_in and emit pads holds the coupling
+# at 0.05 nH instead.
+SPECIFICATION_S11_DB = -10.0
+SENSITIVITY_ENDS = ({"ls_nh": 0.25}, {"ls_nh": 0.35}, {"pad_pf": 0.1}, {"pad_pf": 0.2}, {"ground_nh": 0.3},
+                    {"lg_quality": 20.0}, {"lg_quality": 60.0})
 
 # Candidate Q1 arrays, even unit counts for a symmetric array
 CANDIDATE_UNITS = (2, 4, 6, 8)
@@ -178,7 +195,8 @@ def _stage(sizes: LnaSizes, devices, corner: str, basis: Basis, capacitor: float
                       source_ohm=basis.bias_source_ohm, noise_v=basis.bias_noise_v),
         cascode=Cascode(q2.device, sizes.rl_ohm * load, sizes.c_out_pf * 1e-12 * capacitor,
                         sizes.c_cascode_pf * 1e-12 * capacitor, source_ohm=basis.cascode_source_ohm,
-                        c_supply=sizes.c_supply_pf * 1e-12 * capacitor, r_supply=sizes.r_supply_ohm * load),
+                        c_supply=sizes.c_supply_pf * 1e-12 * capacitor, r_supply=sizes.r_supply_ohm * load,
+                        c_snubber=sizes.c_snubber_pf * 1e-12 * capacitor, r_snubber=sizes.r_snubber_ohm * load),
         package=basis.package,
         temperature_k=CORNERS[corner][1] + 273.15,
     )
@@ -194,33 +212,70 @@ def stage(sizes: LnaSizes, corner: str = "tt", basis: Basis = Basis(), capacitor
     return _stage(sizes, _devices([point], corner)[0], corner, basis, capacitor)
 
 
-def _centred_match(sizes: LnaSizes, devices: dict, basis: Basis):
-    """Cbe and Lg on their grids that make the largest |S11| over the corners and the capacitor spread smallest.
+def moved(sizes: LnaSizes, basis: Basis, end: dict):
+    """The sizes and the basis at one end of the sensitivity table, such as {"pad_pf": 0.2}."""
+    if not isinstance(end, dict) or len(end) != 1:
+        raise ValueError(f"end: {end!r} is not one change of the sensitivity table")
+    [(name, value)] = end.items()
+    package = basis.package
+    if name == "ls_nh":
+        return replace(sizes, ls_nh=value), basis
+    if name == "lg_quality":
+        return sizes, replace(basis, lg_quality=value)
+    if name == "pad_pf":
+        return sizes, replace(basis, package=replace(package, pad=value * 1e-12))
+    if name == "ground_nh":
+        return sizes, replace(basis, package=replace(package, ground=value * 1e-9))
+    if name == "coupling_nh":
+        return sizes, replace(basis, package=replace(package, coupling=value * 1e-9))
+    raise ValueError(f"end: {name!r} is not a change that the sensitivity table makes")
 
+
+def _limit(decibels: float) -> float:
+    return 10 ** (decibels / 20)
+
+
+def _cases(sizes: LnaSizes, basis: Basis, ends):
+    """(corner, capacitor factor, sizes, basis, largest |S11|) for every case that the match must meet."""
+    cases = [(corner, capacitor, sizes, basis, _limit(S11_TARGET_DB - S11_MARGIN_DB))
+             for corner in CORNERS for capacitor in CAPACITOR_SPREAD]
+    for end in ends:
+        moved_sizes, moved_basis = moved(sizes, basis, end)
+        cases += [(corner, CAPACITOR_FACTOR[corner], moved_sizes, moved_basis,
+                   _limit(SPECIFICATION_S11_DB - S11_MARGIN_DB))
+                  for corner in CORNERS]
+    return cases
+
+
+def _centred_match(sizes: LnaSizes, devices: dict, basis: Basis, ends=SENSITIVITY_ENDS):
+    """Cbe and Lg on their grids that keep |S11| furthest inside its limit over every case.
+
+    The cases are the corners with the capacitors at each end of their spread, against the schematic
+    target, and the corners at each end of the sensitivity table, against the specification's row.
+    Each |S11| is taken over its own limit, and the largest of those ratios is made smallest.
     Zin is a bilinear function of any one branch admittance, so three solves per case give it
     at every Cbe, and Lg's chip inductor adds its own series impedance ahead of the rf_in wire.
-    A coarse grid finds the region and a fine one the point. Returns (cbe_pf, lg_nh, worst |S11|),
-    or None when the best match needs more Cbe or Lg than the search allows.
+    A coarse grid finds the region and a fine one the point. Returns (cbe_pf, lg_nh, the largest
+    ratio), or None when the best match needs more Cbe or Lg than the search allows.
     """
     omega = 2 * math.pi * FREQUENCY_HZ
-    per_nanohenry = 1e-9 * (omega / basis.lg_quality + 1j * omega)
     wire = basis.signal_wire_nh
     probes = (0.0, 0.5, 1.0)
     maps = []
-    for corner in CORNERS:
-        for capacitor in CAPACITOR_SPREAD:
-            zs = [input_impedance(_stage(replace(sizes, cbe_pf=probe, lg_nh=wire), devices[corner], corner, basis,
-                                         capacitor)) for probe in probes]
-            # Z(x) = (a + b x) / (1 + c x) through the three probes
-            matrix = np.array([[1, x, -x * z] for x, z in zip(probes, zs)], complex)
-            maps.append(np.linalg.solve(matrix, np.array(zs, complex)))
+    for corner, capacitor, case_sizes, case_basis, limit in _cases(sizes, basis, ends):
+        zs = [input_impedance(_stage(replace(case_sizes, cbe_pf=probe, lg_nh=wire), devices[corner], corner,
+                                     case_basis, capacitor)) for probe in probes]
+        # Z(x) = (a + b x) / (1 + c x) through the three probes
+        matrix = np.array([[1, x, -x * z] for x, z in zip(probes, zs)], complex)
+        per_nanohenry = 1e-9 * (omega / case_basis.lg_quality + 1j * omega)
+        maps.append((*np.linalg.solve(matrix, np.array(zs, complex)), per_nanohenry, limit))
 
     def worst(cbe, lg):
-        reflections = []
-        for a, b, c in maps:
+        ratios = []
+        for a, b, c, per_nanohenry, limit in maps:
             z = (a + b * cbe[:, None]) / (1 + c * cbe[:, None]) + (lg[None, :] - wire) * per_nanohenry
-            reflections.append(np.abs((z - SYSTEM_OHM) / (z + SYSTEM_OHM)))
-        return np.max(reflections, axis=0)
+            ratios.append(np.abs((z - SYSTEM_OHM) / (z + SYSTEM_OHM)) / limit)
+        return np.max(ratios, axis=0)
 
     coarse_cbe = np.arange(0.0, CBE_LARGEST_PF + 1e-9, CBE_COARSE_PF)
     coarse_lg = np.arange(math.ceil(wire / LG_COARSE_NH - 1e-9) * LG_COARSE_NH, LG_LARGEST_NH + 1e-9, LG_COARSE_NH)
@@ -255,7 +310,7 @@ def _trial(q1_nx, q1_units, ic_ma, devices, basis):
     trial = replace(trial, cbe_pf=match[0], lg_nh=match[1])
     slow_hot = _stage(trial, devices["slow_hot"], "slow_hot", basis)
     noise = noise_figure_db(slow_hot)
-    meets = (_db(match[2]) <= S11_TARGET_DB and _db(s_parameters(slow_hot)[1]) >= S21_TARGET_DB
+    meets = (match[2] <= 1 and _db(s_parameters(slow_hot)[1]) >= S21_TARGET_DB + S21_MARGIN_DB
              and noise <= NF_TARGET_DB)
     return (trial if meets else None), noise
 
@@ -332,6 +387,18 @@ def worst_s11_db(sizes: LnaSizes, basis: Basis = Basis()) -> float:
     """The largest S11 over the corners with the capacitors at each end of their spread."""
     return max(_db(s_parameters(stage(sizes, corner, basis, capacitor))[0])
                for corner in CORNERS for capacitor in CAPACITOR_SPREAD)
+
+
+def end_s11_db(sizes: LnaSizes, end: dict, basis: Basis = Basis()) -> float:
+    """The largest S11 over the corners at one end of the sensitivity table."""
+    moved_sizes, moved_basis = moved(sizes, basis, end)
+    return max(_db(s_parameters(stage(moved_sizes, corner, moved_basis))[0]) for corner in CORNERS)
+
+
+def match_ratio(sizes: LnaSizes, basis: Basis = Basis(), ends=SENSITIVITY_ENDS) -> float:
+    """The largest |S11| over its own limit in every case of the centred match, 1 at a limit."""
+    return max(abs(s_parameters(stage(case_sizes, corner, case_basis, capacitor))[0]) / limit
+               for corner, capacitor, case_sizes, case_basis, limit in _cases(sizes, basis, ends))
 
 
 def misses(figures: dict, ic_ma: float, basis: Basis = Basis()) -> list:
