@@ -116,10 +116,11 @@ Findings R1 to R18
        schematic target of 17 dB.
      - At schematic level, ``test_sizing_figures_agree_with_plain_ngspice`` of
        ``tests/test_sizing.py`` compares the sizing with ngspice at slow_hot, and
-       ``test_s21_meets_its_target_at_slow_hot`` holds the 17 dB target. That
-       target is missed (14.2 dB by the sizing with Ic 10 percent low), so the
-       test is a listed miss, and the study gives the reason. The s21 row on the
-       laid-out tile stays listed as ``gps_lna:spec:s21``.
+       ``test_s21_meets_its_target_at_slow_hot`` holds the 17 dB target, which
+       the sizing meets with 17.26 dB and the sp bench reads as 17.23 dB with
+       Ic 10 percent low. The core's own row ``core_s21`` holds the schematic
+       through its ``/schematic`` item. The s21 row on the laid-out tile stays
+       listed as ``gps_lna:spec:s21``.
    * - R7
      - With constant Ic, Re(Zin) = gm Ls / Ctot scales as 300 K / T, and the
        bcs capacitor corner detunes the match. The preliminary LNA gave
@@ -129,9 +130,10 @@ Findings R1 to R18
        corners, with Re(Zin) a little under 50 ohm at 27 C and a schematic
        target of -12 dB at fast_cold.
      - At schematic level,
-       ``test_s11_meets_its_target_at_fast_cold_and_over_the_capacitor_spread``
-       and ``test_match_is_centred`` in ``tests/test_sizing.py``. The s11 row on
-       the laid-out tile stays listed as ``gps_lna:spec:s11``.
+       ``test_s11_meets_its_target_at_every_corner_and_over_the_capacitor_spread``
+       and ``test_match_is_centred`` in ``tests/test_sizing.py``, and the core's
+       own row ``core_s11`` through its ``/schematic`` item. The s11 row on the
+       laid-out tile stays listed as ``gps_lna:spec:s11``.
    * - R8
      - Magic extracts no resistance on wires to an npn13G2 and no inductance
        anywhere. An extra 0.1 nH in the emitter, about 100 um of narrow line,
@@ -236,7 +238,8 @@ Findings R1 to R18
      - The 0.1 nH paddle ground of R14, with the pads in every RF bench.
      - ``core_stability`` and ``core_stability_wide`` with the pads of
        ``benches/offtile.inc`` in place, and the paddle ground at 0.3 nH in the
-       sensitivity table of the noise study.
+       sensitivity table of the noise study. Our runs found the same mechanism
+       at 13 GHz with 0.1 nH, which the core's collector snubber now holds.
    * - R16
      - With 1 nH on each rail, 0.5 to 20 pF from vdd to gnd gave mu from 0.31
        to 0.87 at fast_cold, and 5 pF gave 0.53 at 1.68 GHz and S22 of
@@ -261,7 +264,9 @@ Findings R1 to R18
        runs.
      - The coupling in ``benches/offtile.inc`` and its test in
        ``tests/test_sp_bench.py``, and the sensitivity table of the noise
-       study.
+       study. At -0.15 nH S11 still breaks the row at every corner, and
+       ``test_s11_meets_the_specification_with_the_rf_in_coupling_at_either_end``
+       lists that case as a miss.
    * - R18
      - Two tones at -40 dBm gave IIP3 of -13.2, -12.8 and -13.0 dBm at the
        three corners with the pads, against the stretch row's -12 dBm.

@@ -65,7 +65,7 @@ RPPD_TC2 = 0.4e-6
 CAPACITOR_FACTOR = {"tt": 1.0, "slow_hot": 1.1, "fast_cold": 0.9}
 CAPACITOR_SPREAD = (0.9, 1.0, 1.1)
 
-# Margins that the sizing keeps beyond each target and row, since its model reads S11 up to 0.7 dB
+# Margins that the sizing keeps beyond each target and row, since its model reads S11 about 0.7 dB
 # lower and S21 up to 0.05 dB higher than the sp bench on the kit's parts at slow_hot.
 S11_MARGIN_DB = 0.75
 S21_MARGIN_DB = 0.1
