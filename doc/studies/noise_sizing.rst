@@ -212,7 +212,7 @@ over it at fast_cold, the edges that ic_drift allows, and an ideal 1.6 V source
 behind 1 kohm feeds the cascode base. The bench adds the emitter strap's
 allowance from ``benches/lna_design.inc``. The figures below are from ``signoff
 sim signoff/gps_lna.toml sp --schematic`` and ``signoff sim
-signoff/gps_lna.toml kick --schematic`` on commit fc33652. The core's own rows
+signoff/gps_lna.toml kick --schematic`` on commit 02c9531. The core's own rows
 hold the same figures through their ``/schematic`` items in every
 ``signoff run``.
 
@@ -271,7 +271,7 @@ Sensitivity
 Each row below changes one value of the off-tile table and runs the sized
 schematic at all three corners with ``signoff sim signoff/gps_lna.toml sp
 --schematic --at NAME=VALUE`` and the same for the kick bench, on commit
-fc33652. The table gives the worst figure of each kind and the corner where it
+02c9531. The table gives the worst figure of each kind and the corner where it
 lies. The kick ratio stayed under 1.1e-5 in every run.
 
 .. list-table::
