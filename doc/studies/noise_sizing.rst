@@ -391,8 +391,8 @@ package with the kit's npn13G2 and ideal passive parts, run in the test itself
 at tt and slow_hot, with the bias node's noise left out of both. The pad's
 expected figures are the architecture's 2.55, 3.07 and 3.74 dB. The kick ratio
 and both stability windows are compared with resonators and two-ports whose
-figures we compute by hand, in ``tests/test_kick_bench.py`` and
-``tests/test_sp_bench.py``.
+figures follow from closed forms, such as the exp(-t / 2RC) decay of a parallel
+resonator, in ``tests/test_kick_bench.py`` and ``tests/test_sp_bench.py``.
 
 What is not in these figures
 ----------------------------
