@@ -5,7 +5,8 @@ LNA core's ringing after a kick at its output, in its package
 * LNA core under test
 Xcore rf_in emit rf_out vdd gnd vbias vcas lna_core_q1_nx8_6_q2_nx4_2_rl280_riso5000_cbe0p29_cout5_ccascode5_cbias5_csupply10_rsupply10_csnubber0p2_rsnubber100
 
-* kick of 0.1 mA for 10 ps, 1 fC, into the output pad, the size of design review R14's
+* kick at the output pad
+* 0.1 mA for 10 ps puts 1 fC into rf_out, the size of design review R14's kick.
 Ikick 0 rf_out pulse(0 0.1m 0.5n 2p 2p 8p 1)
 
 .control

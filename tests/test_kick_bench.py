@@ -10,7 +10,7 @@ from test_sp_bench import labelled_lines, run_deck
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/kick.sp"
-KICK_LABEL = "* kick, 1 fC into the output pad, as design review R14 gave it"
+KICK_LABEL = "* kick at the output pad"
 WATCH_LABEL = "* ringing of the output in the first and the last 2 ns of a 10 ns watch after the kick"
 
 # The two windows of the watch start 8 ns apart, so a ringing that decays as exp(-t / (2 R C))
