@@ -3,7 +3,8 @@
 The sizing reads npn13G2 small-signal values from ngspice at the three corners and sizes the
 stage in its package with the bipolar noise model. Q1's array and collector current are the least
 current that meets the gain, noise and match targets, Cbe and Lg centre the input match over the
-corners and the capacitor spread, and RL takes the drop that the servo holds across it.
+corners, the capacitor spread and the ends of the sensitivity table, and RL takes the drop that the
+servo holds across it.
 """
 
 import math
@@ -325,9 +326,10 @@ def size_lna(basis: Basis = Basis()) -> LnaSizes:
     """Size the LNA core at the corners, or raise ValueError when no Q1 array meets the targets within the budget.
 
     The sizes meet S21 of at least 17 dB and NF of at most 1.8 dB at slow_hot, where Ic runs 10
-    percent low, and S11 of at most -12 dB at every corner with the capacitors at each end of
-    their spread, at the least collector current, because the current is what the budget limits.
-    Ropt need not lie at 50 ohm. Ls stays at the bond wires of the basis, because more inductance
+    percent low, S11 of at most -12 dB at every corner with the capacitors at each end of their
+    spread, and the specification's -10 dB at each end of the sensitivity table, at the least
+    collector current, because the current is what the budget limits. S11 and S21 keep the
+    margins for the model's error beyond their limits. Ropt need not lie at 50 ohm. Ls stays at the bond wires of the basis, because more inductance
     only lowers the gain of the matched stage, and Cbe then sets the real part of Zin. Cbe and Lg
     centre the match anew for every trial, since both move with the array and the current. RL is
     the drop-limited value, the largest on its step whose drop at the design current stays within
