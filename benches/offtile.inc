@@ -39,6 +39,7 @@
 * The rf_in wire is counted in Lg, so the chip inductor holds the rest of it. The coupling
 * sits in this one subcircuit because ngspice couples only inductors of one scope.
 .subckt offtile_input source rf_in emit gnd
+* input DC block, a 100 pF chip capacitor with 0.2 ohm
 Cblock source block 100p
 Rblock block chip 0.2
 Lchip chip chip_end {lg_inductance - signal_wire_inductance}

@@ -118,7 +118,8 @@ Findings R1 to R18
        ``tests/test_sizing.py`` compares the sizing with ngspice at slow_hot, and
        ``test_s21_meets_its_target_at_slow_hot`` holds the 17 dB target, which
        the sizing meets with 17.26 dB and the sp bench reads as 17.23 dB with
-       Ic 10 percent low. The core's own row ``core_s21`` holds the schematic
+       Ic 10 percent low, both at commit 02c9531 as the noise study gives
+       them. The core's own row ``core_s21`` holds the schematic
        through its ``/schematic`` item. The s21 row on the laid-out tile stays
        listed as ``gps_lna:spec:s21``.
    * - R7

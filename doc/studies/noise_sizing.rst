@@ -185,7 +185,8 @@ specification's 0.1 to 6 GHz, and a transient kick at rf_out whose ringing must
 die away (``core_kick``).
 
 The first point that the package-aware sizing chose (4 units of Nx = 8 at
-1.95 mA, with no snubber) read mu of 0.78 at 12.9 GHz at fast_cold. Probe runs
+1.95 mA, with no snubber) read mu of 0.78 at 12.9 GHz at fast_cold, in a probe
+run of the sp bench on the work tree between commits 323573d and fc33652. Probe runs
 that moved one return at a time to the paddle found the cause: the rf_in and
 rf_out pads both return to the tile's gnd, and the voltage that the output
 pad's current raises across the ground wire drives Q1's base through the input
@@ -197,7 +198,7 @@ ground it left mu at 0.87 inside the specification's band, so we took 0.2 pF,
 which holds that band there. A resistor of 10 to 100 ohm in Q2's base did not
 help, and a damping resistor of 30 or 100 ohm in the supply decoupling made it
 worse. These probe runs are
-not repeated by any test, and the rows below hold the result.
+not committed or repeated by any test, and the rows below hold the result.
 
 Figures
 -------
@@ -261,7 +262,8 @@ The rows are NF of at most 2.5 dB, S21 of at least 15 dB, S11 of at most
 has no row and is printed for the datasheet. It is poor because RL faces the
 port. Above about 30 GHz mu falls towards 1 from above, as the core and its
 wires become nearly lossless, so the wide band's least lies at 60 GHz. The
-sizing's own figures are NF of 1.00, 1.51 and 0.71 dB, S21 of 20.17, 17.26 and
+sizing's own figures, from ``corner_figures(SIZED)`` and ``worst_s11_db(SIZED)``
+run at commit 57f911a, are NF of 1.00, 1.51 and 0.71 dB, S21 of 20.17, 17.26 and
 22.27 dB and S11 of -22.2, -13.4 and -13.7 dB at tt, slow_hot and fast_cold,
 and the worst S11 over the nine temperature and capacitor cases is -13.4 dB.
 
@@ -356,7 +358,8 @@ Hand against simulation
 -----------------------
 
 Each comparison below is a test, tight enough to catch a factor of two, a
-swapped sign or a swapped port.
+swapped sign or a swapped port. The figures are from the test's own decks and
+model, run at commit 57f911a.
 
 .. list-table::
    :header-rows: 1

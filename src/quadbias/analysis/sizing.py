@@ -329,8 +329,9 @@ def size_lna(basis: Basis = Basis()) -> LnaSizes:
     percent low, S11 of at most -12 dB at every corner with the capacitors at each end of their
     spread, and the specification's -10 dB at each end of the sensitivity table, at the least
     collector current, because the current is what the budget limits. S11 and S21 keep the
-    margins for the model's error beyond their limits. Ropt need not lie at 50 ohm. Ls stays at the bond wires of the basis, because more inductance
-    only lowers the gain of the matched stage, and Cbe then sets the real part of Zin. Cbe and Lg
+    margins for the model's error beyond their limits. Ropt need not lie at 50 ohm. Ls stays at
+    the bond wires of the basis, because more inductance only lowers the gain of the matched
+    stage, and Cbe then sets the real part of Zin. Cbe and Lg
     centre the match anew for every trial, since both move with the array and the current. RL is
     the drop-limited value, the largest on its step whose drop at the design current stays within
     the servo's, because Q2's headroom limits the drop and not RL, and a larger RL gives more gain.
