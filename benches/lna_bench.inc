@@ -24,8 +24,9 @@ Vsense board supply 0
 * These ideal parts stand in for the bias network, which is not built yet. The servo drives
 * vbias until the supply current, which is RL's, equals the collector current, as the real servo
 * holds RL's drop. Its integrator of 1 A/A into 1 F crosses below 0.1 Hz, so it sets the operating
-* point and does nothing at RF. The current is 10 percent low at slow_hot and 10 percent high at
-* fast_cold, the edges that ic_drift allows, and the corner is known here by its temperature.
+* point and does nothing at RF. The current runs low at slow_hot and high at fast_cold by rppd's
+* sheet corner and the 5 percent drift target, as lna_design.inc gives it, and the corner is known
+* here by its temperature.
 Bservo 0 servo I = (temper > 100 ? slow_hot_collector_current : temper < 0 ? fast_cold_collector_current
 + : design_collector_current) - i(Vsense)
 Cservo servo 0 1

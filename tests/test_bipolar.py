@@ -228,7 +228,7 @@ def test_a_package_of_nothing_is_the_stage_without_one():
 
 
 @pytest.mark.parametrize("mutual", [0.05e-9, -0.15e-9])
-def test_rf_in_wire_coupling_adds_twice_its_reactance_to_the_input_loop(mutual):
+def test_rf_in_wire_coupling_subtracts_twice_its_reactance_from_the_input_loop(mutual):
     # A device without gain passes the input current from base to emitter through its capacitance,
     # so the rf_in wire and Ls carry one loop current in the directions the package names.
     passive = replace(IDEAL, gm=1e-12, cpi=1e-12)
@@ -238,7 +238,7 @@ def test_rf_in_wire_coupling_adds_twice_its_reactance_to_the_input_loop(mutual):
     def zin(package):
         return input_impedance(Stage(q1=passive, lg=5e-9, ls=0.3e-9, cbe=0.0, bias=None, package=package))
 
-    assert zin(coupled) - zin(bare) == pytest.approx(2j * OMEGA * mutual, rel=1e-9)
+    assert zin(coupled) - zin(bare) == pytest.approx(-2j * OMEGA * mutual, rel=1e-9)
 
 
 def test_stage_takes_lg_equal_to_the_rf_in_wire():
@@ -274,7 +274,9 @@ def test_hybrid_pi_takes_values_just_inside_its_limits():
     (lambda: packaged(Package(coupling=-math.sqrt(1e-9 * 0.3e-9))), "Stage.ls"),
     (lambda: Package(coupling=math.nan), "Package.coupling"),
     (lambda: Package(coupling=True), "Package.coupling"),
-    (lambda: Package(wire_quality=0.0), "Package.wire_quality"),
+    (lambda: Package(signal_quality=0.0), "Package.signal_quality"),
+    (lambda: Package(ground_quality=-20.0), "Package.ground_quality"),
+    (lambda: Package(supply_quality=math.nan), "Package.supply_quality"),
     (lambda: Package(pad=-1e-15), "Package.pad"),
     (lambda: Package(ground="0.1n"), "Package.ground"),
     (lambda: Cascode(q2=DEVICE, rl=300.0, source_ohm=0.0), "Cascode.source_ohm"),

@@ -24,7 +24,7 @@ TOLERANCE = 0.01
 OTHER = replace(PRELIMINARY, q1_units=6, q1_nx=2, q2_units=3, q2_nx=3, rl_ohm=400.0, riso_ohm=8000.0,
                 cbe_pf=0.9, c_out_pf=3.0, c_cascode_pf=12.0, c_bias_pf=7.5, c_supply_pf=20.0, r_supply_ohm=25.0,
                 c_snubber_pf=0.3, r_snubber_ohm=150.0,
-                lg_nh=8.2, ls_nh=0.35, ic_ma=2.5)
+                lg_nh=8.2, ls_wire_mm=0.7, ic_ma=2.5)
 
 SIZINGS = [PRELIMINARY, OTHER]
 
@@ -207,6 +207,20 @@ def test_build_writes_netlists_and_the_design_include_but_no_layout(tmp_path):
 def test_design_include_follows_the_sizes():
     text = design_include(OTHER, "test")
     parameters = dict(re.findall(r"^\.param (\w+) = (\S+)$", text, re.MULTILINE))
-    assert parameters == {"design_collector_current": "2.5m", "slow_hot_collector_current": "2.25m",
-                          "fast_cold_collector_current": "2.75m", "lg_inductance": "8.2n", "ls_inductance": "0.35n",
-                          "strap_inductance": "0.05n", "strap_resistance": "0.2"}
+    sized = {name: parameters.pop(name) for name in ("design_collector_current", "slow_hot_collector_current",
+                                                     "fast_cold_collector_current", "lg_inductance",
+                                                     "strap_inductance", "strap_resistance")}
+
+    # Ic edges of rppd's sheet corner and the 5 percent drift target
+    assert sized == {"design_collector_current": "2.5m", "slow_hot_collector_current": "2.15909m",
+                     "fast_cold_collector_current": "2.91667m", "lg_inductance": "8.2n",
+                     "strap_inductance": "0.05n", "strap_resistance": "0.2"}
+    assert 2.5 * 260 / 286 * 0.95 == pytest.approx(2.15909, rel=1e-5)
+    assert 2.5 * 260 / 234 * 1.05 == pytest.approx(2.91667, rel=1e-5)
+
+    # the package's wires, from their geometry
+    assert set(parameters) == {"ls_inductance", "ls_wire_ratio", "ls_neighbour_coupling", "ls_far_coupling",
+                               "ls_wire_quality", "signal_wire_quality", "supply_wire_quality",
+                               "ground_wire_quality"}
+    assert float(parameters["ls_inductance"].removesuffix("n")) == pytest.approx(OTHER.ls_nh, rel=1e-5)
+    assert "three down bonds of 0.7 mm" in text

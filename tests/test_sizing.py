@@ -10,14 +10,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from quadbias.analysis import sizing
+from quadbias.analysis import benches, sizing
+from quadbias.analysis.bondwires import DownBonds
 from quadbias.analysis.bipolar import (DC_BLOCK_F, DC_BLOCK_OHM, FREQUENCY_HZ, Package, input_impedance,
                                        noise_figure_db, s_parameters, stage_noise_parameters)
 from quadbias.analysis.sizing import (NF_TARGET_DB, S11_TARGET_DB, S21_TARGET_DB, Basis, LnaSizes, SIZED,
                                       corner_figures, end_s11_db, match_ratio, misses, size_lna, stage,
                                       worst_s11_db)
 from quadbias.analysis.smallsignal import CORNERS, Q1_VCE_V, small_signal
-from quadbias.ngspice import NUMBER, kit, prepare
+from quadbias.ngspice import NUMBER, figure, kit, prepare, run
 
 BENCHES = Path(__file__).parents[1] / "benches"
 
@@ -38,9 +39,9 @@ def test_written_sizes_are_what_the_sizing_returns(sized):
     assert SIZED == sized
 
 
-def test_sizing_returns_frozen_sizes_with_the_practical_ls(sized):
+def test_sizing_returns_frozen_sizes_with_ls_wires_of_its_grid(sized):
     assert isinstance(sized, LnaSizes)
-    assert sized.ls_nh == Basis().ls_nh == 0.3
+    assert sized.ls_wire_mm in sizing.LS_WIRE_MM
     assert sized.q1_nx in sizing.CANDIDATE_NX and sized.q1_units in sizing.CANDIDATE_UNITS
     assert sized.q1_units % 2 == 0
     with pytest.raises(FrozenInstanceError):
@@ -73,9 +74,17 @@ def test_match_is_centred(sized):
         assert match_ratio(moved) >= centre - 1e-9
 
 
-@pytest.mark.parametrize("end", sizing.SENSITIVITY_ENDS, ids=lambda end: "_".join(f"{k}{v}" for k, v in end.items()))
+@pytest.mark.parametrize("end", range(9))
 def test_s11_meets_the_specification_at_each_end_of_the_sensitivity_table(sized, end):
-    assert end_s11_db(sized, end) <= sizing.SPECIFICATION_S11_DB - sizing.S11_MARGIN_DB
+    assert end_s11_db(sized, sizing.sensitivity_ends(sized)[end]) <= sizing.SPECIFICATION_S11_DB - sizing.S11_MARGIN_DB
+
+
+def test_sensitivity_ends_follow_the_chosen_ls_wires():
+    for length in (0.7, 0.85):
+        ends = sizing.sensitivity_ends(replace(SIZED, ls_wire_mm=length))
+        assert ends[:2] == ({"ls_wire_mm": round(length - 0.1, 3)}, {"ls_wire_mm": round(length + 0.1, 3)})
+        assert ends[2:] == ({"pad_pf": 0.1}, {"pad_pf": 0.2}, {"ground_nh": 0.2}, {"coupling_nh": 0.0},
+                            {"coupling_nh": 0.05}, {"lg_quality": 20.0}, {"lg_quality": 60.0})
 
 
 @pytest.mark.parametrize("coupling_nh", [
@@ -91,25 +100,26 @@ def test_s11_meets_the_specification_with_the_rf_in_coupling_at_either_end(sized
 def test_match_ratio_is_the_worst_case_over_its_own_limit(sized):
     nominal = 10 ** (worst_s11_db(sized) / 20) / 10 ** ((S11_TARGET_DB - sizing.S11_MARGIN_DB) / 20)
     ends = [10 ** (end_s11_db(sized, end) / 20) / 10 ** ((sizing.SPECIFICATION_S11_DB - sizing.S11_MARGIN_DB) / 20)
-            for end in sizing.SENSITIVITY_ENDS]
+            for end in sizing.sensitivity_ends(sized)]
 
     assert match_ratio(sized, ends=()) == pytest.approx(nominal, rel=1e-9)
     assert match_ratio(sized) == pytest.approx(max(nominal, *ends), rel=1e-9)
     # the same worst whichever order the ends come in
-    assert match_ratio(sized, ends=tuple(reversed(sizing.SENSITIVITY_ENDS))) == match_ratio(sized)
+    assert match_ratio(sized, ends=tuple(reversed(sizing.sensitivity_ends(sized)))) == match_ratio(sized)
 
 
-@pytest.mark.parametrize("end", [{}, {"pad_pf": 0.2, "ls_nh": 0.3}, {"width_um": 1.0}, "pad_pf=0.2"])
+@pytest.mark.parametrize("end", [{}, {"pad_pf": 0.2, "ls_wire_mm": 0.8}, {"width_um": 1.0}, {"ls_nh": 0.3},
+                                 "pad_pf=0.2"])
 def test_moved_refuses_a_garbled_end(end):
     with pytest.raises(ValueError, match="end"):
         sizing.moved(LnaSizes(), Basis(), end)
 
 
 @pytest.mark.parametrize("end, changed", [
-    ({"ls_nh": 0.25}, lambda sizes, basis: sizes.ls_nh == 0.25),
+    ({"ls_wire_mm": 0.9}, lambda sizes, basis: sizes.ls_wire_mm == 0.9),
     ({"lg_quality": 20.0}, lambda sizes, basis: basis.lg_quality == 20.0),
     ({"pad_pf": 0.2}, lambda sizes, basis: basis.package.pad == pytest.approx(0.2e-12)),
-    ({"ground_nh": 0.3}, lambda sizes, basis: basis.package.ground == pytest.approx(0.3e-9)),
+    ({"ground_nh": 0.2}, lambda sizes, basis: basis.package.ground == pytest.approx(0.2e-9)),
     ({"coupling_nh": -0.15}, lambda sizes, basis: basis.package.coupling == pytest.approx(-0.15e-9)),
 ])
 def test_moved_changes_the_one_named_value(end, changed):
@@ -130,7 +140,8 @@ def test_current_stays_within_the_budget(sized):
 
     assert sized.ic_ma <= basis.q1_budget_ma
     assert sized.ic_ma + basis.other_ma <= basis.total_target_ma
-    assert 1.1 * sized.ic_ma + basis.other_ma <= basis.total_limit_ma
+    # the supply row at fast_cold, where every resistor-defined current runs 1.111 times typical and the drift adds 5 percent
+    assert (sized.ic_ma + basis.other_ma) * 1.111 * 1.05 <= basis.total_limit_ma + 0.001
 
 
 def test_corner_figures_carry_the_corners_current(sized, figures):
@@ -144,13 +155,26 @@ def test_corner_figures_carry_the_corners_current(sized, figures):
 
 
 @pytest.mark.parametrize("target_ma, limit_ma, budget_ma", [
-    (4.5, 5.0, 4.5 - 0.45),
-    (5.0, 5.0, (5.0 - 0.45) / 1.1),
-    (4.5, 4.8, (4.8 - 0.45) / 1.1),
+    (4.5, 5.0, 5.0 / (260 / 234 * 1.05) - 0.45),
+    (4.25, 5.0, 4.25 - 0.45),
+    (4.5, 5.5, 4.5 - 0.45),
+    (4.5, 4.8, 4.8 / (260 / 234 * 1.05) - 0.45),
 ])
 def test_q1_budget_is_the_target_or_the_limit_at_fast_cold_whichever_binds(target_ma, limit_ma, budget_ma):
-    # The rest of the tile draws 0.45 mA, and Q1's current runs 10 percent high at fast_cold.
+    # The rest of the tile draws 0.45 mA, and the whole tile's current runs 1.167 times high at fast_cold.
     assert Basis(total_target_ma=target_ma, total_limit_ma=limit_ma).q1_budget_ma == pytest.approx(budget_ma, rel=1e-12)
+
+
+def test_present_budget_caps_q1_near_3p8_ma():
+    # (Ic + 0.45 mA) x 1.111 x 1.05 of at most 5 mA, design review R23
+    assert Basis().q1_budget_ma == pytest.approx(3.836, abs=1e-3)
+
+
+@pytest.mark.parametrize("corner, target, limit", [("slow_hot", 0.864, 0.818), ("fast_cold", 1.167, 1.222)])
+def test_current_edges_are_the_sheet_corner_times_the_drift(corner, target, limit):
+    assert sizing.CURRENT_FACTOR[corner] == pytest.approx(target, abs=5e-4)
+    assert sizing.current_factor(corner, sizing.DRIFT_LIMIT) == pytest.approx(limit, abs=5e-4)
+    assert sizing.CURRENT_FACTOR["tt"] == 1.0
 
 
 def test_rl_takes_the_servo_drop(sized):
@@ -214,8 +238,7 @@ def test_refuses_a_budget_under_the_search_floor():
 
 
 @pytest.mark.parametrize("fields, words", [
-    ({"ls_nh": 0.0}, "Basis.ls_nh"),
-    ({"ls_nh": -0.5}, "Basis.ls_nh"),
+    ({"strap_l_nh": -0.05}, "Basis.strap_l_nh"),
     ({"strap_r_ohm": math.nan}, "Basis.strap_r_ohm"),
     ({"total_target_ma": "4.5"}, "Basis.total_target_ma"),
     ({"other_ma": True}, "Basis.other_ma"),
@@ -277,31 +300,40 @@ def test_package_is_the_off_tile_include():
     sizing_values = {
         "design_frequency": FREQUENCY_HZ,
         "lg_quality": basis.lg_quality,
-        "wire_quality": package.wire_quality,
         "signal_wire_inductance": package.signal_wire,
         "rf_in_coupling": package.coupling,
         "pad_capacitance": package.pad,
         "ground_inductance": package.ground,
         "supply_inductance": package.supply,
     }
+    generated = {
+        "signal_wire_quality": package.signal_quality,
+        "supply_wire_quality": package.supply_quality,
+        "ground_wire_quality": package.ground_quality,
+        "ls_inductance": SIZED.ls_nh * 1e-9,
+        "ls_wire_quality": DownBonds(SIZED.ls_wire_mm).wire_quality,
+    }
     # the three Ls wires, which the sizing takes as one inductor of ls_nh
-    bench_only = {"design_omega", "ls_wire_inductance", "ls_neighbour_coupling", "ls_far_coupling"}
+    bench_only = {"design_omega", "ls_wire_inductance"}
     parameters = bench_parameters(BENCHES / "offtile.inc")
+    design = bench_parameters(BENCHES / "lna_design.inc")
 
     assert set(parameters) == set(sizing_values) | bench_only
     for name, value in sizing_values.items():
         assert spice_number(parameters[name]) == pytest.approx(value, rel=1e-12), name
+    for name, value in generated.items():
+        assert spice_number(design[name]) == pytest.approx(value, rel=1e-5), name
     assert element_value(BENCHES / "offtile.inc", "Cblock") == pytest.approx(DC_BLOCK_F, rel=1e-12)
     assert element_value(BENCHES / "offtile.inc", "Rblock") == pytest.approx(DC_BLOCK_OHM, rel=1e-12)
 
 
 def test_three_ls_wires_of_the_include_are_one_inductor_of_ls():
-    parameters = bench_parameters(BENCHES / "offtile.inc")
-    wire = float(re.fullmatch(r"\{ls_inductance \* (\S+)\}", parameters["ls_wire_inductance"]).group(1))
+    parameters = bench_parameters(BENCHES / "lna_design.inc")
+    wire = float(parameters["ls_wire_ratio"])
     neighbour, far = (float(parameters[name]) for name in ("ls_neighbour_coupling", "ls_far_coupling"))
     matrix = wire * np.array([[1, neighbour, far], [neighbour, 1, neighbour], [far, neighbour, 1]])
 
-    # per unit of ls_inductance, the three wires in parallel
+    # per unit of ls_inductance, the three lossless wires in parallel, a little under Ls with their losses
     assert 1 / np.sum(np.linalg.inv(matrix)) == pytest.approx(1.0, rel=2e-3)
 
 
@@ -332,10 +364,10 @@ def sp_deck(sizes, corner, basis):
     omega = 2 * math.pi * FREQUENCY_HZ
     chip = sizes.lg_nh * 1e-9 - package.signal_wire
     ls = sizes.ls_nh * 1e-9
-    ls_ohm = omega * ls / package.wire_quality
+    ls_ohm = omega * ls / sizes.ls_quality
 
-    def wire_ohm(inductance):
-        return omega * inductance / package.wire_quality
+    def wire_ohm(inductance, quality):
+        return omega * inductance / quality
 
     # The base source stands where the servo would, at the VBE that the reader found for this current.
     base = (q1.vbe + q1.ib * (sizes.riso_ohm + basis.bias_source_ohm)
@@ -351,7 +383,7 @@ def sp_deck(sizes, corner, basis):
         f"Lchip chip chip_end {chip}",
         f"Rchip chip_end wire {omega * chip / basis.lg_quality}",
         f"Lwire wire wire_end {package.signal_wire}",
-        f"Rwire wire_end b {wire_ohm(package.signal_wire)}",
+        f"Rwire wire_end b {wire_ohm(package.signal_wire, package.signal_quality)}",
         f"Cpad_in b tile {package.pad}",
         f"Cbe b e1 {sizes.cbe_pf * capacitor}p",
         *[f"XQ1u{unit} sense b e1 tile npn13G2 Nx={sizes.q1_nx}" for unit in range(sizes.q1_units)],
@@ -360,9 +392,9 @@ def sp_deck(sizes, corner, basis):
         f"Rstrap e2 emit {basis.strap_r_ohm}",
         f"Ls emit e4 {ls}",
         f"Rls e4 0 {ls_ohm}",
-        f"Kinput Lwire Ls {package.coupling / math.sqrt(package.signal_wire * ls)}",
+        f"Kinput Lwire Ls {-package.coupling / math.sqrt(package.signal_wire * ls)}",
         f"Lground tile ground_end {package.ground}",
-        f"Rground ground_end 0 {wire_ohm(package.ground)}",
+        f"Rground ground_end 0 {wire_ohm(package.ground, package.ground_quality)}",
         f"Riso b bias {sizes.riso_ohm}",
         f"Cbias bias tile {sizes.c_bias_pf * capacitor}p",
         f"Rbias bias drive {basis.bias_source_ohm} noisy=0",
@@ -377,12 +409,12 @@ def sp_deck(sizes, corner, basis):
         f"Rsnubber load snubber {sizes.r_snubber_ohm * load}",
         f"Csnubber snubber tile {sizes.c_snubber_pf * capacitor}p",
         f"Lsupply vdd supply_end {package.supply}",
-        f"Rsupply_wire supply_end board {wire_ohm(package.supply)}",
+        f"Rsupply_wire supply_end board {wire_ohm(package.supply, package.supply_quality)}",
         "Vsupply board 0 2.5",
         f"Cout load rf_out {sizes.c_out_pf * capacitor}p",
         f"Cpad_out rf_out tile {package.pad}",
         f"Lout rf_out out_end {package.signal_wire}",
-        f"Rout out_end out {wire_ohm(package.signal_wire)}",
+        f"Rout out_end out {wire_ohm(package.signal_wire, package.signal_quality)}",
         "Vport2 out 0 dc 0 ac 0 portnum 2 z0 50",
         ".control",
         "op",
@@ -418,3 +450,31 @@ def test_sizing_figures_agree_with_plain_ngspice(sized, corner, tmp_path):
     assert input_impedance(model).real == pytest.approx(printed["zin_re"], abs=2.0)
     assert 20 * math.log10(abs(s_parameters(model)[1])) == pytest.approx(printed["s21_db"], abs=0.2)
     assert noise_figure_db(model) == pytest.approx(printed["nf_db"], abs=0.1)
+
+
+# The coupling's sign
+
+def bench_zin(sizes, corner, coupling_nh, folder):
+    """Re(Zin) at port 1 of the sp bench at 1.575 GHz with the rf_in wire's coupling moved."""
+    text = benches.deck("sp", sizes, corner, folder, {"rf_in_coupling": f"{coupling_nh:g}n"})
+    spot = "print s21_db s11_db s22_db"
+    assert text.count(spot) == 1
+    text = text.replace(spot, spot + "\nlet zin_re = real(50 * (1 + S_1_1) / (1 - S_1_1))\nprint zin_re")
+    return figure(run(folder, "zin", text), "zin_re")
+
+
+def test_subtracting_coupling_lowers_re_zin_in_the_model_and_in_the_bench_alike(sized, tmp_path):
+    couplings = (0.0, 0.05)
+    model = []
+    for coupling in couplings:
+        moved_sizes, moved_basis = sizing.moved(sized, Basis(), {"coupling_nh": coupling})
+        model.append(input_impedance(stage(moved_sizes, "tt", moved_basis)).real)
+    bench = []
+    for coupling in couplings:
+        folder = tmp_path / f"coupling_{coupling:g}"
+        folder.mkdir()
+        bench.append(bench_zin(sized, "tt", coupling, folder))
+
+    # Each 0.05 nH that subtracts takes a few ohm off Re(Zin), about w_T times the coupling.
+    assert model[1] < model[0] - 2 and bench[1] < bench[0] - 2
+    assert model[0] - model[1] == pytest.approx(bench[0] - bench[1], rel=0.25)

@@ -9,6 +9,7 @@ import numpy
 import pytest
 
 from quadbias import catalogue
+from quadbias.analysis.bipolar import Package
 from quadbias.blocks import LnaCore
 from quadbias.ngspice import figure, run
 
@@ -278,12 +279,18 @@ def grover_mutual_nh(length: float, distance: float) -> float:
     return 2 * length * (math.log(2 * length / distance) - 1 + distance / length)
 
 
-def ls_wires_nh() -> numpy.ndarray:
+def ls_wires_nh(length: float = LS_WIRE_CM) -> numpy.ndarray:
     """Inductance matrix of the three Ls wires side by side."""
-    own = grover_self_nh(LS_WIRE_CM, LS_WIRE_RADIUS_CM)
-    neighbour = grover_mutual_nh(LS_WIRE_CM, LS_WIRE_PITCH_CM)
-    far = grover_mutual_nh(LS_WIRE_CM, 2 * LS_WIRE_PITCH_CM)
+    own = grover_self_nh(length, LS_WIRE_RADIUS_CM)
+    neighbour = grover_mutual_nh(length, LS_WIRE_PITCH_CM)
+    far = grover_mutual_nh(length, 2 * LS_WIRE_PITCH_CM)
     return numpy.array([[own, neighbour, far], [neighbour, own, neighbour], [far, neighbour, own]])
+
+
+def skin_ohm(length: float) -> float:
+    """25 um gold at 1.575 GHz, with its current in one skin depth, for a length in cm."""
+    depth = math.sqrt(2.44e-8 / (math.pi * FREQUENCY_HZ * 4e-7 * math.pi))
+    return 2.44e-8 * length * 1e-2 / (math.pi * 2 * LS_WIRE_RADIUS_CM * 1e-2 * depth)
 
 
 def in_parallel(matrix: numpy.ndarray) -> complex:
@@ -300,28 +307,26 @@ def test_ls_wires_give_the_stated_inductance_by_grover():
 def test_offtile_models_have_the_architecture_values(tmp_path):
     measured = offtile_figures(tmp_path, OFFTILE, OFFTILE_FIGURES)
     sizes = next(cell for cell in catalogue.schematics() if isinstance(cell, LnaCore)).sizes
+    package = Package()
     omega = 2 * math.pi * FREQUENCY_HZ
 
     # Lg from the chip inductor and the rf_in wire
     assert (measured["chip"] + measured["input_wire"]).imag == pytest.approx(omega * sizes.lg_nh * 1e-9, rel=1e-4)
     assert measured["chip"] == pytest.approx(bond_wire((sizes.lg_nh - 1) * 1e-9, 30), rel=1e-4)
-    assert measured["input_wire"] == pytest.approx(bond_wire(1e-9, 20), rel=1e-4)
+    assert measured["input_wire"] == pytest.approx(bond_wire(1e-9, package.signal_quality), rel=1e-4)
     assert measured["block"] == pytest.approx(0.2 - 1j / (omega * 100e-12), rel=1e-4)
 
-    # Ls from Grover's wires scaled to ls_inductance, each with three times the resistance of Q = 20
-    # The middle wire carries less than a third of the current, which puts the resistance 1.6
-    # percent over wL / 20.
-    ls = sizes.ls_nh * 1e-9
-    wires = ls_wires_nh() * ls / in_parallel(ls_wires_nh())
-    bundle = in_parallel(3 * omega * ls / 20 * numpy.eye(3) + 1j * omega * wires)
-    assert measured["bundle"].imag / omega == pytest.approx(ls, rel=0.01)
-    assert measured["bundle"] == pytest.approx(bundle, rel=1e-4)
+    # Ls from Grover's wires of the chosen length, each with its skin-effect resistance
+    length = sizes.ls_wire_mm / 10
+    bundle = in_parallel(skin_ohm(length) * numpy.eye(3) + 1j * omega * ls_wires_nh(length) * 1e-9)
+    assert measured["bundle"] == pytest.approx(bundle, rel=2e-4)
+    assert measured["bundle"].imag / omega == pytest.approx(sizes.ls_nh * 1e-9, rel=1e-4)
 
-    # A current from the source towards the rf_in pad raises the open emit pad.
-    assert measured["coupling"] == pytest.approx(1j * omega * 0.05e-9, rel=1e-4)
+    # A current from the source towards the rf_in pad lowers the open emit pad, as the coupling subtracts.
+    assert measured["coupling"] == pytest.approx(-1j * omega * 0.02e-9, rel=1e-4)
 
-    assert measured["output_wire"] == pytest.approx(bond_wire(1e-9, 20), rel=1e-4)
-    assert measured["supply"] == pytest.approx(bond_wire(1e-9, 20), rel=1e-4)
+    assert measured["output_wire"] == pytest.approx(bond_wire(1e-9, package.signal_quality), rel=1e-4)
+    assert measured["supply"] == pytest.approx(bond_wire(1e-9, package.supply_quality), rel=1e-4)
 
 
 def test_pads_and_ground_wire_return_through_the_tile_gnd(tmp_path):
@@ -330,7 +335,7 @@ def test_pads_and_ground_wire_return_through_the_tile_gnd(tmp_path):
 
     assert measured["input_pad"] == pytest.approx(1j * omega * 0.15e-12, rel=1e-4)
     assert measured["output_pad"] == pytest.approx(1j * omega * 0.15e-12, rel=1e-4)
-    assert measured["ground"] == pytest.approx(1 / bond_wire(0.1e-9, 20), rel=1e-4)
+    assert measured["ground"] == pytest.approx(1 / bond_wire(0.1e-9, Package().ground_quality), rel=1e-4)
 
 
 def test_bench_instantiates_the_catalogue_core():

@@ -13,14 +13,16 @@ from numbers import Real
 
 import numpy as np
 
+from .bondwires import FREQUENCY_HZ, GROUND_BONDS, wire_quality
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 REFERENCE_K = 290.0
-FREQUENCY_HZ = 1.575e9
 SYSTEM_OHM = 50.0
 
-# Quality factors of the off-tile inductors at 1.575 GHz, from the architecture's bench models
+# Quality factor of the chip inductor Lg at 1.575 GHz, from the architecture's bench models
 LG_QUALITY = 30.0
+# A stage outside the package takes this Q for Ls, and the sizing gives the down bonds' own.
 LS_QUALITY = 20.0
 
 # Input DC block of every bench, from the architecture's bench models
@@ -162,29 +164,34 @@ class Package:
 
     The rf_in wire is the last part of Lg, so Lg's chip inductor holds the rest of it, and the
     rf_out wire runs from the rf_out pad to the output port. The rf_in wire couples to Ls by the
-    mutual inductance `coupling`, positive for current towards the chip in the wire and from the
-    emit pin to the paddle in Ls. Both pads return to the tile's ground, which reaches the paddle
-    through the `ground` wire, and the `supply` wire joins vdd to the board's bypass, an AC ground
-    at the paddle. Each wire carries the series resistance w0 L / wire_quality at 1.575 GHz. The
-    paddle is the ground of the two ports.
+    mutual inductance `coupling`, positive where it subtracts from Ls in the input loop, as the
+    base current running into the chip beside the emitter current running out makes it. Both pads
+    return to the tile's ground, which reaches the paddle through the `ground` wires, and the
+    `supply` wire joins vdd to the board's bypass, an AC ground at the paddle. Each wire carries
+    its skin-effect resistance at 1.575 GHz as w0 L over its quality factor, held fixed over
+    frequency. The ground is GROUND_BONDS equal down bonds apart from each other. The paddle is
+    the ground of the two ports.
     """
 
     signal_wire: float = 1e-9
-    wire_quality: float = 20.0
-    coupling: float = 0.05e-9
+    coupling: float = 0.02e-9
     pad: float = 0.15e-12
     ground: float = 0.1e-9
     supply: float = 1e-9
+    signal_quality: float = wire_quality(1.0)
+    ground_quality: float = wire_quality(GROUND_BONDS * 0.1)
+    supply_quality: float = wire_quality(1.0)
 
     def __post_init__(self):
-        _check(self, ("wire_quality",), ("signal_wire", "pad", "ground", "supply"))
+        _check(self, ("signal_quality", "ground_quality", "supply_quality"), ("signal_wire", "pad", "ground", "supply"))
         coupling = self.coupling
         if not isinstance(coupling, Real) or isinstance(coupling, bool) or not math.isfinite(coupling):
             raise ValueError(f"Package.coupling: {coupling!r} is not a finite number")
 
-    def wire(self, inductance: float, frequency: float) -> complex:
-        """Impedance of a bond wire of `inductance` with its series resistance."""
-        return 2 * math.pi * (FREQUENCY_HZ / self.wire_quality + 1j * frequency) * inductance
+    @staticmethod
+    def wire(inductance: float, quality: float, frequency: float) -> complex:
+        """Impedance of a bond wire of `inductance` with its series resistance at 1.575 GHz."""
+        return 2 * math.pi * (FREQUENCY_HZ / quality + 1j * frequency) * inductance
 
 
 @dataclass(frozen=True)
@@ -459,15 +466,16 @@ def _stage_circuit(stage: Stage, frequency: float):
         circuit.impedance("wire", "base", 0)
         circuit.impedance("pin", "ls_end", 1j * omega * stage.ls)
     else:
-        wire = package.wire(package.signal_wire, frequency)
+        wire = package.wire(package.signal_wire, package.signal_quality, frequency)
         circuit.impedance("wire_end", "base", wire.real, temperature)
         if package.coupling:
-            circuit.coupled(("wire", "wire_end", package.signal_wire), ("pin", "ls_end", stage.ls), package.coupling)
+            # Current runs towards the chip in the wire and from the pin to the paddle in Ls.
+            circuit.coupled(("wire", "wire_end", package.signal_wire), ("pin", "ls_end", stage.ls), -package.coupling)
         else:
             circuit.impedance("wire", "wire_end", 1j * wire.imag)
             circuit.impedance("pin", "ls_end", 1j * omega * stage.ls)
         circuit.capacitor("base", tile, package.pad)
-        circuit.impedance(tile, "gnd", package.wire(package.ground, frequency), temperature)
+        circuit.impedance(tile, "gnd", package.wire(package.ground, package.ground_quality, frequency), temperature)
 
     # Bias node through Riso
     if stage.bias is not None:
@@ -491,9 +499,10 @@ def _stage_circuit(stage: Stage, frequency: float):
         circuit.impedance("vdd", "gnd", 0)
         circuit.impedance("rf_out", "output", 0)
     else:
-        circuit.impedance("vdd", "gnd", package.wire(package.supply, frequency), temperature)
+        circuit.impedance("vdd", "gnd", package.wire(package.supply, package.supply_quality, frequency), temperature)
         circuit.capacitor("rf_out", tile, package.pad)
-        circuit.impedance("rf_out", "output", package.wire(package.signal_wire, frequency), temperature)
+        circuit.impedance("rf_out", "output", package.wire(package.signal_wire, package.signal_quality, frequency),
+                          temperature)
     if cascode.c_supply:
         circuit.impedance("vdd", tile, cascode.r_supply + 1 / (1j * omega * cascode.c_supply), temperature)
     if cascode.c_snubber:

@@ -9,9 +9,11 @@ servo holds across it.
 
 import math
 from dataclasses import dataclass, replace
+from functools import lru_cache
 
 import numpy as np
 
+from .bondwires import DownBonds
 from .bipolar import (FREQUENCY_HZ, LG_QUALITY, SYSTEM_OHM, BiasNode, Cascode, Package, Stage, input_impedance,
                       noise_figure_db, s_parameters, stage_noise_parameters)
 from .smallsignal import CORNERS, small_signals
@@ -27,7 +29,7 @@ class LnaSizes:
     q2_nx: int = 4
     ic_ma: float = 3.0
     cbe_pf: float = 0.6
-    ls_nh: float = 0.5
+    ls_wire_mm: float = 0.8
     lg_nh: float = 12.0
     rl_ohm: float = 250.0
     riso_ohm: float = 5000.0
@@ -39,13 +41,29 @@ class LnaSizes:
     c_snubber_pf: float = 0.2
     r_snubber_ohm: float = 100.0
 
+    @property
+    def ls_nh(self) -> float:
+        """Ls of the down bonds of ls_wire_mm, from their geometry."""
+        return _down_bonds(self.ls_wire_mm).imag / (2 * math.pi * FREQUENCY_HZ) * 1e9
+
+    @property
+    def ls_quality(self) -> float:
+        bonds = _down_bonds(self.ls_wire_mm)
+        return bonds.imag / bonds.real
+
+
+@lru_cache(maxsize=None)
+def _down_bonds(length_mm: float) -> complex:
+    """The Ls wires' impedance at 1.575 GHz in ohm, kept for each length that the search tries."""
+    return DownBonds(length_mm).impedance()
+
 
 # The plan's preliminary point, before the sizing code settles it
 PRELIMINARY = LnaSizes()
 
 # What size_lna() returns, written out so that a build needs no ngspice run; test_sizing holds the two equal.
-SIZED = LnaSizes(q1_units=6, q1_nx=8, q2_units=2, q2_nx=4, ic_ma=2.65, cbe_pf=0.29, ls_nh=0.3, lg_nh=12.8,
-                 rl_ohm=280.0, riso_ohm=5000.0, c_out_pf=5.0, c_cascode_pf=5.0, c_bias_pf=5.0, c_supply_pf=10.0,
+SIZED = LnaSizes(q1_units=8, q1_nx=6, q2_units=2, q2_nx=4, ic_ma=3.15, cbe_pf=0.39, ls_wire_mm=0.8, lg_nh=11.3,
+                 rl_ohm=235.0, riso_ohm=5000.0, c_out_pf=5.0, c_cascode_pf=5.0, c_bias_pf=5.0, c_supply_pf=10.0,
                  r_supply_ohm=10.0, c_snubber_pf=0.2, r_snubber_ohm=100.0)
 
 # Schematic targets of the architecture
@@ -54,17 +72,28 @@ S11_TARGET_DB = -12.0
 NF_TARGET_DB = 1.8
 
 # Corner conditions
-# Ic is set by rppd ratios from a reference current that rppd also defines, so rppd's wcs sheet
-# (286 against 260 ohm per square in cornerRES.lib) leaves Ic about 10 percent low at slow_hot and
-# its bcs sheet (234) about 10 percent high at fast_cold. RL follows the same sheet and the rppd
-# card's tc1 of 170e-6 and tc2 of 0.4e-6 per kelvin from r3_cmc's default tnom of 27 C.
+# Ic is set by rppd ratios from a reference current that rppd also defines, so it moves inversely
+# with rppd's sheet (286 and 234 against 260 ohm per square at wcs and bcs in cornerRES.lib), and
+# the reference's drift adds to that, up to the 5 percent design target at the corners' edges and
+# the specification's 10 percent in the sensitivity table (R26). RL follows the same sheet and the
+# rppd card's tc1 of 170e-6 and tc2 of 0.4e-6 per kelvin from r3_cmc's default tnom of 27 C.
 # cap_cmim's cap_carea is 0.9 and 1.1 times typical at bcs and wcs in cornerCAP.lib.
-CURRENT_FACTOR = {"tt": 1.0, "slow_hot": 0.9, "fast_cold": 1.1}
 RPPD_SHEET_OHM = {"tt": 260.0, "slow_hot": 286.0, "fast_cold": 234.0}
 RPPD_TC1 = 170e-6
 RPPD_TC2 = 0.4e-6
+DRIFT_TARGET = 0.05
+DRIFT_LIMIT = 0.10
 CAPACITOR_FACTOR = {"tt": 1.0, "slow_hot": 1.1, "fast_cold": 0.9}
 CAPACITOR_SPREAD = (0.9, 1.0, 1.1)
+
+
+def current_factor(corner: str, drift: float) -> float:
+    """Ic at the corner over its design value, low at slow_hot and high at fast_cold by the sheet and the drift."""
+    sheet = RPPD_SHEET_OHM["tt"] / RPPD_SHEET_OHM[corner]
+    return sheet * {"tt": 1.0, "slow_hot": 1 - drift, "fast_cold": 1 + drift}[corner]
+
+
+CURRENT_FACTOR = {corner: current_factor(corner, DRIFT_TARGET) for corner in RPPD_SHEET_OHM}
 
 # Margins that the sizing keeps beyond each target and row, since its model reads S11 about 0.7 dB
 # lower and S21 up to 0.05 dB higher than the sp bench on the kit's parts at slow_hot.
@@ -72,13 +101,22 @@ S11_MARGIN_DB = 0.75
 S21_MARGIN_DB = 0.1
 
 # Ends of the sensitivity table, at which S11 must still meet the specification's row at every
-# corner. The rf_in wire's coupling of plus or minus 0.15 nH is not among them. The real part of Zin
-# follows Ls, the strap and that coupling together, and no match holds S11 over 0.2 to 0.5 nH of
-# their sum at every corner, so the ground pad between the rf_in and emit pads holds the coupling
-# at 0.05 nH instead.
+# corner. The Ls wires run 0.1 mm shorter and longer than the chosen ones, and the rf_in wire's
+# coupling runs from none to 0.05 nH subtracting. Its sensitivity runs of plus and minus 0.15 nH are
+# not among the ends, because the pad placement of R24 holds it near 0.015 nH.
 SPECIFICATION_S11_DB = -10.0
-SENSITIVITY_ENDS = ({"ls_nh": 0.25}, {"ls_nh": 0.35}, {"pad_pf": 0.1}, {"pad_pf": 0.2}, {"ground_nh": 0.3},
-                    {"lg_quality": 20.0}, {"lg_quality": 60.0})
+LS_END_MM = 0.1
+PAD_ENDS_PF = (0.1, 0.2)
+GROUND_END_NH = 0.2
+COUPLING_ENDS_NH = (0.0, 0.05)
+LG_QUALITY_ENDS = (20.0, 60.0)
+
+# The paddle grounds at which both stability rows must hold, the package's own and its end (R25)
+STABILITY_GROUNDS_NH = (0.1, GROUND_END_NH)
+STABILITY_LEAST = 1.0
+
+# Lengths of the Ls wires that the sizing tries
+LS_WIRE_MM = tuple(round(0.6 + 0.05 * step, 2) for step in range(9))
 
 # Candidate Q1 arrays, even unit counts for a symmetric array
 CANDIDATE_UNITS = (2, 4, 6, 8)
@@ -96,14 +134,14 @@ LG_LARGEST_NH = 40.0
 LG_COARSE_NH = 0.5
 LG_STEP_NH = 0.1
 RL_STEP_OHM = 5.0
+PREFILTER_SLACK_DB = 0.5
 
 
 @dataclass(frozen=True)
 class Basis:
     """What the sizing takes as given, in the units of LnaSizes, and the package as the stage model takes it.
 
-    Ls is three short bond wires in parallel to the exposed paddle, 0.3 nH with the Q of the
-    package's wires. Lg is a chip inductor of Q lg_quality followed by the rf_in wire. The package
+    Ls is three bond wires in parallel to the exposed paddle, whose length the sizing chooses. Lg is a chip inductor of Q lg_quality followed by the rf_in wire. The package
     holds the rest of the architecture's off-tile table, and benches/offtile.inc states the same
     values. The emitter strap's 0.05 nH and 0.2 ohm are an allowance until the strap computed from
     the drawn core replaces them. The servo holds about 0.75 V across RL, where the architecture
@@ -112,7 +150,6 @@ class Basis:
     source and noise are BiasNode's allowance, and Q2's base source is Cascode's.
     """
 
-    ls_nh: float = 0.3
     strap_l_nh: float = 0.05
     strap_r_ohm: float = 0.2
     load_drop_v: float = 0.75
@@ -126,12 +163,12 @@ class Basis:
     package: Package = Package()
 
     def __post_init__(self):
-        for name in ("ls_nh", "strap_l_nh", "strap_r_ohm", "load_drop_v", "total_target_ma", "total_limit_ma",
+        for name in ("strap_l_nh", "strap_r_ohm", "load_drop_v", "total_target_ma", "total_limit_ma",
                      "other_ma", "bias_source_ohm", "bias_noise_v", "cascode_source_ohm", "lg_quality"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value < 0:
                 raise ValueError(f"Basis.{name}: {value!r} is not a finite number of zero or more")
-        for name in ("ls_nh", "load_drop_v", "total_target_ma", "total_limit_ma", "bias_source_ohm",
+        for name in ("load_drop_v", "total_target_ma", "total_limit_ma", "bias_source_ohm",
                      "cascode_source_ohm", "lg_quality"):
             if getattr(self, name) == 0:
                 raise ValueError(f"Basis.{name}: must be above zero")
@@ -144,9 +181,12 @@ class Basis:
 
     @property
     def q1_budget_ma(self) -> float:
-        """Q1's largest current, with the rest of the tile within the target and Ic 10 percent high within the limit."""
+        """Q1's largest current, with the tile's typical total within the target and its fast_cold total within the limit.
+
+        Every current of the tile is resistor-defined, so all of it rises by fast_cold's factor (R23).
+        """
         return min(self.total_target_ma - self.other_ma,
-                   (self.total_limit_ma - self.other_ma) / CURRENT_FACTOR["fast_cold"])
+                   self.total_limit_ma / CURRENT_FACTOR["fast_cold"] - self.other_ma)
 
 
 @dataclass(frozen=True)
@@ -191,7 +231,7 @@ def _stage(sizes: LnaSizes, devices, corner: str, basis: Basis, capacitor: float
     return Stage(
         q1=q1.device, lg=sizes.lg_nh * 1e-9, ls=sizes.ls_nh * 1e-9, cbe=sizes.cbe_pf * 1e-12 * capacitor,
         strap_l=basis.strap_l_nh * 1e-9, strap_r=basis.strap_r_ohm,
-        lg_quality=basis.lg_quality, ls_quality=basis.package.wire_quality,
+        lg_quality=basis.lg_quality, ls_quality=sizes.ls_quality,
         bias=BiasNode(riso=sizes.riso_ohm, c_bias=sizes.c_bias_pf * 1e-12 * capacitor,
                       source_ohm=basis.bias_source_ohm, noise_v=basis.bias_noise_v),
         cascode=Cascode(q2.device, sizes.rl_ohm * load, sizes.c_out_pf * 1e-12 * capacitor,
@@ -219,8 +259,8 @@ def moved(sizes: LnaSizes, basis: Basis, end: dict):
         raise ValueError(f"end: {end!r} is not one change of the sensitivity table")
     [(name, value)] = end.items()
     package = basis.package
-    if name == "ls_nh":
-        return replace(sizes, ls_nh=value), basis
+    if name == "ls_wire_mm":
+        return replace(sizes, ls_wire_mm=value), basis
     if name == "lg_quality":
         return sizes, replace(basis, lg_quality=value)
     if name == "pad_pf":
@@ -232,12 +272,25 @@ def moved(sizes: LnaSizes, basis: Basis, end: dict):
     raise ValueError(f"end: {name!r} is not a change that the sensitivity table makes")
 
 
+def sensitivity_ends(sizes: LnaSizes) -> tuple:
+    """The ends of the sensitivity table at which S11 must meet the specification's row, for these sizes."""
+    return (
+        {"ls_wire_mm": round(sizes.ls_wire_mm - LS_END_MM, 3)},
+        {"ls_wire_mm": round(sizes.ls_wire_mm + LS_END_MM, 3)},
+        *[{"pad_pf": pad} for pad in PAD_ENDS_PF],
+        {"ground_nh": GROUND_END_NH},
+        *[{"coupling_nh": coupling} for coupling in COUPLING_ENDS_NH],
+        *[{"lg_quality": quality} for quality in LG_QUALITY_ENDS],
+    )
+
+
 def _limit(decibels: float) -> float:
     return 10 ** (decibels / 20)
 
 
-def _cases(sizes: LnaSizes, basis: Basis, ends):
+def _cases(sizes: LnaSizes, basis: Basis, ends=None):
     """(corner, capacitor factor, sizes, basis, largest |S11|) for every case that the match must meet."""
+    ends = sensitivity_ends(sizes) if ends is None else ends
     cases = [(corner, capacitor, sizes, basis, _limit(S11_TARGET_DB - S11_MARGIN_DB))
              for corner in CORNERS for capacitor in CAPACITOR_SPREAD]
     for end in ends:
@@ -248,7 +301,7 @@ def _cases(sizes: LnaSizes, basis: Basis, ends):
     return cases
 
 
-def _centred_match(sizes: LnaSizes, devices: dict, basis: Basis, ends=SENSITIVITY_ENDS):
+def _centred_match(sizes: LnaSizes, devices: dict, basis: Basis, ends=None, cases=None):
     """Cbe and Lg on their grids that keep |S11| furthest inside its limit over every case.
 
     The cases are the corners with the capacitors at each end of their spread, against the schematic
@@ -257,13 +310,14 @@ def _centred_match(sizes: LnaSizes, devices: dict, basis: Basis, ends=SENSITIVIT
     Zin is a bilinear function of any one branch admittance, so three solves per case give it
     at every Cbe, and Lg's chip inductor adds its own series impedance ahead of the rf_in wire.
     A coarse grid finds the region and a fine one the point. Returns (cbe_pf, lg_nh, the largest
-    ratio), or None when the best match needs more Cbe or Lg than the search allows.
+    ratio), or None when the best match needs more Cbe or Lg than the search allows. Given `cases`,
+    it centres the match on those alone.
     """
     omega = 2 * math.pi * FREQUENCY_HZ
     wire = basis.signal_wire_nh
     probes = (0.0, 0.5, 1.0)
     maps = []
-    for corner, capacitor, case_sizes, case_basis, limit in _cases(sizes, basis, ends):
+    for corner, capacitor, case_sizes, case_basis, limit in (_cases(sizes, basis, ends) if cases is None else cases):
         zs = [input_impedance(_stage(replace(case_sizes, cbe_pf=probe, lg_nh=wire), devices[corner], corner,
                                      case_basis, capacitor)) for probe in probes]
         # Z(x) = (a + b x) / (1 + c x) through the three probes
@@ -297,14 +351,40 @@ def _drop_limited_rl(ic_ma: float, basis: Basis) -> float:
     return math.floor(basis.load_drop_v / (ic_ma * 1e-3) / RL_STEP_OHM + 1e-9) * RL_STEP_OHM
 
 
-def _trial(q1_nx, q1_units, ic_ma, devices, basis):
-    """Sizes with the drop-limited RL and the centred match for one Q1 array and current, and their slow_hot NF.
+# Trials and stability verdicts for the life of the process, since a change of the budget alone leaves them as they are
+_TRIALS: dict = {}
+_STABLE: dict = {}
+
+
+def _trial(q1_nx, q1_units, ic_ma, ls_wire_mm, devices, basis):
+    key = (q1_nx, q1_units, round(float(ic_ma), 3), ls_wire_mm,
+           replace(basis, total_target_ma=1.0, total_limit_ma=1.0, other_ma=0.0))
+    if key not in _TRIALS:
+        _TRIALS[key] = _untried(q1_nx, q1_units, ic_ma, ls_wire_mm, devices, basis)
+    return _TRIALS[key]
+
+
+def _untried(q1_nx, q1_units, ic_ma, ls_wire_mm, devices, basis):
+    """Sizes with the drop-limited RL and the centred match for one Q1 array, current and Ls, and their slow_hot NF.
 
     Returns (sizes, NF at slow_hot), with None for the sizes when they miss a target or the match
     lies outside the search.
     """
-    trial = replace(PRELIMINARY, q1_nx=q1_nx, q1_units=q1_units, ic_ma=round(float(ic_ma), 3), ls_nh=basis.ls_nh,
+    trial = replace(PRELIMINARY, q1_nx=q1_nx, q1_units=q1_units, ic_ma=round(float(ic_ma), 3), ls_wire_mm=ls_wire_mm,
                     rl_ohm=_drop_limited_rl(ic_ma, basis))
+
+    # slow_hot alone first
+    # The match centred on slow_hot alone gives about the most gain that any centring can, so a
+    # trial that misses S21 or NF there by more than PREFILTER_SLACK_DB is not centred over every
+    # case. That keeps the search over arrays, currents and Ls wires to minutes.
+    quick = _centred_match(trial, devices, basis, cases=[("slow_hot", CAPACITOR_FACTOR["slow_hot"], trial, basis, 1.0)])
+    if quick is None:
+        return None, math.inf
+    slow_hot = _stage(replace(trial, cbe_pf=quick[0], lg_nh=quick[1]), devices["slow_hot"], "slow_hot", basis)
+    if (_db(s_parameters(slow_hot)[1]) < S21_TARGET_DB + S21_MARGIN_DB - PREFILTER_SLACK_DB
+            or noise_figure_db(slow_hot) > NF_TARGET_DB + PREFILTER_SLACK_DB):
+        return None, math.inf
+
     match = _centred_match(trial, devices, basis)
     if match is None:
         return None, math.inf
@@ -314,6 +394,22 @@ def _trial(q1_nx, q1_units, ic_ma, devices, basis):
     meets = (match[2] <= 1 and _db(s_parameters(slow_hot)[1]) >= S21_TARGET_DB + S21_MARGIN_DB
              and noise <= NF_TARGET_DB)
     return (trial if meets else None), noise
+
+
+def stability(sizes: LnaSizes, ground_nh: float) -> tuple:
+    """The least Edwards-Sinsky factors to 6 and to 60 GHz over the corners, from the sp bench with that paddle ground."""
+    from . import benches
+
+    figures = benches.figures("sp", sizes, ("mu_min", "mu_wide_min"), {"ground_inductance": f"{ground_nh:g}n"})
+    return (min(corner["mu_min"] for corner in figures.values()),
+            min(corner["mu_wide_min"] for corner in figures.values()))
+
+
+def stable(sizes: LnaSizes) -> bool:
+    """Whether both stability rows hold with every paddle ground of STABILITY_GROUNDS_NH."""
+    if sizes not in _STABLE:
+        _STABLE[sizes] = all(min(stability(sizes, ground)) >= STABILITY_LEAST for ground in STABILITY_GROUNDS_NH)
+    return _STABLE[sizes]
 
 
 def _read(points):
@@ -329,18 +425,18 @@ def size_lna(basis: Basis = Basis()) -> LnaSizes:
     percent low, S11 of at most -12 dB at every corner with the capacitors at each end of their
     spread, and the specification's -10 dB at each end of the sensitivity table, at the least
     collector current, because the current is what the budget limits. S11 and S21 keep the
-    margins for the model's error beyond their limits. Ropt need not lie at 50 ohm. Ls stays at
-    the bond wires of the basis, because more inductance only lowers the gain of the matched
-    stage, and Cbe then sets the real part of Zin. Cbe and Lg
-    centre the match anew for every trial, since both move with the array and the current. RL is
+    margins for the model's error beyond their limits. Ropt need not lie at 50 ohm. Both stability
+    rows must hold in the sp bench with the paddle ground at 0.1 and at 0.2 nH (R25). Cbe and Lg
+    centre the match anew for every trial, since both move with the array, the current and Ls. RL is
     the drop-limited value, the largest on its step whose drop at the design current stays within
     the servo's, because Q2's headroom limits the drop and not RL, and a larger RL gives more gain.
 
-    Every array is tried at each current on the grid from the lowest upwards, and the first
-    current at which any array meets the targets is the design current. The targets need not hold
-    at every current above the least one, because the centred Cbe moves NF by tenths of a dB from
-    one step to the next, so a coarser search could step over the least current. Between arrays
-    that meet the targets at that current the lower NF at slow_hot wins. The devices are read a few
+    Every array and every length of the Ls wires is tried at each current on the grid from the
+    lowest upwards, and the first current at which any of them meets the targets is the design
+    current. The targets need not hold at every current above the least one, because the centred
+    Cbe moves NF by tenths of a dB from one step to the next, so a coarser search could step over
+    the least current. Between the trials that meet the targets at that current the lower NF at
+    slow_hot wins, as long as it is stable, which the sp bench decides. The devices are read a few
     current steps at a time, in one ngspice run per corner.
     """
     if not isinstance(basis, Basis):
@@ -360,15 +456,18 @@ def size_lna(basis: Basis = Basis()) -> LnaSizes:
         devices = dict(zip(points, _read(points)))
         for current in batch:
             met = []
-            for nx, units in arrays:
-                trial, noise = _trial(nx, units, current, devices[(nx, units, *q2, current)], basis)
-                if trial is not None:
-                    met.append((noise, trial))
-            if met:
-                return min(met, key=lambda entry: entry[0])[1]
+            for length in LS_WIRE_MM:
+                for nx, units in arrays:
+                    trial, noise = _trial(nx, units, current, length, devices[(nx, units, *q2, current)], basis)
+                    if trial is not None:
+                        met.append((noise, trial))
+            for _, trial in sorted(met, key=lambda entry: entry[0]):
+                if stable(trial):
+                    return trial
     raise ValueError(f"no Q1 array from {CANDIDATE_UNITS[0]} to {CANDIDATE_UNITS[-1]} units of Nx "
-                     f"{CANDIDATE_NX[0]} to {CANDIDATE_NX[-1]} meets S21 of {S21_TARGET_DB} dB and NF of "
-                     f"{NF_TARGET_DB} dB at slow_hot and S11 of {S11_TARGET_DB} dB at every corner from "
+                     f"{CANDIDATE_NX[0]} to {CANDIDATE_NX[-1]} with Ls wires of {LS_WIRE_MM[0]} to "
+                     f"{LS_WIRE_MM[-1]} mm meets S21 of {S21_TARGET_DB} dB and NF of {NF_TARGET_DB} dB at "
+                     f"slow_hot, S11 of {S11_TARGET_DB} dB at every corner and both stability rows from "
                      f"{LOWEST_CURRENT_MA} mA up to Q1's budget of {budget:.2f} mA")
 
 
@@ -398,7 +497,7 @@ def end_s11_db(sizes: LnaSizes, end: dict, basis: Basis = Basis()) -> float:
     return max(_db(s_parameters(stage(moved_sizes, corner, moved_basis))[0]) for corner in CORNERS)
 
 
-def match_ratio(sizes: LnaSizes, basis: Basis = Basis(), ends=SENSITIVITY_ENDS) -> float:
+def match_ratio(sizes: LnaSizes, basis: Basis = Basis(), ends=None) -> float:
     """The largest |S11| over its own limit in every case of the centred match, 1 at a limit."""
     return max(abs(s_parameters(stage(case_sizes, corner, case_basis, capacitor))[0]) / limit
                for corner, capacitor, case_sizes, case_basis, limit in _cases(sizes, basis, ends))
