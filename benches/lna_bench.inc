@@ -27,8 +27,8 @@ Vsense board supply 0
 * point and does nothing at RF. The current runs low at slow_hot and high at fast_cold by rppd's
 * sheet corner and the 5 percent drift target, as lna_design.inc gives it, and the corner is known
 * here by its temperature.
-Bservo 0 servo I = (temper > 100 ? slow_hot_collector_current : temper < 0 ? fast_cold_collector_current
-+ : design_collector_current) - i(Vsense)
+Bservo 0 servo I = (temper > 100 ? {slow_hot_collector_current} : temper < 0 ? {fast_cold_collector_current}
++ : {design_collector_current}) - i(Vsense)
 Cservo servo 0 1
 Rservo servo 0 1meg
 * Rbias is the servo amplifier's output resistance, the sizing's allowance for it.

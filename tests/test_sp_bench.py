@@ -276,7 +276,8 @@ def grover_self_nh(length: float, radius: float) -> float:
 
 
 def grover_mutual_nh(length: float, distance: float) -> float:
-    return 2 * length * (math.log(2 * length / distance) - 1 + distance / length)
+    ratio = length / distance
+    return 2 * length * (math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
 
 
 def ls_wires_nh(length: float = LS_WIRE_CM) -> numpy.ndarray:
@@ -300,8 +301,8 @@ def in_parallel(matrix: numpy.ndarray) -> complex:
 def test_ls_wires_give_the_stated_inductance_by_grover():
     wires = ls_wires_nh()
 
-    assert (wires[0, 0], wires[0, 1], wires[0, 2]) == pytest.approx((0.506, 0.223, 0.153), abs=5e-4)
-    assert in_parallel(wires) == pytest.approx(0.301, abs=5e-4)
+    assert (wires[0, 0], wires[0, 1], wires[0, 2]) == pytest.approx((0.506, 0.223, 0.150), abs=5e-4)
+    assert in_parallel(wires) == pytest.approx(0.2996, abs=5e-4)
 
 
 def test_offtile_models_have_the_architecture_values(tmp_path):
