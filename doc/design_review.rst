@@ -1,20 +1,23 @@
 Design review findings
 ======================
 
-This is the project's own table of the eighteen findings of the design review
-of the plan. Findings R1 to R10 come from the first round of that review, R11
-to R13 from one more reviewer of the collector-current servo that the first
-round introduced, and R14 to R18 from one reviewer of the LNA's gain decision,
-which put the package into every RF bench. The fixes are the ones the
+This is the project's own table of the twenty-seven findings of the design
+review of the plan. Findings R1 to R10 come from the first round of that
+review, R11 to R13 from one more reviewer of the collector-current servo that
+the first round introduced, R14 to R18 from one reviewer of the LNA's gain
+decision, which put the package into every RF bench, R19 to R22 from checks of
+the sized core in its package, and R23 to R27 from one reviewer of the
+re-centring that followed. The fixes are the ones the
 architecture plan now carries, and each row names the test or run that must
 cover its finding.
 
 Status
 ------
 
-R10 is covered by built tests, and R4 to R7 and R14 to R17 by tests and rows at
-schematic level, with their rows on the drawn core and the laid-out tile still
-open. None of R1 to R3, R8, R9, R11 to R13 or R18 is covered yet. The library
+R10 is covered by built tests, and R4 to R7, R14 to R17, R19 and R22 to R27
+by tests and rows at schematic level, with their rows on the drawn core and
+the laid-out tile still open. None of R1 to R3, R8, R9, R11 to R13, R18, R20
+or R21 is covered yet. The library
 so far holds the technology table, the Mos, GuardRing, NpnUnit,
 ResistorString and MimCap primitives, the RingedMos, Pair, Mirror and HbtArray
 blocks, the SPICE, CDL, GDS and LEF writers, the own guard-ring, symmetry,
@@ -31,7 +34,7 @@ ngspice runs on the kit's models without layout or extraction. We have not
 rerun any of them. The runs that cover R14 to R17 are our own, and the noise
 study gives their figures and the commit that made them.
 
-Findings R1 to R18
+Findings R1 to R27
 ------------------
 
 .. list-table::
@@ -265,9 +268,11 @@ Findings R1 to R18
        runs.
      - The coupling in ``benches/offtile.inc`` and its test in
        ``tests/test_sp_bench.py``, and the sensitivity table of the noise
-       study. At -0.15 nH S11 still breaks the row at every corner, and
+       study. The pad placement of R24 has since replaced the ground pad, and
+       the include takes 0.02 nH at the sign of R19. At plus and minus
+       0.15 nH S11 still breaks the row, and
        ``test_s11_meets_the_specification_with_the_rf_in_coupling_at_either_end``
-       lists that case as a miss.
+       lists both cases as misses.
    * - R18
      - Two tones at -40 dBm gave IIP3 of -13.2, -12.8 and -13.0 dBm at the
        three corners with the pads, against the stretch row's -12 dBm.
@@ -275,6 +280,99 @@ Findings R1 to R18
      - None, since a stretch row gates nothing. The iip3 bench prints it.
      - The iip3 bench is not built yet. The stretch row stays not measured
        and has no pending row, since sign-off only notes it.
+
+   * - R19
+     - The benches wrote the rf_in wire's coupling to the Ls wires so that it
+       added to Ls, while the base current runs in beside the emitter current
+       running out. At the physical sign S11 was -9.46 dB at slow_hot and
+       -9.67 dB at ff, 125 C and 2.8 V.
+     - High
+     - The coupling subtracts in the off-tile include and in the sizing's
+       model, with the geometry that fixes the sign beside it, and the match
+       meets the row with the coupling at 0 and at 0.05 nH.
+     - ``tests/test_sp_bench.py`` reads the sign at the open emit pad,
+       ``test_rf_in_wire_coupling_subtracts_twice_its_reactance_from_the_input_loop``
+       holds the model's sign, and
+       ``test_subtracting_coupling_lowers_re_zin_in_the_model_and_in_the_bench_alike``
+       compares the two. The sizing's ends hold S11 at 0 and 0.05 nH, and
+       ``core_s11`` holds the plan's 0.02 nH on the schematic. Plus and minus
+       0.15 nH miss the row in the sensitivity table of the noise study, and
+       the sizing's test lists both as misses.
+   * - R20
+     - At the physical sign the core's IIP3 by two tones was -16.55, -15.25 and
+       -16.70 dBm at tt, slow_hot and fast_cold, 4.7 dB under the stretch row.
+     - High
+     - A longer effective Ls and more current, the iip3 bench, the core's own
+       row ``core_iip3`` of -12 dBm and IIP3 in the sizing.
+     - Not built yet. Listed as ``gps_lna:spec:core_iip3`` in
+       signoff/pending.
+   * - R21
+     - The kick ratio of the swing 8 to 10 ns after the kick over the first
+       2 ns passes a mode that decays with a time constant under about
+       11.5 ns, and missed a planted mode that grew with a 21 ns time constant.
+     - Medium
+     - The kick bench watches longer and compares each late window with the
+       one before it.
+     - Not built yet. ``core_kick`` still judges the one ratio, and the row is
+       listed as ``gps_lna:spec:core_kick`` in signoff/pending until the core
+       is drawn.
+   * - R22
+     - More current at a short Ls left the core unstable with a weaker paddle
+       ground, 0.67 to 60 GHz at 0.2 nH for 4.0 mA at 0.30 nH. The sizing's Ls
+       ends were fixed at 0.25 and 0.35 nH whatever Ls it chose.
+     - High
+     - A paddle ground of 0.2 nH is an end at which both stability rows must
+       hold, and the Ls ends follow the chosen Ls.
+     - ``stable()`` in the sizing runs the sp bench at 0.1 and 0.2 nH on every
+       trial that it would take, and ``sensitivity_ends()`` puts the Ls ends at
+       the chosen wires 0.1 mm shorter and longer, with
+       ``test_sensitivity_ends_follow_the_chosen_ls_wires``. The sensitivity
+       table reads 1.0025 at 0.2 nH and a miss of 0.942 at 0.3 nH.
+   * - R23
+     - Every resistor-defined current rises by 1.111 at fast_cold, so a 4.0 mA
+       core drew 5.20 mA there at the 5 percent drift target.
+     - High
+     - The sizing's current limit is (Ic + 0.45 mA) x 1.111 x 1.05 of at most
+       5 mA.
+     - ``q1_budget_ma`` with ``test_present_budget_caps_q1_near_3p8_ma`` and
+       the cases of
+       ``test_q1_budget_is_the_target_or_the_limit_at_fast_cold_whichever_binds``.
+       The idd row on the tile is listed as ``gps_lna:spec:idd``.
+   * - R24
+     - With both pads on one edge the coupling grows with the wires' length, to
+       about 0.08 nH for wires of 0.85 mm, which ate the IIP3 margin.
+     - High
+     - The rf_in pad sits on the neighbouring edge, so only the rising parts
+       of the loops couple, which our code computes from the geometry.
+     - ``PadCorner.coupling_nh`` gives 0.014 nH whatever the wires' length,
+       and ``tests/test_bondwires.py`` checks it against a hand calculation of
+       Grover's formula and against the length.
+   * - R25
+     - The allowed range held a point that read 0.986 to 60 GHz with a 0.2 nH
+       ground.
+     - High
+     - The range is what the sizing finds with the ground end held as a
+       constraint.
+     - ``stable()`` in the sizing, as for R22.
+   * - R26
+     - The benches held Ic at 0.90 and 1.10 of its design value, which leaves
+       out the drift that comes on top of the sheet's shift.
+     - Medium
+     - The sizing and the benches use 0.864 and 1.167, and the sensitivity
+       table runs 0.818 and 1.222.
+     - ``test_current_edges_are_the_sheet_corner_times_the_drift``,
+       ``test_design_include_follows_the_sizes``, and the Ic row of the
+       sensitivity table.
+   * - R27
+     - Every bond wire had a Q of 20, about five times the skin-effect loss of
+       25 um gold, which damps the loops in which the core can oscillate.
+     - Medium
+     - Every wire carries its skin-effect resistance at 1.575 GHz from its
+       length and diameter, held fixed over frequency, and NF at a Q of 20 is
+       one run of the sensitivity table.
+     - ``tests/test_bondwires.py`` against the hand values, the include's
+       wires in ``tests/test_sp_bench.py``, and the stability rows and the
+       kick on the schematic in every ``signoff run``.
 
 Later review of the plan
 ------------------------

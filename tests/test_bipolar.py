@@ -102,7 +102,7 @@ def test_lossless_series_inductance_on_a_device_without_cmu_is_exact():
 
 
 def test_lossy_series_feedback_raises_fmin():
-    # The same 0.5 nH with the Q of 20 of the bench's Ls, its loss made a real emitter resistance
+    # The same 0.5 nH with a Q of 20, its loss made a real emitter resistance
     lossy = replace(DEVICE, re=DEVICE.re + OMEGA * 0.5e-9 / 20)
 
     assert noise_parameters(lossy, emitter=1j * OMEGA * 0.5e-9).fmin > noise_parameters(DEVICE).fmin

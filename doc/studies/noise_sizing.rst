@@ -1,15 +1,4 @@
 Noise sizing of the LNA core
-============================
-
-This study settles the sizes of the LNA core from analysis before it is drawn.
-The core is an inductively degenerated npn13G2 cascode. Q1 takes the signal at
-its base through the off-tile Lg, its emitter goes to ground through the
-off-tile Ls, and the cascode Q2 hands the current to the rppd load RL. A
-cap_cmim Cbe from base to emitter sets the real part of the input impedance
-with Ls, and the bias reaches Q1's base through Riso, decoupled at its far end.
-The core sits in its package in every RF bench, with the bond wires, the pads
-and the paddle's down bonds of the architecture's off-tile table.
-
 The chosen sizes
 ----------------
 
@@ -17,8 +6,8 @@ The chosen sizes
 ``SIZED`` in the same module holds them written out, so that a build needs no
 ngspice run. ``test_written_sizes_are_what_the_sizing_returns`` holds the two
 equal. The design collector current is stated there once, and the build writes
-it with Lg, Ls, the emitter strap and the corners' currents into
-``benches/lna_design.inc`` for the benches.
+it with Lg, Ls, the emitter strap, the corners' currents and the bond wires'
+values into ``benches/lna_design.inc`` for the benches.
 
 .. list-table::
    :header-rows: 1
@@ -27,27 +16,29 @@ it with Lg, Ls, the emitter strap and the corners' currents into
      - Size
      - Why
    * - Q1
-     - 6 units of npn13G2 with Nx = 8
-     - The array that meets the schematic targets at the least current.
+     - 8 units of npn13G2 with Nx = 6
+     - The array that meets the schematic targets at the least current, with
+       the lowest NF at slow_hot among those that do.
    * - Collector current
-     - 2.65 mA
-     - The least current on the search's 0.05 mA grid at which any array
-       meets the targets. Q1's share of the 4.5 mA target is 4.05 mA.
+     - 3.15 mA
+     - The least current on the search's 0.05 mA grid at which any array and
+       any length of the Ls wires meets the targets and both stability rows.
+       The tile then draws 4.2 mA at fast_cold against the 5 mA row.
+   * - Ls
+     - 0.398 nH, off the tile
+     - Three down bonds of 0.8 mm to the exposed paddle, the length that the
+       sizing chose from 0.6 to 1.0 mm.
    * - Cbe
-     - 0.29 pF
+     - 0.39 pF
      - Centres the input match over the corners, the capacitor spread and
        the ends of the sensitivity table.
    * - Lg
-     - 12.8 nH, off the tile
+     - 11.3 nH, off the tile
      - The same centring. It counts the 1 nH rf_in bond wire, so the chip
-       inductor is 11.8 nH.
-   * - Ls
-     - 0.3 nH, off the tile
-     - Three bond wires of 0.65 mm to the exposed paddle, the least that the
-       architecture allows, since the matched stage's gain falls with Ls.
+       inductor is 10.3 nH.
    * - RL
-     - 280 ohm
-     - The most that the servo's 0.75 V drop allows at 2.65 mA.
+     - 235 ohm
+     - The most that the servo's 0.75 V drop allows at 3.15 mA.
    * - Q2
      - 2 units of npn13G2 with Nx = 4
      - The plan's cascode, kept.
@@ -61,6 +52,63 @@ it with Lg, Ls, the emitter strap and the corners' currents into
    * - Riso and the other three capacitors
      - 5 kohm, 5 pF each
      - The plan's values, kept (R4).
+
+The package
+-----------
+
+``quadbias.analysis.bondwires`` computes every bond wire from its geometry.
+Each wire is a straight round filament of 25 um gold. Its self inductance is
+Grover's 2 l (ln(2 l / r) - 3/4), and two parallel wires couple by Grover's
+exact formula for filaments of equal length. That form keeps the wire's
+internal inductance, which the skin effect mostly removes at 1.575 GHz, so it
+overstates each wire by about 6 percent. The skin depth of gold at 1.575 GHz is
+1.98 um, and a wire's resistance is rho l / (pi d delta), held fixed over
+frequency. That understates the loss at the dips above the band, so the
+stability rows err towards instability (R27).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Geometry
+     - Inductance
+     - Resistance
+   * - Ls
+     - three down bonds of 0.8 mm at 100 um pitch
+     - 0.656 nH each, 0.303 nH to the neighbour, 0.210 nH to the far wire,
+       0.398 nH together
+     - 0.125 ohm each, 0.043 ohm together (Q of 93)
+   * - rf_in and rf_out
+     - one wire each, 1.13 mm long for 1 nH
+     - 1 nH
+     - 0.176 ohm (Q of 56)
+   * - vdd
+     - one wire, as rf_in
+     - 1 nH
+     - 0.176 ohm (Q of 56)
+   * - gnd
+     - four down bonds of 0.54 mm on different edges, too far apart to
+       couple
+     - 0.1 nH together
+     - 0.021 ohm together (Q of 47)
+
+The coupling of the rf_in wire to the Ls wires subtracts from Ls. The rf_in pad
+sits on the die edge next to the emit pads' edge, 0.15 mm from their common
+corner, with the nearest emit pad 0.15 mm from the corner on its own edge. The
+wires leave at right angles, so only the rising parts of the loops run side by
+side, 0.2 mm high and 0.21 to 0.38 mm apart. The base current runs down the
+rf_in wire's rising part into its pad while the emitter current runs up out of
+the emit pads, so the mutual inductance subtracts from Ls in the input loop
+(R19, R24). Weighted by each Ls wire's share of the current it comes to
+0.014 nH, whatever the wires' length, and the plan's 0.02 nH covers it. The
+benches and the sizing's model take 0.02 nH at that sign.
+
+The pads, the DC block and Lg's chip inductor keep the architecture's values.
+``tests/test_bondwires.py`` compares the module with a hand calculation at the
+earlier 0.65 mm wires (0.506 nH for one wire, 0.223 nH to its neighbour,
+0.300 nH for the three, a skin depth of 1.98 um and 0.102 ohm for one wire),
+and ``tests/test_sp_bench.py`` holds the include's wires to the same hand
+formulas at the chosen length.
 
 How we size
 -----------
@@ -105,26 +153,35 @@ ngspice operating points of the kit's npn13G2 at each corner
 (``quadbias.analysis.smallsignal``), Cbe, the emitter strap's allowance of
 0.05 nH and 0.2 ohm until the drawn core's strap replaces it (R8), RL, the
 supply decoupling, the snubber and the noise of the bias node through Riso
-(R4). It also holds the package as the off-tile table gives it: the chip
-inductor and the rf_in bond wire that make up Lg, Ls, the 0.05 nH coupling of
-the rf_in wire to the Ls wires, both pads returned to the tile's gnd, the
-0.1 nH paddle ground, the rf_out and supply bond wires, and each wire's series
-resistance. A test holds these values equal to the parameters of
-``benches/offtile.inc``. As the feedback thesis states in its section 3.4
-(Performance Characterization of a Low-Noise Amplifier Transistor with Series
-Inductive or Parallel Capacitive Feedback), a lossless series inductance
-leaves Fmin unchanged and shifts the optimum source impedance by its
-reactance, and
+(R4). It also holds the package: the chip inductor and the rf_in bond wire
+that make up Lg, Ls of the down bonds with their loss, the coupling of the
+rf_in wire to Ls at its physical sign, both pads returned to the tile's gnd,
+the paddle ground, the rf_out and supply bond wires, and each wire's
+skin-effect resistance. A test holds these values equal to the parameters of
+``benches/offtile.inc`` and ``benches/lna_design.inc``. As the feedback thesis
+states in its section 3.4 (Performance Characterization of a Low-Noise
+Amplifier Transistor with Series Inductive or Parallel Capacitive Feedback), a
+lossless series inductance leaves Fmin unchanged and shifts the optimum source
+impedance by its reactance, and
 ``test_lossless_series_inductance_keeps_fmin_and_shifts_zopt_by_its_reactance``
 holds our model to it.
 
-The sizing designs at the corners (R6, R7). Ic is 10 percent low at slow_hot
-and 10 percent high at fast_cold, because the rppd sheet corners move the
-reference that sets it, RL follows the rppd sheet and its temperature
-coefficient, and cap_cmim is 10 percent high and low. It tries every array of
-2 to 8 units (even counts) and Nx of 2 to 10 at every current from 1 mA
-upwards in steps of 0.05 mA, and takes the first current at which an array
-meets all three schematic targets.
+The sizing designs at the corners (R6, R7). The collector current is a
+reference current that an rppd resistor defines times a ratio of rppd
+resistors, so it moves inversely with rppd's sheet, and the reference's drift
+adds to that. With the 5 percent drift target Ic is 0.864 of its design value
+at slow_hot and 1.167 at fast_cold (R26), and the sensitivity table runs 0.818
+and 1.222, the specification's 10 percent. RL follows the rppd sheet and its
+temperature coefficient, and cap_cmim is 10 percent high and low. The same
+factor of 1.167 lifts every current of the tile at fast_cold, so the supply row
+caps Q1's current at 5 mA / 1.167 less the 0.45 mA of the bias network, which
+is 3.84 mA (R23).
+
+The sizing tries every array of 2 to 8 units (even counts) and Nx of 2 to 10
+with Ls wires of 0.6 to 1.0 mm in 0.05 mm steps, at every current from 1 mA
+upwards in steps of 0.05 mA. It takes the first current at which a trial meets
+every target below and both stability rows. Among the trials that meet them
+at that current, the lowest NF at slow_hot wins.
 
 .. list-table::
    :header-rows: 1
@@ -133,31 +190,82 @@ meets all three schematic targets.
      - Where
      - What the sizing asks
    * - S21 of at least 17 dB
-     - slow_hot, Ic 10 percent low
+     - slow_hot, Ic at 0.864 of its design value
      - 17.1 dB
    * - S11 of at most -12 dB
      - every corner, with the capacitors at 0.9, 1 and 1.1 of typical
      - -12.75 dB
    * - S11 of at most -10 dB, the specification's row
-     - every corner at each end of the sensitivity table below, except the
-       rf_in coupling
+     - every corner at each end below
      - -10.75 dB
    * - NF of at most 1.8 dB
      - slow_hot
      - 1.8 dB
+   * - Both stability rows
+     - the sp bench at every corner, with the paddle ground at 0.1 and 0.2 nH
+     - mu of at least 1 to 6 and to 60 GHz
 
-Cbe and Lg are centred anew for every trial, so that the largest |S11| over
-its own limit in all of those cases is least. The sizing keeps 0.75 dB of S11
-and 0.1 dB of S21 beyond each limit, because its model reads S11 about 0.7 dB
-lower and S21 up to 0.05 dB higher than the sp bench on the kit's parts at
-slow_hot. Without those margins it chose 2.25 mA, where the bench read S21 of
-16.98 dB at slow_hot and S11 of -9.74 dB there with 0.2 pF pads. RL is the
-most that the servo's drop allows, because Q2's headroom limits the drop and a
-larger RL gives more gain.
+The ends at which S11 must meet the specification's row are the Ls wires
+0.1 mm shorter and longer than the chosen ones, pads of 0.1 and 0.2 pF, a
+paddle ground of 0.2 nH, the coupling at 0 and at 0.05 nH, and Lg with a Q of
+20 and of 60. Cbe and Lg are centred anew for every trial, so that the largest
+|S11| over its own limit in all of those cases is least. The sizing keeps
+0.75 dB of S11 and 0.1 dB of S21 beyond each limit, because its model reads
+S11 about 0.5 dB lower than the sp bench and S21 up to 0.07 dB higher than the
+plain deck of the test below, both at slow_hot at commit e85c041. RL is the most that the servo's drop allows, because Q2's headroom
+limits the drop and a larger RL gives more gain.
+
+The sizing's own model has no stability factor, so the sizing runs the sp
+bench itself (``quadbias.analysis.benches``) on each trial that meets the other
+targets, from the lowest NF up, and takes the first that is stable at both
+grounds. A trial whose S21 or NF at slow_hot misses its target by more than
+0.5 dB even with the match centred on slow_hot alone is dropped before the
+full centring, which keeps the search to about two and a half minutes. The
+search without that shortcut, run once on the work tree just before commit
+2f2e7f5 with the same basis, took four and a half minutes and chose the same
+sizes.
 
 The targets do not hold at every current above the least one. The centred Cbe
-moves NF by tenths of a dB from one current step to the next, so the sizing
-steps through every current rather than searching a coarse grid.
+moves NF by tenths of a dB from one step to the next, so the sizing steps
+through every current rather than searching a coarse grid.
+
+The sizing's own figures, from ``corner_figures(SIZED)`` run at commit
+e85c041, are below. The ends of the sensitivity table read -11.08 and
+-11.42 dB for the Ls wires of 0.7 and 0.9 mm, -10.76 and -10.78 dB for the
+pads, -12.53 dB for the ground, -12.45 and -11.81 dB for the coupling, and
+-12.78 and -12.03 dB for Lg's Q, the worst corner each time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ic
+     - NF
+     - S21
+     - S11
+     - Re(Zin)
+     - Ropt
+   * - tt
+     - 3.15 mA
+     - 0.87 dB
+     - 20.15 dB
+     - -22.62 dB
+     - 45.0 ohm
+     - 103 ohm
+   * - slow_hot
+     - 2.72 mA
+     - 1.36 dB
+     - 17.17 dB
+     - -12.92 dB
+     - 32.5 ohm
+     - 87 ohm
+   * - fast_cold
+     - 3.675 mA
+     - 0.61 dB
+     - 22.35 dB
+     - -12.97 dB
+     - 63.9 ohm
+     - 120 ohm
 
 Why the noise match no longer sits at 50 ohm
 --------------------------------------------
@@ -167,18 +275,18 @@ resistance Ropt within 5 percent of 50 ohm at tt. With Ls at 0.5 nH that gave
 2 units of Nx = 8 at 3.1 mA and only 14.9 dB of S21 at slow_hot in the bench,
 with NF more than 0.9 dB under its target at every corner. A matched
 degenerated stage has a transconductance of about 1 / (2 w Ls), and RL faces
-the 50 ohm port, so the gain is set by Ls. Lowering Ls to 0.3 nH left no array
-with Ropt at 50 ohm within the current budget. We therefore drop that rule and
-size for the three targets directly. Ropt now lies at 121 ohm at tt and
-103 ohm at slow_hot, and the mismatch costs NF that the targets can spare. NF at
-slow_hot is 1.51 dB by the sizing, against 1.8 dB.
+the 50 ohm port, so the gain is set by Ls. With Ls short enough for the gain
+no array has Ropt at 50 ohm within the current budget. We therefore drop that
+rule and size for the three targets directly. Ropt lies at 103 ohm at tt and
+87 ohm at slow_hot, and the mismatch costs NF that the targets can spare.
 
 Stability in the package
 ------------------------
 
 The package decides stability (R14 to R16). Every RF bench therefore holds the
 bond wires and the pads, and the core returns every decoupling capacitor to its
-gnd pin, which reaches the paddle through 0.1 nH of down bonds. The supply
+gnd pin, which reaches the paddle through 0.1 nH of down bonds, and the
+sizing holds both stability rows with 0.2 nH there too (R25). The supply
 decoupling is damped by its series resistor. Our own rows hold the stability
 factor mu from 0.1 to 60 GHz (``core_stability_wide``) beside the
 specification's 0.1 to 6 GHz, and a transient kick at rf_out whose ringing must
@@ -197,25 +305,29 @@ above 1.002 at 0.1 nH of ground, at a cost of 0.13 dB of S21. At 0.3 nH of
 ground it left mu at 0.87 inside the specification's band, so we took 0.2 pF,
 which holds that band there. A resistor of 10 to 100 ohm in Q2's base did not
 help, and a damping resistor of 30 or 100 ohm in the supply decoupling made it
-worse. These probe runs are
-not committed or repeated by any test, and the rows below hold the result.
+worse. These probe runs are not committed or repeated by any test, and the
+rows below hold the result.
+
+With the bond wires' skin-effect loss in place of a Q of 20, the core of the
+gain issue read 0.984 to 60 GHz at fast_cold with 0.2 nH of ground, in the
+first run of ``stability()`` at commit 2f2e7f5. The re-centred core holds
+1.0025 there, since its longer Ls steadies it (R22).
 
 Figures
 -------
 
 The sp bench (``benches/sp.sp``) and the kick bench (``benches/kick.sp``) run
 the sized core's netlist, written by our SPICE writer with kit devices only,
-in the package of ``benches/lna_bench.inc`` and ``benches/offtile.inc``, with
-50 ohm ports and the noise figure referred to 290 K (R5). Until the bias
-network exists, an ideal DC servo in the bench holds Q1's current through Riso
-at the design current at tt, 10 percent under it at slow_hot and 10 percent
-over it at fast_cold, the edges that ic_drift allows, and an ideal 1.6 V source
-behind 1 kohm feeds the cascode base. The bench adds the emitter strap's
-allowance from ``benches/lna_design.inc``. The figures below are from ``signoff
-sim signoff/gps_lna.toml sp --schematic`` and ``signoff sim
-signoff/gps_lna.toml kick --schematic`` on commit 02c9531. The core's own rows
-hold the same figures through their ``/schematic`` items in every
-``signoff run``.
+in the package of ``benches/lna_bench.inc``, ``benches/offtile.inc`` and the
+generated ``benches/lna_design.inc``, with 50 ohm ports and the noise figure
+referred to 290 K (R5). Until the bias network exists, an ideal DC servo in
+the bench holds Q1's current through Riso at the design current at tt, at
+0.864 of it at slow_hot and at 1.167 of it at fast_cold, and an ideal 1.6 V
+source behind 1 kohm feeds the cascode base. The bench adds the emitter
+strap's allowance from ``benches/lna_design.inc``. The figures below are from
+``signoff sim signoff/gps_lna.toml sp kick --schematic`` on commit e85c041.
+The core's own rows hold the same figures through their ``/schematic`` items
+in every ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -230,51 +342,51 @@ hold the same figures through their ``/schematic`` items in every
      - mu, 0.1 to 60 GHz
      - Kick ratio
    * - tt
-     - 2.65 mA
-     - 0.99 dB
-     - 20.10 dB
-     - -22.67 dB
-     - -3.07 dB
-     - 1.159
-     - 1.0029
-     - 6.7e-6
-   * - slow_hot
-     - 2.385 mA
-     - 1.47 dB
-     - 17.23 dB
-     - -12.71 dB
-     - -2.89 dB
-     - 1.176
-     - 1.0024
-     - 9.6e-6
-   * - fast_cold
-     - 2.915 mA
-     - 0.73 dB
-     - 22.18 dB
-     - -14.93 dB
-     - -3.30 dB
-     - 1.136
-     - 1.0032
+     - 3.15 mA
+     - 0.87 dB
+     - 20.07 dB
+     - -23.34 dB
+     - -3.61 dB
+     - 1.154
+     - 1.0026
      - 4.0e-6
+   * - slow_hot
+     - 2.72 mA
+     - 1.33 dB
+     - 17.13 dB
+     - -12.40 dB
+     - -3.39 dB
+     - 1.178
+     - 1.0022
+     - 7.0e-6
+   * - fast_cold
+     - 3.675 mA
+     - 0.62 dB
+     - 22.26 dB
+     - -13.96 dB
+     - -3.89 dB
+     - 1.127
+     - 1.0030
+     - 1.8e-6
 
 The rows are NF of at most 2.5 dB, S21 of at least 15 dB, S11 of at most
--10 dB, mu of at least 1 over each band and a kick ratio of at most 0.5. S22
+-10 dB, mu of at least 1 over each band and a kick ratio of at most 0.5. All
+three schematic targets hold in the bench, S21 at slow_hot by only 0.13 dB. S22
 has no row and is printed for the datasheet. It is poor because RL faces the
 port. Above about 30 GHz mu falls towards 1 from above, as the core and its
-wires become nearly lossless, so the wide band's least lies at 60 GHz. The
-sizing's own figures, from ``corner_figures(SIZED)`` and ``worst_s11_db(SIZED)``
-run at commit 57f911a, are NF of 1.00, 1.51 and 0.71 dB, S21 of 20.17, 17.26 and
-22.27 dB and S11 of -22.2, -13.4 and -13.7 dB at tt, slow_hot and fast_cold,
-and the worst S11 over the nine temperature and capacitor cases is -13.4 dB.
+wires become nearly lossless, so the wide band's least lies at 60 GHz.
 
 Sensitivity
 -----------
 
-Each row below changes one value of the off-tile table and runs the sized
-schematic at all three corners with ``signoff sim signoff/gps_lna.toml sp
---schematic --at NAME=VALUE`` and the same for the kick bench, on commit
-02c9531. The table gives the worst figure of each kind and the corner where it
-lies. The kick ratio stayed under 1.1e-5 in every run.
+Each row below changes one value of the package and runs the sized schematic
+at all three corners with ``signoff sim signoff/gps_lna.toml sp kick
+--schematic --at NAME=VALUE`` on commit e85c041. The Ls ends set
+``ls_inductance`` to the wires of 0.7 and 0.9 mm and keep the other wire
+values of 0.8 mm. The run with every bond wire at a Q of 20 gives the Ls
+bundle a Q of 20 as the earlier package model did. The table gives the worst
+figure of each kind and the corner where it lies. The kick ratio stayed under
+1e-5 in every run.
 
 .. list-table::
    :header-rows: 1
@@ -285,81 +397,118 @@ lies. The kick ratio stayed under 1.1e-5 in every run.
      - Worst NF
      - Least mu, 6 GHz
      - Least mu, 60 GHz
-   * - Ls 0.25 nH
-     - 17.50 dB, slow_hot
-     - -11.44 dB, slow_hot
-     - 1.46 dB, slow_hot
-     - 1.136, fast_cold
+   * - none
+     - 17.13 dB, slow_hot
+     - -12.40 dB, slow_hot
+     - 1.33 dB, slow_hot
+     - 1.127, fast_cold
+     - 1.0022, slow_hot
+   * - paddle ground 0.2 nH
+     - 17.18 dB, slow_hot
+     - -12.33 dB, slow_hot
+     - 1.33 dB, slow_hot
+     - 1.127, fast_cold
      - 1.0025, slow_hot
-   * - Ls 0.35 nH
-     - 16.97 dB, slow_hot
-     - -13.66 dB, fast_cold
-     - 1.47 dB, slow_hot
-     - 1.136, fast_cold
-     - 1.0023, slow_hot
-   * - rf_in coupling +0.15 nH
-     - 16.51 dB, slow_hot
-     - -11.98 dB, fast_cold
-     - 1.48 dB, slow_hot
-     - 1.136, fast_cold
-     - 1.0021, slow_hot
-   * - rf_in coupling -0.15 nH
-     - 18.87 dB, slow_hot
-     - -6.55 dB, slow_hot
-     - 1.44 dB, slow_hot
-     - 1.136, fast_cold
-     - 1.0030, slow_hot
-   * - pads 0.1 pF
-     - 17.44 dB, slow_hot
-     - -11.63 dB, fast_cold
-     - 1.47 dB, slow_hot
-     - 1.136, fast_cold
-     - 1.0037, slow_hot
-   * - pads 0.2 pF
-     - 16.96 dB, slow_hot
-     - -10.27 dB, slow_hot
-     - 1.47 dB, slow_hot
-     - 1.136, fast_cold
-     - 1.0018, slow_hot
    * - paddle ground 0.3 nH
-     - 17.35 dB, slow_hot
-     - -12.51 dB, slow_hot
-     - 1.47 dB, slow_hot
-     - 1.113, fast_cold
-     - 0.931, fast_cold
-   * - Lg's Q 20
-     - 17.03 dB, slow_hot
-     - -14.67 dB, fast_cold
-     - 1.65 dB, slow_hot
-     - 1.136, fast_cold
+     - 17.24 dB, slow_hot
+     - -12.20 dB, slow_hot
+     - 1.33 dB, slow_hot
+     - 1.127, fast_cold
+     - **0.942, fast_cold**
+   * - pads 0.10 pF
+     - 17.27 dB, slow_hot
+     - -11.49 dB, fast_cold
+     - 1.32 dB, slow_hot
+     - 1.127, fast_cold
+     - 1.0035, slow_hot
+   * - pads 0.25 pF
+     - 16.70 dB, slow_hot
+     - **-8.78 dB, slow_hot**
+     - 1.36 dB, slow_hot
+     - 1.127, fast_cold
+     - 1.0012, slow_hot
+   * - coupling 0
+     - 16.98 dB, slow_hot
+     - -13.12 dB, slow_hot
+     - 1.33 dB, slow_hot
+     - 1.127, fast_cold
+     - 1.0021, slow_hot
+   * - coupling 0.05 nH subtracting
+     - 17.36 dB, slow_hot
+     - -11.37 dB, slow_hot
+     - 1.32 dB, slow_hot
+     - 1.127, fast_cold
+     - 1.0022, slow_hot
+   * - coupling 0.15 nH subtracting
+     - 18.17 dB, slow_hot
+     - **-8.21 dB, slow_hot**
+     - 1.31 dB, slow_hot
+     - 1.127, fast_cold
      - 1.0025, slow_hot
-   * - Lg's Q 60
-     - 17.43 dB, slow_hot
-     - -11.76 dB, slow_hot
-     - 1.28 dB, slow_hot
-     - 1.136, fast_cold
+   * - coupling 0.15 nH adding
+     - 15.93 dB, slow_hot
+     - **-9.36 dB, fast_cold**
+     - 1.35 dB, slow_hot
+     - 1.127, fast_cold
+     - 1.0018, slow_hot
+   * - Ls wires 0.7 mm (0.332 nH)
+     - 17.51 dB, slow_hot
+     - -10.66 dB, slow_hot
+     - 1.32 dB, slow_hot
+     - 1.127, fast_cold
+     - 1.0023, slow_hot
+   * - Ls wires 0.9 mm (0.467 nH)
+     - 16.75 dB, slow_hot
+     - -12.13 dB, fast_cold
+     - 1.33 dB, slow_hot
+     - 1.127, fast_cold
+     - 1.0021, slow_hot
+   * - Lg's Q 20
+     - 16.95 dB, slow_hot
+     - -13.29 dB, slow_hot
+     - 1.49 dB, slow_hot
+     - 1.127, fast_cold
+     - 1.0023, slow_hot
+   * - bond wires at Q 20
+     - 17.07 dB, slow_hot
+     - -12.69 dB, slow_hot
+     - 1.37 dB, slow_hot
+     - 1.127, fast_cold
+     - 1.0024, slow_hot
+   * - Ic at 0.818 and 1.222 of its design value
+     - 16.84 dB, slow_hot
+     - -11.85 dB, slow_hot
+     - 1.33 dB, slow_hot
+     - 1.127, fast_cold
      - 1.0022, slow_hot
 
-Every specification row holds at every end of the table but one. With the rf_in
-wire's coupling at -0.15 nH, S11 reads -7.6, -6.6 and -8.1 dB at tt, slow_hot
-and fast_cold. The real part of Zin follows Ls, the strap and that coupling
-together, which then fall from 0.4 to 0.2 nH, and the match already spends
-most of its range on the corners' temperatures, so no centring holds -10 dB
-over 0.2 to 0.5 nH at every corner. The ground pad between the rf_in and emit
-pads, which holds the coupling at 0.05 nH, is the fix (R17). The case is
-listed as a miss of
-``test_s11_meets_the_specification_with_the_rf_in_coupling_at_either_end`` at
--0.15 nH. It has no row in ``signoff/pending``, because sign-off's lock admits
-no new row there that is not a tool's. Our own wide-band row reads 0.931 with 0.3 nH of
-paddle ground at fast_cold, while the specification's band holds, so the down
-bonds must stay near 0.1 nH.
+Four runs miss a row, shown in bold. A paddle ground of 0.3 nH takes mu to
+60 GHz to 0.942 at fast_cold, while the specification's band holds, so the
+down bonds must stay near 0.1 nH and no more than 0.2 nH. Pads of 0.25 pF
+take S11 to -8.78 dB at slow_hot, since the sizing centres the match for pads
+of 0.1 to 0.2 pF only. The coupling at 0.15 nH breaks S11 at either sign, as
+the earlier study found for its own sign. The real part of Zin follows Ls, the
+strap and that coupling together, and no centring holds -10 dB over so wide a
+spread of their sum at every corner, which is why the rf_in pad sits on the
+neighbouring edge (R24). The sizing's cases at plus and minus 0.15 nH are
+listed as misses of
+``test_s11_meets_the_specification_with_the_rf_in_coupling_at_either_end``.
+These misses have no row in ``signoff/pending``, because they are runs of the
+sensitivity table, not rows of the specification.
+
+Every other run keeps every specification row. Several miss a schematic
+target while they meet the specification: S21 falls under 17 dB at slow_hot
+with pads of 0.25 pF, no coupling, the coupling adding, Ls wires of 0.9 mm,
+Lg's Q of 20 and Ic at the drift limit, and S11 rises over -12 dB with pads of
+0.10 pF, the coupling at 0.05 nH and Ls wires of 0.7 mm, and with Ic at the
+drift limit.
 
 Hand against simulation
 -----------------------
 
 Each comparison below is a test, tight enough to catch a factor of two, a
 swapped sign or a swapped port. The figures are from the test's own decks and
-model, run at commit 57f911a.
+model, run at commit e85c041.
 
 .. list-table::
    :header-rows: 1
@@ -369,21 +518,26 @@ model, run at commit 57f911a.
      - ngspice
      - Test
    * - NF at tt and 1.575 GHz
-     - 0.998 dB
-     - 0.989 dB
+     - 0.872 dB
+     - 0.866 dB
      - ``test_sizing_figures_agree_with_plain_ngspice`` (within 0.1 dB)
    * - NF at slow_hot
-     - 1.509 dB
-     - 1.499 dB
+     - 1.357 dB
+     - 1.351 dB
      - the same test
    * - Re(Zin) at tt and slow_hot
-     - 44.2 and 33.7 ohm
-     - 43.8 and 33.3 ohm
+     - 45.0 and 32.5 ohm
+     - 44.5 and 32.2 ohm
      - the same test (within 2 ohm)
    * - S21 at tt and slow_hot
-     - 20.17 and 17.26 dB
-     - 20.12 and 17.20 dB
+     - 20.15 and 17.17 dB
+     - 20.09 and 17.10 dB
      - the same test (within 0.2 dB)
+   * - Re(Zin) falling as the coupling grows from 0 to 0.05 nH at tt
+     - the model's fall
+     - the sp bench's fall
+     - ``test_subtracting_coupling_lowers_re_zin_in_the_model_and_in_the_bench_alike``
+       (each at least 2 ohm, within 25 percent of each other)
    * - 3 dB pad referred to 290 K at -40, 27 and 125 C
      - 2.553, 3.075 and 3.741 dB
      - 2.553, 3.075 and 3.741 dB
@@ -403,10 +557,9 @@ What is not in these figures
 The bench's bias source is ideal and noiseless, so the bias node's noise (R4)
 is in the sizing's NF but not in the bench's. The emitter strap is the sizing's
 allowance, not the drawn core's, until the strap include exists (R8). The
-cascode base is an ideal 1.6 V, where a VBE stack would fall with temperature,
-and Q2's base-collector junction is forward biased by 0.14 V at slow_hot.
+cascode base is an ideal 1.6 V, where a VBE stack would fall with temperature.
 ngspice-45's VBIC noise routine places the thermal noise of the parasitic base
 resistance rbp across the emitter resistance, and the sizing models it in the
 same place so that it agrees with the benches. The core has no layout yet, so
 no figure here has met a parasitic, and the capacitance between the rails of
-the other blocks is not in the bench.
+the other blocks is not in the bench. IIP3 is not sized or measured yet.

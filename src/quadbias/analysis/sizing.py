@@ -95,8 +95,8 @@ def current_factor(corner: str, drift: float) -> float:
 
 CURRENT_FACTOR = {corner: current_factor(corner, DRIFT_TARGET) for corner in RPPD_SHEET_OHM}
 
-# Margins that the sizing keeps beyond each target and row, since its model reads S11 about 0.7 dB
-# lower and S21 up to 0.05 dB higher than the sp bench on the kit's parts at slow_hot.
+# Margins that the sizing keeps beyond each target and row, since its model reads S11 about 0.5 dB
+# lower and S21 up to 0.07 dB higher than the benches on the kit's parts at slow_hot.
 S11_MARGIN_DB = 0.75
 S21_MARGIN_DB = 0.1
 
@@ -421,8 +421,8 @@ def _read(points):
 def size_lna(basis: Basis = Basis()) -> LnaSizes:
     """Size the LNA core at the corners, or raise ValueError when no Q1 array meets the targets within the budget.
 
-    The sizes meet S21 of at least 17 dB and NF of at most 1.8 dB at slow_hot, where Ic runs 10
-    percent low, S11 of at most -12 dB at every corner with the capacitors at each end of their
+    The sizes meet S21 of at least 17 dB and NF of at most 1.8 dB at slow_hot, where Ic runs at
+    0.864 of its design value, S11 of at most -12 dB at every corner with the capacitors at each end of their
     spread, and the specification's -10 dB at each end of the sensitivity table, at the least
     collector current, because the current is what the budget limits. S11 and S21 keep the
     margins for the model's error beyond their limits. Ropt need not lie at 50 ohm. Both stability
