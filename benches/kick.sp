@@ -3,7 +3,7 @@ LNA core's ringing after a kick at its output, in its package
 .include lna_bench.inc
 
 * LNA core under test
-Xcore rf_in emit rf_out vdd gnd vbias vcas lna_core_q1_nx6_8_q2_nx4_2_rl235_riso5000_cbe0p39_cout5_ccascode5_cbias5_csupply10_rsupply10_csnubber0p2_rsnubber100
+Xcore rf_in emit rf_out vdd gnd vbias vcas lna_core_q1_nx4_4_q2_nx4_2_rl220_riso5000_cbe0p55_cout5_ccascode5_cbias5_csupply10_rsupply10_csnubber0p2_rsnubber100
 
 * kick at the output pad
 * 0.1 mA for 10 ps puts 1 fC into rf_out, the size of design review R14's kick.

@@ -3,7 +3,7 @@ LNA core S-parameters, noise figure and stability in its package
 .include lna_bench.inc
 
 * LNA core under test
-Xcore rf_in emit rf_out vdd gnd vbias vcas lna_core_q1_nx6_8_q2_nx4_2_rl235_riso5000_cbe0p39_cout5_ccascode5_cbias5_csupply10_rsupply10_csnubber0p2_rsnubber100
+Xcore rf_in emit rf_out vdd gnd vbias vcas lna_core_q1_nx4_4_q2_nx4_2_rl220_riso5000_cbe0p55_cout5_ccascode5_cbias5_csupply10_rsupply10_csnubber0p2_rsnubber100
 
 .control
 * spot figures at 1.575 GHz, with noise

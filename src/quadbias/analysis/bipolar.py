@@ -547,3 +547,59 @@ def s_parameters(stage: Stage, frequency: float = FREQUENCY_HZ) -> tuple:
     # A source of 1 V behind 50 ohm injects 1 / 50 A, and S21 is twice the output voltage.
     out = complex(circuit.solve({"input": np.full(1, 1 / SYSTEM_OHM)})(output)[0])
     return (zin - SYSTEM_OHM) / (zin + SYSTEM_OHM), 2 * out
+
+
+def _responses(stage: Stage, frequency: float, currents: dict) -> tuple:
+    """Q1's inner base-emitter voltage and the output voltage for injected currents, with the 50 ohm source in place."""
+    circuit, output = _stage_circuit(stage, frequency)
+    circuit.admittance("input", "gnd", 1 / SYSTEM_OHM)
+    voltage = circuit.solve({node: np.full(1, value, complex) for node, value in currents.items()})
+    return complex(voltage("q1_b")[0] - voltage("q1_e")[0]), complex(voltage(output)[0])
+
+
+def _nonlinear(current: complex, beta: float) -> dict:
+    """Injections of a nonlinear collector current and its base current, which follows it by 1 / beta."""
+    return {"collector": -current, "q1_b": -current / beta, "q1_e": current * (1 + 1 / beta)}
+
+
+def iip3_dbm(stage: Stage, frequency: float = FREQUENCY_HZ, spacing: float = 5e6) -> float:
+    """Input third-order intercept in dBm for two tones at `frequency` and `frequency + spacing`, by Volterra series.
+
+    Q1's collector current is taken as exponential in its inner base-emitter voltage, so its
+    second and third derivatives over 2 and 6 are gm^2 / 2 Ic and gm^3 / 6 Ic^2, and its base
+    current follows it by 1 / beta.
+    The linear stage gives the first-order voltages at both tones. Their square drives second-order
+    currents at the spacing and at twice the lower tone, and the linear stage at those frequencies
+    turns them into voltages that mix with the tones again. The product at 2 f1 - f2 therefore
+    holds the cubic term and the second-order terms, each returned through the whole stage, with
+    Ls, the bias node and the DC block as they load the emitter and the base at each frequency.
+    The capacitances, Q2 and every other part are linear here. The intercept is the available
+    power a tone from the 50 ohm source at which the product would equal the tone at the output.
+    """
+    if not isinstance(stage, Stage):
+        raise ValueError(f"stage: {stage!r} is not a Stage")
+    _number("frequency", frequency)
+    _number("spacing", spacing)
+    device = stage.q1
+    current = device.collector_current
+    second = device.gm ** 2 / (2 * current)
+    third = device.gm ** 3 / (6 * current ** 2)
+    low, high = frequency, frequency + spacing
+
+    # first order, a 1 V EMF a tone behind the source's 50 ohm
+    low_voltage, low_output = _responses(stage, low, {"input": 1 / SYSTEM_OHM})
+    high_voltage, _ = _responses(stage, high, {"input": 1 / SYSTEM_OHM})
+
+    # second order, at the spacing and at twice the lower tone
+    difference, _ = _responses(stage, high - low, _nonlinear(second * high_voltage * low_voltage.conjugate(),
+                                                             device.beta))
+    double, _ = _responses(stage, 2 * low, _nonlinear(second * low_voltage ** 2 / 2, device.beta))
+
+    # third order at 2 f1 - f2
+    product = (0.75 * third * low_voltage ** 2 * high_voltage.conjugate()
+               + second * (low_voltage * difference.conjugate() + high_voltage.conjugate() * double))
+    _, product_output = _responses(stage, 2 * low - high, _nonlinear(product, device.beta))
+
+    # For an EMF E a tone the product grows as E^3, so it meets the tone at E^2 = |tone / product|.
+    emf_squared = abs(low_output / product_output)
+    return 10 * math.log10(emf_squared / (8 * SYSTEM_OHM) / 1e-3)

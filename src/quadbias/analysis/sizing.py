@@ -14,8 +14,8 @@ from functools import lru_cache
 import numpy as np
 
 from .bondwires import DownBonds
-from .bipolar import (FREQUENCY_HZ, LG_QUALITY, SYSTEM_OHM, BiasNode, Cascode, Package, Stage, input_impedance,
-                      noise_figure_db, s_parameters, stage_noise_parameters)
+from .bipolar import (FREQUENCY_HZ, LG_QUALITY, SYSTEM_OHM, BiasNode, Cascode, Package, Stage, iip3_dbm,
+                      input_impedance, noise_figure_db, s_parameters, stage_noise_parameters)
 from .smallsignal import CORNERS, small_signals
 
 
@@ -62,14 +62,16 @@ def _down_bonds(length_mm: float) -> complex:
 PRELIMINARY = LnaSizes()
 
 # What size_lna() returns, written out so that a build needs no ngspice run; test_sizing holds the two equal.
-SIZED = LnaSizes(q1_units=8, q1_nx=6, q2_units=2, q2_nx=4, ic_ma=3.15, cbe_pf=0.39, ls_wire_mm=0.8, lg_nh=11.3,
-                 rl_ohm=235.0, riso_ohm=5000.0, c_out_pf=5.0, c_cascode_pf=5.0, c_bias_pf=5.0, c_supply_pf=10.0,
+SIZED = LnaSizes(q1_units=4, q1_nx=4, q2_units=2, q2_nx=4, ic_ma=3.35, cbe_pf=0.55, ls_wire_mm=0.75, lg_nh=12.1,
+                 rl_ohm=220.0, riso_ohm=5000.0, c_out_pf=5.0, c_cascode_pf=5.0, c_bias_pf=5.0, c_supply_pf=10.0,
                  r_supply_ohm=10.0, c_snubber_pf=0.2, r_snubber_ohm=100.0)
 
 # Schematic targets of the architecture
 S21_TARGET_DB = 17.0
 S11_TARGET_DB = -12.0
 NF_TARGET_DB = 1.8
+# The core's own row on IIP3, at every corner (R20)
+IIP3_TARGET_DBM = -12.0
 
 # Corner conditions
 # Ic is set by rppd ratios from a reference current that rppd also defines, so it moves inversely
@@ -99,6 +101,9 @@ CURRENT_FACTOR = {corner: current_factor(corner, DRIFT_TARGET) for corner in RPP
 # lower and S21 up to 0.07 dB higher than the benches on the kit's parts at slow_hot.
 S11_MARGIN_DB = 0.75
 S21_MARGIN_DB = 0.1
+# The Volterra model read IIP3 0.1 to 0.4 dB over the iip3 bench on the core of 3.15 mA with
+# 0.8 mm Ls wires, though 1.3 to 2.1 dB under it on the core that it chose.
+IIP3_MARGIN_DB = 0.5
 
 # Ends of the sensitivity table, at which S11 must still meet the specification's row at every
 # corner. The Ls wires run 0.1 mm shorter and longer than the chosen ones, and the rf_in wire's
@@ -392,7 +397,9 @@ def _untried(q1_nx, q1_units, ic_ma, ls_wire_mm, devices, basis):
     slow_hot = _stage(trial, devices["slow_hot"], "slow_hot", basis)
     noise = noise_figure_db(slow_hot)
     meets = (match[2] <= 1 and _db(s_parameters(slow_hot)[1]) >= S21_TARGET_DB + S21_MARGIN_DB
-             and noise <= NF_TARGET_DB)
+             and noise <= NF_TARGET_DB
+             and all(iip3_dbm(_stage(trial, devices[corner], corner, basis)) >= IIP3_TARGET_DBM + IIP3_MARGIN_DB
+                     for corner in CORNERS))
     return (trial if meets else None), noise
 
 
