@@ -14,10 +14,10 @@ cover its finding.
 Status
 ------
 
-R10 is covered by built tests, and R4 to R7, R14 to R17, R19 and R22 to R27
-by tests and rows at schematic level, with their rows on the drawn core and
-the laid-out tile still open. None of R1 to R3, R8, R9, R11 to R13, R18, R20
-or R21 is covered yet. The library
+R10 is covered by built tests, and R4 to R7, R14 to R20 and R22 to R27 by
+tests and rows at schematic level, with their rows on the drawn core and the
+laid-out tile still open. None of R1 to R3, R8, R9, R11 to R13 or R21 is
+covered yet. The library
 so far holds the technology table, the Mos, GuardRing, NpnUnit,
 ResistorString and MimCap primitives, the RingedMos, Pair, Mirror and HbtArray
 blocks, the SPICE, CDL, GDS and LEF writers, the own guard-ring, symmetry,
@@ -278,8 +278,10 @@ Findings R1 to R27
        three corners with the pads, against the stretch row's -12 dBm.
      - Low
      - None, since a stretch row gates nothing. The iip3 bench prints it.
-     - The iip3 bench is not built yet. The stretch row stays not measured
-       and has no pending row, since sign-off only notes it.
+     - The iip3 bench prints the figure for the core, and R20 made it a row
+       of the core's own. The stretch row on gps_lna stays not measured until
+       the tile is assembled, and has no pending row, since sign-off only
+       notes it.
 
    * - R19
      - The benches wrote the rf_in wire's coupling to the Ls wires so that it
@@ -304,8 +306,13 @@ Findings R1 to R27
      - High
      - A longer effective Ls and more current, the iip3 bench, the core's own
        row ``core_iip3`` of -12 dBm and IIP3 in the sizing.
-     - Not built yet. Listed as ``gps_lna:spec:core_iip3`` in
-       signoff/pending.
+     - The iip3 bench and ``core_iip3``, held on the schematic through
+       ``core_iip3/schematic`` at all three corners in every ``signoff run``,
+       with the row on the extracted core listed as
+       ``gps_lna:spec:core_iip3``. The sizing's Volterra model with
+       ``test_iip3_meets_its_target_with_the_model_margin_at_every_corner``,
+       the FFT against a hand-computed cubic in ``tests/test_twotone.py``, and
+       the crossing of ff, 125 C and 2.8 V in the noise study.
    * - R21
      - The kick ratio of the swing 8 to 10 ns after the kick over the first
        2 ns passes a mode that decays with a time constant under about

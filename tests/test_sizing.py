@@ -12,8 +12,8 @@ import pytest
 
 from quadbias.analysis import benches, sizing
 from quadbias.analysis.bondwires import DownBonds
-from quadbias.analysis.bipolar import (DC_BLOCK_F, DC_BLOCK_OHM, FREQUENCY_HZ, Package, input_impedance,
-                                       noise_figure_db, s_parameters, stage_noise_parameters)
+from quadbias.analysis.bipolar import (DC_BLOCK_F, DC_BLOCK_OHM, FREQUENCY_HZ, Package, iip3_dbm,
+                                       input_impedance, noise_figure_db, s_parameters, stage_noise_parameters)
 from quadbias.analysis.sizing import (NF_TARGET_DB, S11_TARGET_DB, S21_TARGET_DB, Basis, LnaSizes, SIZED,
                                       corner_figures, end_s11_db, match_ratio, misses, size_lna, stage,
                                       worst_s11_db)
@@ -89,10 +89,10 @@ def test_sensitivity_ends_follow_the_chosen_ls_wires():
 
 @pytest.mark.parametrize("coupling_nh", [
     pytest.param(0.15, marks=pytest.mark.xfail(strict=True, reason="listed miss: with 0.15 nH of the rf_in wire's "
-                                               "coupling subtracting from Ls, S11 reaches -8.5 dB, and no match that "
+                                               "coupling subtracting from Ls, S11 reaches -8.6 dB, and no match that "
                                                "holds the corners meets -10 dB there")),
     pytest.param(-0.15, marks=pytest.mark.xfail(strict=True, reason="listed miss: with 0.15 nH adding to Ls, S11 "
-                                                "reaches -9.0 dB, and no match that holds the corners meets -10 dB "
+                                                "reaches -9.5 dB, and no match that holds the corners meets -10 dB "
                                                 "there")),
 ])
 def test_s11_meets_the_specification_with_the_rf_in_coupling_at_either_end(sized, coupling_nh):
@@ -142,7 +142,7 @@ def test_current_stays_within_the_budget(sized):
 
     assert sized.ic_ma <= basis.q1_budget_ma
     assert sized.ic_ma + basis.other_ma <= basis.total_target_ma
-    # the supply row at fast_cold, where every resistor-defined current runs 1.111 times typical and the drift adds 5 percent
+    # the supply row at fast_cold, every resistor-defined current 1.111 times typical with 5 percent of drift
     assert (sized.ic_ma + basis.other_ma) * 1.111 * 1.05 <= basis.total_limit_ma + 0.001
 
 
@@ -480,3 +480,21 @@ def test_subtracting_coupling_lowers_re_zin_in_the_model_and_in_the_bench_alike(
     # Each 0.05 nH that subtracts takes a few ohm off Re(Zin), about w_T times the coupling.
     assert model[1] < model[0] - 2 and bench[1] < bench[0] - 2
     assert model[0] - model[1] == pytest.approx(bench[0] - bench[1], rel=0.25)
+
+
+# IIP3 and the margins
+
+def test_iip3_meets_its_target_with_the_model_margin_at_every_corner(sized):
+    for corner in CORNERS:
+        assert iip3_dbm(stage(sized, corner)) >= sizing.IIP3_TARGET_DBM + sizing.IIP3_MARGIN_DB
+
+
+def test_margins_are_each_figure_against_its_target_and_all_met(sized, figures):
+    found = sizing.margins(sized)
+
+    assert found["S21 at slow_hot (dB)"] == pytest.approx(figures["slow_hot"].s21_db - 17.0, abs=1e-9)
+    assert found["NF at slow_hot (dB)"] == pytest.approx(1.8 - figures["slow_hot"].nf_db, abs=1e-9)
+    assert found["IIP3 at fast_cold (dB)"] == pytest.approx(iip3_dbm(stage(sized, "fast_cold")) + 12.0, abs=1e-9)
+    assert found["supply at fast_cold (mA)"] == pytest.approx(5.0 - (sized.ic_ma + 0.45) * 260 / 234 * 1.05, abs=1e-9)
+    assert len([name for name in found if name.startswith("S11 with")]) == len(sizing.sensitivity_ends(sized))
+    assert all(margin > 0 for margin in found.values())

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import catalogue
-from .analysis import twotone
+from .analysis import sizing, twotone
 from .blocks.lna_core import GENERATED_INCLUDE, LnaCore, design_include
 from .checks import layout
 from .views import cdl, gds, lef, spice
@@ -65,6 +65,7 @@ def main(argv=None) -> int:
     check_command = commands.add_parser("check-layout", help="the project's own layout checks on the built GDS")
     check_command.add_argument("--gds-dir", type=Path, default=Path("build/gds"))
     check_command.add_argument("--constraints-dir", type=Path, default=Path("constraints"))
+    commands.add_parser("size", help="run the LNA core's sizing and print its sizes and the margin of every target")
     iip3_command = commands.add_parser(
         "iip3", help="the iip3 bench's post step: IIP3 from the two-tone waves in the run folder")
     iip3_command.add_argument("--folder", type=Path, default=None,
@@ -75,6 +76,12 @@ def main(argv=None) -> int:
         return layout.run(arguments.gds_dir, arguments.constraints_dir)
     if arguments.command == "iip3":
         return twotone.post(arguments.folder)
+    if arguments.command == "size":
+        sizes = sizing.size_lna()
+        print(repr(sizes))
+        for target, margin in sizing.margins(sizes).items():
+            print(f"{target}: {margin:+.3f}")
+        return 0
     for name in build(arguments.root, arguments.views):
         print(f"built {name}")
     return 0

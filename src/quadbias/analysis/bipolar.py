@@ -580,6 +580,8 @@ def iip3_dbm(stage: Stage, frequency: float = FREQUENCY_HZ, spacing: float = 5e6
         raise ValueError(f"stage: {stage!r} is not a Stage")
     _number("frequency", frequency)
     _number("spacing", spacing)
+    if spacing >= frequency:
+        raise ValueError(f"spacing: {spacing!r} Hz is not under the frequency of {frequency!r} Hz")
     device = stage.q1
     current = device.collector_current
     second = device.gm ** 2 / (2 * current)

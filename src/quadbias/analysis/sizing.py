@@ -146,7 +146,8 @@ PREFILTER_SLACK_DB = 0.5
 class Basis:
     """What the sizing takes as given, in the units of LnaSizes, and the package as the stage model takes it.
 
-    Ls is three bond wires in parallel to the exposed paddle, whose length the sizing chooses. Lg is a chip inductor of Q lg_quality followed by the rf_in wire. The package
+    Ls is three bond wires in parallel to the exposed paddle, whose length the sizing chooses.
+    Lg is a chip inductor of Q lg_quality followed by the rf_in wire. The package
     holds the rest of the architecture's off-tile table, and benches/offtile.inc states the same
     values. The emitter strap's 0.05 nH and 0.2 ohm are an allowance until the strap computed from
     the drawn core replaces them. The servo holds about 0.75 V across RL, where the architecture
@@ -186,7 +187,7 @@ class Basis:
 
     @property
     def q1_budget_ma(self) -> float:
-        """Q1's largest current, with the tile's typical total within the target and its fast_cold total within the limit.
+        """Q1's largest current, the tile's typical total within the target and its fast_cold one within the limit.
 
         Every current of the tile is resistor-defined, so all of it rises by fast_cold's factor (R23).
         """
@@ -404,7 +405,7 @@ def _untried(q1_nx, q1_units, ic_ma, ls_wire_mm, devices, basis):
 
 
 def stability(sizes: LnaSizes, ground_nh: float) -> tuple:
-    """The least Edwards-Sinsky factors to 6 and to 60 GHz over the corners, from the sp bench with that paddle ground."""
+    """The least Edwards-Sinsky factors to 6 and to 60 GHz over the corners, by the sp bench with that paddle ground."""
     from . import benches
 
     figures = benches.figures("sp", sizes, ("mu_min", "mu_wide_min"), {"ground_inductance": f"{ground_nh:g}n"})
@@ -429,9 +430,10 @@ def size_lna(basis: Basis = Basis()) -> LnaSizes:
     """Size the LNA core at the corners, or raise ValueError when no Q1 array meets the targets within the budget.
 
     The sizes meet S21 of at least 17 dB and NF of at most 1.8 dB at slow_hot, where Ic runs at
-    0.864 of its design value, S11 of at most -12 dB at every corner with the capacitors at each end of their
-    spread, and the specification's -10 dB at each end of the sensitivity table, at the least
-    collector current, because the current is what the budget limits. S11 and S21 keep the
+    0.864 of its design value, S11 of at most -12 dB at every corner with the capacitors at each
+    end of their spread, the specification's -10 dB at each end of the sensitivity table, and
+    IIP3 of at least -12 dBm at every corner, at the least collector current, because the current
+    is what the budget limits. S11 and S21 keep the
     margins for the model's error beyond their limits. Ropt need not lie at 50 ohm. Both stability
     rows must hold in the sp bench with the paddle ground at 0.1 and at 0.2 nH (R25). Cbe and Lg
     centre the match anew for every trial, since both move with the array, the current and Ls. RL is
@@ -474,8 +476,8 @@ def size_lna(basis: Basis = Basis()) -> LnaSizes:
     raise ValueError(f"no Q1 array from {CANDIDATE_UNITS[0]} to {CANDIDATE_UNITS[-1]} units of Nx "
                      f"{CANDIDATE_NX[0]} to {CANDIDATE_NX[-1]} with Ls wires of {LS_WIRE_MM[0]} to "
                      f"{LS_WIRE_MM[-1]} mm meets S21 of {S21_TARGET_DB} dB and NF of {NF_TARGET_DB} dB at "
-                     f"slow_hot, S11 of {S11_TARGET_DB} dB at every corner and both stability rows from "
-                     f"{LOWEST_CURRENT_MA} mA up to Q1's budget of {budget:.2f} mA")
+                     f"slow_hot, S11 of {S11_TARGET_DB} dB and IIP3 of {IIP3_TARGET_DBM} dBm at every corner and "
+                     f"both stability rows from {LOWEST_CURRENT_MA} mA up to Q1's budget of {budget:.2f} mA")
 
 
 def corner_figures(sizes: LnaSizes, basis: Basis = Basis()) -> dict:
@@ -525,4 +527,30 @@ def misses(figures: dict, ic_ma: float, basis: Basis = Basis()) -> list:
         found.append(f"NF at slow_hot is {slow_hot.nf_db:.2f} dB, over the {NF_TARGET_DB} dB target")
     if ic_ma > basis.q1_budget_ma + 1e-9:
         found.append(f"Q1's {ic_ma} mA is over the budget's {basis.q1_budget_ma:.2f} mA")
+    return found
+
+
+def margins(sizes: LnaSizes, basis: Basis = Basis()) -> dict:
+    """How far the sizes lie inside every target, by the sizing's model and the sp bench, positive where met.
+
+    The figures are in dB or dBm, the stability factors as such and the supply in mA. The model's
+    own margins kept beyond each target are not taken off.
+    """
+    figures = corner_figures(sizes, basis)
+    found = {
+        "S21 at slow_hot (dB)": figures["slow_hot"].s21_db - S21_TARGET_DB,
+        "NF at slow_hot (dB)": NF_TARGET_DB - figures["slow_hot"].nf_db,
+        "S11 over the corners and the capacitor spread (dB)": S11_TARGET_DB - worst_s11_db(sizes, basis),
+    }
+    for end in sensitivity_ends(sizes):
+        [(name, value)] = end.items()
+        found[f"S11 with {name} at {value:g} (dB)"] = SPECIFICATION_S11_DB - end_s11_db(sizes, end, basis)
+    for corner in CORNERS:
+        found[f"IIP3 at {corner} (dB)"] = iip3_dbm(stage(sizes, corner, basis)) - IIP3_TARGET_DBM
+    found["supply at fast_cold (mA)"] = (basis.total_limit_ma
+                                         - (sizes.ic_ma + basis.other_ma) * CURRENT_FACTOR["fast_cold"])
+    for ground in STABILITY_GROUNDS_NH:
+        band, wide = stability(sizes, ground)
+        found[f"stability to 6 GHz with {ground:g} nH of ground"] = band - STABILITY_LEAST
+        found[f"stability to 60 GHz with {ground:g} nH of ground"] = wide - STABILITY_LEAST
     return found

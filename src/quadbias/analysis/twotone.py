@@ -31,7 +31,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 @dataclass(frozen=True)
 class Spectrum:
-    """Output powers in dBm at one input power: the two tones, the products at 2f1 - f2 and 2f2 - f1, and an empty bin."""
+    """Output powers in dBm at one input power, of the two tones, the products and an empty bin."""
 
     input_dbm: float
     low_tone: float
