@@ -14,10 +14,9 @@ cover its finding.
 Status
 ------
 
-R10 is covered by built tests, and R4 to R7, R14 to R20 and R22 to R27 by
-tests and rows at schematic level, with their rows on the drawn core and the
-laid-out tile still open. None of R1 to R3, R8, R9, R11 to R13 or R21 is
-covered yet. The library
+R10 is covered by built tests, and R4 to R7 and R14 to R27 by tests and rows
+at schematic level, with their rows on the drawn core and the laid-out tile
+still open. None of R1 to R3, R8, R9 or R11 to R13 is covered yet. The library
 so far holds the technology table, the Mos, GuardRing, NpnUnit,
 ResistorString and MimCap primitives, the RingedMos, Pair, Mirror and HbtArray
 blocks, the SPICE, CDL, GDS and LEF writers, the own guard-ring, symmetry,
@@ -320,9 +319,16 @@ Findings R1 to R27
      - Medium
      - The kick bench watches longer and compares each late window with the
        one before it.
-     - Not built yet. ``core_kick`` still judges the one ratio, and the row is
-       listed as ``gps_lna:spec:core_kick`` in signoff/pending until the core
-       is drawn.
+     - The kick bench watches 26 ns in windows 8 ns apart, and ``core_kick``
+       judges the largest ratio of a window to the one before it, above a
+       stated floor of 50 nV. ``tests/test_kick_bench.py`` feeds it a weak
+       mode growing with a 21 ns time constant under a strong decaying one,
+       which fails, weak modes decaying just under and just over half in
+       8 ns, and windows just each side of the floor. Its
+       ``test_bench_fails_a_core_with_the_planted_growing_mode`` runs the
+       bench on a copy that ``tests/faults/growing_mode.patch`` makes unstable,
+       which fails. The row on the drawn core is listed as
+       ``gps_lna:spec:core_kick``.
    * - R22
      - More current at a short Ls left the core unstable with a weaker paddle
        ground, 0.67 to 60 GHz at 0.2 nH for 4.0 mA at 0.30 nH. The sizing's Ls

@@ -97,7 +97,7 @@ The Makefile builds `.venv` with `python3`. Another Python runs the same way wit
 
 `quadbias.analysis` holds the hand analysis: the GPS LNA thesis's noise equations, their npn13G2 counterpart with small-signal values read from ngspice, the bond wires of the package from their geometry (`bondwires`), and `size_lna()`, which chooses the core's sizes and the length of its Ls wires for its schematic targets and IIP3 at the least collector current. It runs the project's sp bench on its trials through `quadbias.analysis.benches` to hold both stability rows with the paddle ground at 0.1 and 0.2 nH. The LNA core (`LnaCore` in `src/quadbias/blocks/lna_core.py`) is written from those sizes as a netlist of kit devices, with no layout yet. `doc/studies/noise_sizing.rst` gives the sizes, the reasons, the figures at the three corners and a sensitivity table.
 
-Every RF bench holds the core in its package. `benches/offtile.inc` models each row of the architecture's off-tile table (Lg, the three Ls bond wires, the signal and supply bond wires, the rf_in wire's coupling to Ls at the sign that subtracts, the pads and the paddle ground), with the wires' inductances and skin-effect losses from the generated `benches/lna_design.inc`. `benches/lna_bench.inc` joins them to the core with ideal stand-ins for its bias, which hold Q1's current at 0.864 of its design value at slow_hot and 1.167 at fast_cold, rppd's sheet corner times the 5 percent drift target. `benches/sp.sp` prints the noise figure, S21, S11 and S22 at 1.575 GHz and the least stability factor from 0.1 to 6 GHz and from 0.1 to 60 GHz, and `benches/kick.sp` prints how much of the ringing after a kick at rf_out is left 8 ns later. `benches/iip3.sp` drives two tones at 1.575 and 1.580 GHz from the 50 ohm port at -45 and -35 dBm each, lets the DC block and the bias node settle for 3 us, and writes the output over exactly two beat periods. Its post step, `python -m quadbias iip3`, takes the FFT and prints the slopes of the tones and of the third-order products, the floor's margin under the products, and IIP3 at the lower power, which it leaves out when a slope strays from 1 or 3 by more than 0.15 or the floor lies less than 20 dB under the products. ngspice makes every node named gnd its ground unless told otherwise, and the tile's gnd sits behind the paddle's down bonds, so every run sets `no_auto_gnd` (in `[spice]` of `signoff/gps_lna.toml` and in `quadbias.ngspice`).
+Every RF bench holds the core in its package. `benches/offtile.inc` models each row of the architecture's off-tile table (Lg, the three Ls bond wires, the signal and supply bond wires, the rf_in wire's coupling to Ls at the sign that subtracts, the pads and the paddle ground), with the wires' inductances and skin-effect losses from the generated `benches/lna_design.inc`. `benches/lna_bench.inc` joins them to the core with ideal stand-ins for its bias, which hold Q1's current at 0.864 of its design value at slow_hot and 1.167 at fast_cold, rppd's sheet corner times the 5 percent drift target. `benches/sp.sp` prints the noise figure, S21, S11 and S22 at 1.575 GHz and the least stability factor from 0.1 to 6 GHz and from 0.1 to 60 GHz, and `benches/kick.sp` kicks rf_out and prints the largest ratio of a 2 ns window's swing to the one 8 ns before it over a 26 ns watch, the first against the kick's own swing, so that a slow decay or a growth fails however small it stays. A late window under the solver's floor of 50 nV counts as decayed. `benches/iip3.sp` drives two tones at 1.575 and 1.580 GHz from the 50 ohm port at -45 and -35 dBm each, lets the DC block and the bias node settle for 3 us, and writes the output over exactly two beat periods. Its post step, `python -m quadbias iip3`, takes the FFT and prints the slopes of the tones and of the third-order products, the floor's margin under the products, and IIP3 at the lower power, which it leaves out when a slope strays from 1 or 3 by more than 0.15 or the floor lies less than 20 dB under the products. ngspice makes every node named gnd its ground unless told otherwise, and the tile's gnd sits behind the paddle's down bonds, so every run sets `no_auto_gnd` (in `[spice]` of `signoff/gps_lna.toml` and in `quadbias.ngspice`).
 
 The core's own rows in `signoff/gps_lna.toml` (`core_nf`, `core_s21`, `core_s11`, `core_stability`, `core_stability_wide`, `core_kick` and `core_iip3`) stay pending until the core has a layout, and meanwhile each row's `/schematic` item holds the schematic at all three corners. `python -m quadbias size` runs the sizing and prints the sizes with the margin of every target. A sensitivity run changes one value of the package, for example `signoff sim signoff/gps_lna.toml sp --schematic --at pad_capacitance=0.1p,0.2p`.
 
