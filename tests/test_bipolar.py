@@ -11,6 +11,7 @@ from quadbias.analysis.bipolar import (BOLTZMANN, CHARGE, DC_BLOCK_F, DC_BLOCK_O
                                        HybridPi, NoiseParameters, Package, Stage, _Circuit, input_impedance,
                                        noise_factor, noise_figure_db, noise_parameters, s_parameters,
                                        stage_noise_parameters)
+from quadbias.analysis.sizing import SIZED
 
 OMEGA = 2 * math.pi * FREQUENCY_HZ
 
@@ -158,6 +159,15 @@ def test_decoupled_bias_node_keeps_its_noise_out_of_the_base():
 
     assert noise_figure_db(stage) - noise_figure_db(quiet) < 0.01
     assert noise_figure_db(undecoupled) - noise_figure_db(stage) > 0.3
+
+
+def test_bias_node_defaults_are_the_plans_riso_and_decoupling():
+    # The plan's Riso is an rppd of at least 5 kohm, and R4 decouples the node with 5 pF.
+    node = BiasNode()
+
+    assert (node.riso, node.c_bias, node.source_ohm, node.noise_v) == (5000.0, 5e-12, 1000.0, 30e-9)
+    assert SIZED.riso_ohm == node.riso
+    assert SIZED.c_bias_pf * 1e-12 == pytest.approx(node.c_bias, rel=1e-12)
 
 
 # Coupled inductors
@@ -402,6 +412,26 @@ def test_device_values_take_the_temperature_with_the_self_heating_rise():
     assert values["temperature_k"] == pytest.approx(temperature, rel=1e-12)
     # re of 2 ohm at a tnom of 2 C, with an xre of 2
     assert values["re"] == pytest.approx(2 * (temperature / (2 + 273.15)) ** 2, rel=1e-12)
+
+
+def device_values_with_collector_ac(text):
+    log = printed_log([(10, 1e-3)])
+    assert log.count("-1.000000e+00,5.000000e+01") == 1
+    log = log.replace("-1.000000e+00,5.000000e+01", text)
+    return smallsignal._device_values("tt", 10, 1e-3, 0.9, smallsignal.parse(log, [(10, 1e-3)])[0])
+
+
+@pytest.mark.parametrize("collector_ac", ["-5.000000e+01,0.000000e+00", "-5.000000e+01,-1.000000e-09"])
+def test_device_values_refuse_a_current_gain_that_does_not_lag(collector_ac):
+    with pytest.raises(RuntimeError, match="does not lag"):
+        device_values_with_collector_ac(collector_ac)
+
+
+def test_device_values_take_a_current_gain_lagging_just_past_zero():
+    # -1 / (-50 + 1e-9 j) has an imaginary part of 1e-9 / 2500.
+    values = device_values_with_collector_ac("-5.000000e+01,1.000000e-09")
+
+    assert values["ft_hz"] == pytest.approx(FREQUENCY_HZ * 2500 / 1e-9, rel=1e-9)
 
 
 def test_parse_refuses_a_log_that_reports_a_failed_operating_point():

@@ -15,6 +15,7 @@ from quadbias.checks import matching
 from quadbias.cell import Instance
 from quadbias.geometry import Box
 from quadbias.primitives import Mos
+from quadbias.tech import sg13g2 as tech
 from quadbias.views import cdl, gds, spice
 
 UNIT = Mos("nmos", 1.0, 1.0, 2)
@@ -209,6 +210,36 @@ def test_mirror_netlist_repeats_the_unit_and_ties_the_input_as_a_diode():
     assert mirror.ports == ("in", "out1", "out2", "s", "b")
     for writer in (spice, cdl):
         assert not re.search(r"\bm=", writer.text(mirror, "test"))
+
+
+# A one-finger unit's gate strap ends left of its first drain strip, so only the bridge's Metal1 joins
+# them, while wider units' straps run over the strip. The strip never starts left of the strap, and
+# the pmos of 0.40 um ends its strap where the strip starts. The tracks join gate and drain as well,
+# so the extracted nets stay whole when the bridge falls short.
+@pytest.mark.parametrize("mirror", [
+    Mirror(Mos("nmos", 0.30, 0.45, 1), (1, 2), dummies=2),
+    Mirror(Mos("pmos", 1.0, 1.0, 1), (2, 1), rows=2),
+    Mirror(Mos("nmos", 5.0, 2.0, 1), (1, 4)),
+    Mirror(Mos("pmos", 0.30, 0.40, 1), (1, 2)),
+    Mirror(Mos("nmos", 2.0, 2.0, 2), (1, 4)),
+    Mirror(Mos("pmos", 0.335, 0.405, 3, gate_sides=2), (2, 1), rows=2),
+    Mirror(UNIT, (3, 5), rows=2),
+], ids=lambda mirror: mirror.name)
+def test_diode_bridge_joins_each_input_gate_strap_to_its_drain_strip_in_metal1(mirror):
+    layout, top = gds.draw(mirror)
+    metal1 = db.Region(top.begin_shapes_rec(layout.find_layer(tech.METAL1.layer, tech.METAL1.datatype))).merged()
+    own = gds.extent(mirror)
+
+    def drawn(instance, box):
+        placed = instance.place(box).moved(-own.left, -own.bottom)
+        return db.Region(db.Box(placed.left, placed.bottom, placed.right, placed.top))
+
+    inputs = [instance for instance in mirror.instances() if instance.nets.get("d") == "in"]
+    assert len(inputs) == mirror.ratio[0] * mirror.rows
+    for instance in inputs:
+        strap = drawn(instance, mirror.unit._gate_heads()[0][1])
+        strip = drawn(instance, mirror.unit._strip(1))
+        assert (strip - metal1.interacting(strap)).is_empty()
 
 
 @pytest.mark.parametrize("ratio", [(1,), (1, 0), (1, 2.0), "14", (True, 2)])

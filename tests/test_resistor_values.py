@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ import pytest
 from quadbias import catalogue
 from quadbias.ngspice import figure, kit, run
 from quadbias.primitives.resistor import ResistorString
+from quadbias.views import gds
 
 ROOT = Path(__file__).parents[1]
 CONFIG = "signoff/gps_lna.toml"
@@ -47,13 +49,22 @@ def subcircuit_ports(netlist: str, name: str) -> list:
     return found[1].split()
 
 
-def extract(names: list) -> dict:
+def extract(strings: list) -> dict:
+    """Each string's netlist as sign-off extracts it, from layouts drawn afresh where the configuration reads them."""
     signoff = shutil.which("signoff")
     assert signoff, "signoff is not on PATH"
+    library = tomllib.loads((ROOT / CONFIG).read_text())["library"]
+    for string in strings:
+        assert string.name in library["cells"], f"{string.name} is not listed in {CONFIG}"
+        gds.write(string, ROOT / library["layout"].format(cell=string.name))
+
+    names = [string.name for string in strings]
     result = subprocess.run([signoff, "extract", CONFIG, *names], cwd=ROOT,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert result.returncode == 0, result.stdout
-    return {name: (ROOT / "build/extracted" / f"{name}.spice").read_text() for name in names}
+    netlists = {name: ROOT / "build/extracted" / f"{name}.spice" for name in names}
+    assert all(netlist.is_file() for netlist in netlists.values()), result.stdout
+    return {name: netlist.read_text() for name, netlist in netlists.items()}
 
 
 def simulate(folder: Path, netlists: dict) -> str:
@@ -78,8 +89,7 @@ def test_catalogue_holds_an_rppd_and_an_rsil_string():
 
 def test_every_catalogue_string_matches_its_hand_value(tmp_path):
     assert STRINGS, "the catalogue holds no resistor string"
-    names = [string.name for string in STRINGS]
-    log = simulate(tmp_path, extract(names))
+    log = simulate(tmp_path, extract(STRINGS))
 
     table = []
     for index, string in enumerate(STRINGS):

@@ -498,3 +498,9 @@ def test_margins_are_each_figure_against_its_target_and_all_met(sized, figures):
     assert found["supply at fast_cold (mA)"] == pytest.approx(5.0 - (sized.ic_ma + 0.45) * 260 / 234 * 1.05, abs=1e-9)
     assert len([name for name in found if name.startswith("S11 with")]) == len(sizing.sensitivity_ends(sized))
     assert all(margin > 0 for margin in found.values())
+
+
+def test_stability_grounds_are_the_package_and_its_end():
+    # the package's own 0.1 nH and the 0.2 nH end of design review R25
+    assert sizing.STABILITY_GROUNDS_NH == (Basis().package.ground * 1e9, 0.2)
+    assert Basis().package.ground == pytest.approx(0.1e-9, rel=1e-12)
