@@ -462,7 +462,10 @@ slow_hot by only 0.08 dB. The tile draws (3.35 + 0.45) mA at tt, 3.80 mA, and
 4.43 mA at fast_cold by the supply row's rule. S22 has no row and is printed
 for the datasheet. It is poor because RL faces the port. Above about 30 GHz mu
 falls towards 1 from above, as the core and its wires become nearly lossless,
-so the wide band's least lies at 60 GHz.
+so the wide band's least lies at 60 GHz. The kick bench of commit 499b676, which
+compares every late window with the one before it, reads the same ratios in
+the ``make test`` run on that tree, since no later window of the core passes
+its floor of 50 nV.
 
 Crossings
 ---------
