@@ -125,26 +125,35 @@ On a fresh machine two commands do everything. Both create the Python environmen
 
 After changing a description, `make views` renews the committed SPICE, CDL and LEF views, and sign-off's `rebuilt` check holds them equal to the build. `.ci/run` installs what a fresh machine lacks with apt-get and then calls `make test`.
 
-## The kit's KLayout LVS
+## The kit's KLayout decks
 
-Sign-off matches layout and netlist with Magic and Netgen, but many SG13G2 designers run the kit's own KLayout LVS deck, and our cells serve it in deep mode. We give it the GDS that `make build` writes and the committed CDL view, from the root of the tree.
+Sign-off matches layout and netlist with Magic and Netgen and runs the kit's DRC, but many SG13G2 designers run the kit's own KLayout decks directly, and our cells serve them. We give them the GDS that `make build` writes and the committed CDL view, from the root of the tree.
 
 ```sh
 make build
-python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/CELL.gds \
-    --netlist=views/cdl/CELL.cdl --topcell=CELL --run_mode=deep --run_dir=/tmp/lvs_CELL
+deck=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech
+python3 $deck/drc/run_drc.py --path=build/gds/CELL.gds --topcell=CELL --run_mode=deep --no_density --run_dir=/tmp/drc_CELL
+python3 $deck/drc/run_drc.py --path=build/gds/CELL.gds --topcell=CELL --run_mode=deep --precheck_drc \
+    --disable_extra_rules --no_density --run_dir=/tmp/precheck_CELL
+python3 $deck/drc/run_drc.py --path=build/gds/CELL.gds --topcell=CELL --run_mode=deep --antenna_only --run_dir=/tmp/antenna_CELL
+python3 $deck/lvs/run_lvs.py --layout=build/gds/CELL.gds --netlist=views/cdl/CELL.cdl --topcell=CELL \
+    --run_mode=deep --run_dir=/tmp/lvs_CELL
 ```
 
-The script exits with 0 whether the netlists match or not, so we read the verdict in the `Status` row of the summary that it prints last. `klayout build/gds/CELL.gds -mn /tmp/lvs_CELL/CELL.lvsdb` shows what differs. The deck reads an npn's emitter size from `we` and `le` and compares it with the drawn window, which is why the CDL view carries them. This LVS is not part of `make test` or sign-off.
+The LVS script exits with 0 whether the netlists match or not, so we read the verdict in the `Status` row of the summary that it prints last. `klayout build/gds/CELL.gds -mn /tmp/lvs_CELL/CELL.lvsdb` shows what differs. The deck reads an npn's emitter size from `we` and `le` and compares it with the drawn window, which is why the CDL view carries them. None of these runs is part of `make test` or sign-off.
 
-We ran it in deep mode on all 91 catalogue cells at commit 4749fac.
+We ran the four decks on all 94 catalogue cells at commit f6f5a33, with KLayout 0.30.8, and the layouts of commit 22afecf are the same to the byte. `--no_density` leaves out the kit's density deck, whose rules hold a whole chip's metal and fill density, which no single small cell can meet (every cell fails M2.j, M3.j, M4.j and TM2.c there). The precheck is a mode of the DRC script, and we run it without the extra rules and the density deck.
 
-| cells | deep mode |
+| deck | cells clean or matching |
 |---|---|
-| the 79 cells with devices, npn arrays and pairs among them | match |
-| the 12 bare guard rings | no match, because the layout holds no device and the extracted netlist has no circuit for the ring |
+| DRC, main and extra rules, density left out | 94 of 94 |
+| precheck, density left out | 94 of 94 |
+| antenna | 94 of 94 |
+| LVS in deep mode | 82 of 94 |
 
-Flat mode, the script's default, does not serve our cells, because it lifts every label of a unit or a ring into the top cell. A ring's own `tap` label then becomes a second name of the body port (`b|tap`), and the deck's port check fails the run even where devices and nets match. The flat layout netlist also leaves out every dummy whose terminals all share one net, while the schematic keeps it inside its unit. We tried flat mode on six cells at the same commit.
+The 82 cells that match are every cell with devices, the npn arrays and pairs among them. The 12 that do not are the bare guard rings, because the layout holds no device and the extracted netlist has no circuit for the ring.
+
+Flat mode, the script's default, does not serve our cells, because it lifts every label of a unit or a ring into the top cell. A ring's own `tap` label then becomes a second name of the body port (`b|tap`), and the deck's port check fails the run even where devices and nets match. The flat layout netlist also leaves out every dummy whose terminals all share one net, while the schematic keeps it inside its unit. We tried flat mode on six cells at commit 4749fac.
 
 | cell | flat mode |
 |---|---|
