@@ -33,10 +33,7 @@ def test_one_wire_matches_the_plan_by_hand():
 
 
 def test_neighbour_coupling_matches_the_plan_by_hand():
-    length_cm = 0.065
-    pitch_cm = 0.01
-    mutual_nh = 2 * length_cm * (math.log(length_cm / pitch_cm + math.sqrt(1 + length_cm ** 2 / pitch_cm ** 2))
-                                 - math.sqrt(1 + pitch_cm ** 2 / length_cm ** 2) + pitch_cm / length_cm)
+    mutual_nh = grover_mutual_nh(0.065, 0.01)
 
     assert mutual_nh == pytest.approx(0.223, abs=2e-3)
     assert mutual_inductance_nh(0.65, 0.1) == pytest.approx(mutual_nh, rel=1e-9)
@@ -104,10 +101,7 @@ def test_outer_wires_carry_more_than_the_middle_one_and_equal_shares():
 # Coupling of rf_in to Ls
 
 def test_one_pair_of_rising_parts_matches_grover_by_hand():
-    length_cm = 0.02
-    distance_cm = 0.03
-    mutual_nh = 2 * length_cm * (math.log(length_cm / distance_cm + math.sqrt(1 + length_cm ** 2 / distance_cm ** 2))
-                                 - math.sqrt(1 + distance_cm ** 2 / length_cm ** 2) + distance_cm / length_cm)
+    mutual_nh = grover_mutual_nh(0.02, 0.03)
 
     assert mutual_nh == pytest.approx(0.0129, abs=1e-4)
     assert mutual_inductance_nh(0.2, 0.3) == pytest.approx(mutual_nh, rel=1e-9)
