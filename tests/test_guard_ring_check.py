@@ -307,8 +307,8 @@ def test_gap_beside_a_narrow_hole_against_tolerance(tmp_path, width, height, kin
 @pytest.mark.parametrize("shift, passes", [(0, False), (200, True)])
 def test_gap_round_a_corner_of_a_narrow_hole(catalogue_gds, tmp_path, shift, passes):
     # Without the middle and right contacts of the bottom side, the bottom left contact is 0.924 um from the
-    # top right one straight across the 0.21 um hole but 1.097 um along the band round the hole's end.
-    # Moved 0.2 um to the right it is 0.898 um from it along the band.
+    # top right one straight across the 0.21 um hole but 1.077 um along the band round the hole's end.
+    # Moved 0.2 um to the right it is 0.878 um from it along the band.
     name = "ring_ntap_0p715x0p21_w0p3"
     corner = db.Box(310, 310, 470, 470)
 
@@ -322,6 +322,93 @@ def test_gap_round_a_corner_of_a_narrow_hole(catalogue_gds, tmp_path, shift, pas
         assert outcome.passed, outcome.line()
     else:
         assert_fails(outcome, "no contact")
+
+
+def contact_box(x: int, y: int) -> db.Box:
+    return db.Box(x, y, x + CONTACT, y + CONTACT)
+
+
+def test_gap_round_the_short_end_of_a_narrow_hole_is_named(catalogue_gds, tmp_path):
+    # Without these three contacts the left contact at y 0.865 um and the right one at y 0.48 um are 1.07 um
+    # apart along the band round the bottom of the 0.365 um hole, but only 0.553 um apart straight across it.
+    name = "ring_ptap_0p365x2_w0p3"
+    deleted = [contact_box(x, y) for x, y in ((100, 480), (100, 100), (765, 100))]
+    changed_contacts(catalogue_gds, name, tmp_path, lambda shapes: without(shapes, deleted))
+    [outcome] = guard_ring.check_file(ROOT / f"constraints/{name}.toml", tmp_path)
+    assert_fails(outcome, "has a stretch longer than 1 um with no contact near")
+    x, y = place(outcome)
+    assert 0.03 <= x <= 0.995 and 0.03 <= y <= (0.48 if x >= 0.695 else 0.865), outcome.line()
+
+
+# Each deletion leaves 1.07 um along the band round one end of the 0.365 um hole, or 1.075 um round the
+# 0.37 um hole, from the third contact of one side round both corners to the second contact of the other.
+@pytest.mark.parametrize("name, end, deleted", [
+    ("ring_ptap_0p365x2_w0p3", "bottom", [(100, 480), (100, 100), (765, 100)]),
+    ("ring_ptap_0p365x2_w0p3", "bottom", [(765, 480), (765, 100), (100, 100)]),
+    ("ring_ptap_0p365x2_w0p3", "top", [(100, 2020), (100, 2400), (765, 2400)]),
+    ("ring_ptap_0p365x2_w0p3", "top", [(765, 2020), (765, 2400), (100, 2400)]),
+    ("ring_ptap_0p37x2_w0p3", "bottom", [(100, 480), (100, 100), (770, 100)]),
+    ("ring_ptap_0p37x2_w0p3", "bottom", [(770, 480), (770, 100), (100, 100)]),
+    ("ring_ptap_0p37x2_w0p3", "top", [(100, 2020), (100, 2400), (770, 2400)]),
+    ("ring_ptap_0p37x2_w0p3", "top", [(770, 2020), (770, 2400), (100, 2400)]),
+])
+def test_gap_round_the_short_end_of_a_narrow_hole_fails(catalogue_gds, tmp_path, name, end, deleted):
+    boxes = [contact_box(*at) for at in deleted]
+    changed_contacts(catalogue_gds, name, tmp_path, lambda shapes: without(shapes, boxes))
+    [outcome] = guard_ring.check_file(ROOT / f"constraints/{name}.toml", tmp_path)
+    assert_fails(outcome, "no contact near")
+    x, y = place(outcome)
+    assert (y < 0.865) if end == "bottom" else (y > 1.795), outcome.line()
+
+
+@pytest.mark.parametrize("name, deleted, moved, shift, passes", [
+    # Moving the third contact of the long side down leaves the gap round both corners of the hole's end at
+    # 0.996 um for the larger shift of each cell and 1.006 um for the smaller.
+    ("ring_ptap_0p365x2_w0p3", [(100, 480), (100, 100), (765, 100)], (100, 865), -75, True),
+    ("ring_ptap_0p365x2_w0p3", [(100, 480), (100, 100), (765, 100)], (100, 865), -65, False),
+    ("ring_ptap_0p365x2_w0p3", [(765, 480), (765, 100), (100, 100)], (765, 865), -75, True),
+    ("ring_ptap_0p365x2_w0p3", [(765, 480), (765, 100), (100, 100)], (765, 865), -65, False),
+    ("ring_ptap_0p37x2_w0p3", [(100, 480), (100, 100), (770, 100)], (100, 865), -80, True),
+    ("ring_ptap_0p37x2_w0p3", [(100, 480), (100, 100), (770, 100)], (100, 865), -70, False),
+    ("ring_ptap_0p37x2_w0p3", [(770, 480), (770, 100), (100, 100)], (770, 865), -80, True),
+    ("ring_ptap_0p37x2_w0p3", [(770, 480), (770, 100), (100, 100)], (770, 865), -70, False),
+    # With the corner contact of one side of the hole's end kept, the gap from it round the other corner to
+    # the third contact of the other side, moved up, is 0.995 um for the smaller shift of each cell and
+    # 1.005 um for the larger. Straight across the hole's corner it is some 0.2 um shorter.
+    ("ring_ptap_0p365x2_w0p3", [(765, 100), (765, 480)], (765, 865), 15, True),
+    ("ring_ptap_0p365x2_w0p3", [(765, 100), (765, 480)], (765, 865), 25, False),
+    ("ring_ptap_0p365x2_w0p3", [(100, 100), (100, 480)], (100, 865), 15, True),
+    ("ring_ptap_0p365x2_w0p3", [(100, 100), (100, 480)], (100, 865), 25, False),
+    ("ring_ptap_0p37x2_w0p3", [(770, 100), (770, 480)], (770, 865), 10, True),
+    ("ring_ptap_0p37x2_w0p3", [(770, 100), (770, 480)], (770, 865), 20, False),
+    ("ring_ptap_0p37x2_w0p3", [(100, 100), (100, 480)], (100, 865), 10, True),
+    ("ring_ptap_0p37x2_w0p3", [(100, 100), (100, 480)], (100, 865), 20, False),
+])
+def test_gap_round_the_short_end_against_tolerance(catalogue_gds, tmp_path, name, deleted, moved, shift, passes):
+    def change(shapes):
+        without(shapes, [contact_box(*at) for at in deleted])
+        contact_at(shapes, contact_box(*moved)).box = contact_box(*moved).moved(0, shift)
+
+    changed_contacts(catalogue_gds, name, tmp_path, change)
+    [outcome] = guard_ring.check_file(ROOT / f"constraints/{name}.toml", tmp_path)
+    if passes:
+        assert outcome.passed, outcome.line()
+    else:
+        assert_fails(outcome, "no contact near")
+
+
+@pytest.mark.parametrize("right, pockets", [(300, 2), (305, 4)])
+def test_corner_pocket_needs_a_contact_beside_each_edge(right, pockets):
+    # The hole's bottom edge runs from x 300 to 2300, so the contact in the bottom left corner of the ring
+    # lies beside it only once it reaches past x 300.
+    hole = db.Polygon(db.Box(300, 300, 2300, 2300))
+    ring = db.Region(db.Box(0, 0, 2600, 2600)) - db.Region(hole)
+    contacts = db.Region()
+    for box in (db.Box(1220, 2370, 1380, 2530), db.Box(70, 1220, 230, 1380), db.Box(2370, 1220, 2530, 1380),
+                db.Box(right - CONTACT, 70, right, 230)):
+        contacts.insert(box)
+    beside = guard_ring._edges_with_contacts(ring, hole, contacts)
+    assert guard_ring._corner_pockets(hole, 1000, 210, beside).count() == pockets
 
 
 @pytest.mark.parametrize("shape", [

@@ -8,6 +8,7 @@ leave no stretch of the ring longer than the tolerance, and a label on its
 Metal1 names the required net.
 """
 
+import heapq
 import math
 import tomllib
 from dataclasses import dataclass
@@ -211,11 +212,41 @@ def _spans(part, outline: db.Region, opening: db.Region) -> bool:
     return not (touching & opening).is_empty() and not (touching - outline).is_empty()
 
 
-def _corner_pockets(hole: db.Polygon, leg: int, clearance: int) -> db.Region:
+def _strip(start, end, normal, width: float) -> db.Region:
+    """The rectangle of `width` on the side of the segment that `normal`, a unit vector, points to."""
+    ends = [start, end, (end[0] + width * normal[0], end[1] + width * normal[1]),
+            (start[0] + width * normal[0], start[1] + width * normal[1])]
+    return db.Region(db.Polygon([db.Point(round(x), round(y)) for x, y in ends]))
+
+
+def _edges_with_contacts(ring: db.Region, hole: db.Polygon, contacts: db.Region) -> set:
+    """The hole's edges with a contact in the band straight out from them, as pairs of corners both ways round."""
+    points = [(point.x, point.y) for point in hole.each_point_hull()]
+    area = sum(x0 * y1 - x1 * y0 for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]))
+    depth = ring.bbox().width() + ring.bbox().height()
+    found = set()
+    for corner, after in zip(points, points[1:] + points[:1]):
+        length = math.dist(corner, after)
+
+        # away from the hole
+        outward = (corner[1] - after[1]) / length, (after[0] - corner[0]) / length
+        if area > 0:
+            outward = -outward[0], -outward[1]
+
+        beside = (_strip(corner, after, outward, depth) & ring).interacting(_strip(corner, after, outward, 1))
+        if not (beside & contacts).is_empty():
+            found |= {(corner, after), (after, corner)}
+    return found
+
+
+def _corner_pockets(hole: db.Polygon, leg: int, clearance: int, edges_with_contacts: set) -> db.Region:
     """Triangles in the hole's convex corners, with legs of `leg` along the two edges.
 
-    Each leg stops `clearance` short of the middle of its edge, so that the
-    pockets of a narrow hole stay apart and clear of the opposite side.
+    A corner gets a pocket only when each of its edges has a contact beside
+    it. With no contact beside an edge, a gap can run round both of its
+    corners, and cutting both would read it shorter than its way along the
+    band. Each leg stops `clearance` short of the middle of its edge, so that
+    the pockets of a narrow hole stay apart and clear of the opposite side.
     """
     points = list(hole.each_point_hull())
     area = sum(a.x * b.y - b.x * a.y for a, b in zip(points, points[1:] + points[:1]))
@@ -229,7 +260,7 @@ def _corner_pockets(hole: db.Polygon, leg: int, clearance: int) -> db.Region:
         for neighbour in (before, after):
             edge = corner.distance(neighbour)
             length = min(leg, edge / 2 - clearance)
-            if length <= 0:
+            if length <= 0 or ((corner.x, corner.y), (neighbour.x, neighbour.y)) not in edges_with_contacts:
                 break
             ends.append(db.Point(round(corner.x + (neighbour.x - corner.x) * length / edge),
                                  round(corner.y + (neighbour.y - corner.y) * length / edge)))
@@ -287,61 +318,271 @@ def _round_grown(region: db.Region, radius: int) -> db.Region:
     return grown
 
 
-def _grown(contacts: db.Region, band: db.Region, reach: int, limit: int) -> db.Region:
-    """Contacts grown by `reach` with round corners, keeping to the band.
+# A point this close to a line, in units of the doubled grid, lies on it.
+# Only a contact that is not a rectangle puts points off the grid.
+ON_LINE = 1e-6
+
+
+def _turn(first, second, third) -> float:
+    """Twice the signed area of the triangle, positive when its corners run counterclockwise."""
+    return (second[0] - first[0]) * (third[1] - first[1]) - (second[1] - first[1]) * (third[0] - first[0])
+
+
+def _foot(start, end, point) -> tuple:
+    """The point of the segment nearest to the given point."""
+    along = (end[0] - start[0], end[1] - start[1])
+    length = along[0] ** 2 + along[1] ** 2
+    if length == 0:
+        return start
+    share = ((point[0] - start[0]) * along[0] + (point[1] - start[1]) * along[1]) / length
+    share = min(1.0, max(0.0, share))
+    return start[0] + share * along[0], start[1] + share * along[1]
+
+
+def _closest(corners: list, point) -> tuple:
+    """The point of a convex polygon nearest to the given point."""
+    sides = list(zip(corners, corners[1:] + corners[:1]))
+    turns = [_turn(start, end, point) for start, end in sides]
+    if all(turn >= 0 for turn in turns) or all(turn <= 0 for turn in turns):
+        return point
+    feet = [_foot(start, end, point) for start, end in sides]
+    return min(feet, key=lambda foot: math.dist(foot, point))
+
+
+def _point_shadow(source, start, end, reach: int):
+    """What the edge from start to end hides from the source out to `reach`, or None for an edge in line with it."""
+    if _turn(source, start, end) == 0:
+        return None
+    far = 2 * (reach + max(math.dist(source, start), math.dist(source, end)))
+    first = math.atan2(start[1] - source[1], start[0] - source[0])
+    sweep = math.atan2(end[1] - source[1], end[0] - source[0]) - first
+    sweep = (sweep + math.pi) % (2 * math.pi) - math.pi
+
+    # Far points twice as far as anything in view and at most an eighth of a turn apart
+    # keep the shadow's far side beyond the disc.
+    steps = math.ceil(abs(sweep) / (math.pi / 4))
+    arc = [(source[0] + far * math.cos(first + sweep * index / steps),
+            source[1] + far * math.sin(first + sweep * index / steps)) for index in range(steps + 1)]
+    return db.Polygon([db.Point(round(x), round(y)) for x, y in [start] + arc + [end]])
+
+
+def _swept_shadow(start, end, origin, normal, reach: int):
+    """What the edge from start to end hides from the line through `origin` looking along `normal`, or None."""
+    heights = [(x - origin[0]) * normal[0] + (y - origin[1]) * normal[1] for x, y in (start, end)]
+    if max(heights) <= 0 or min(heights) >= reach:
+        return None
+
+    # only the part of the edge in front of the line
+    ends = []
+    for (point, height), (other, other_height) in (((start, heights[0]), (end, heights[1])),
+                                                  ((end, heights[1]), (start, heights[0]))):
+        if height < 0:
+            share = height / (height - other_height)
+            point = (point[0] + share * (other[0] - point[0]), point[1] + share * (other[1] - point[1]))
+        ends.append(point)
+    (x0, y0), (x1, y1) = ends
+    if abs((x1 - x0) * normal[1] - (y1 - y0) * normal[0]) <= ON_LINE:
+        return None
+    corners = [(x0, y0), (x1, y1), (x1 + reach * normal[0], y1 + reach * normal[1]),
+               (x0 + reach * normal[0], y0 + reach * normal[1])]
+    return db.Polygon([db.Point(round(x), round(y)) for x, y in corners])
+
+
+class _Band:
+    """The ring with its corner pockets, as the plane that paths between contacts keep to.
+
+    A shortest path within the band bends only at the band's inner corners,
+    those where the band turns by more than a half turn, and `links` holds
+    the straight distance between each two of these bends that see each other.
+    """
+
+    def __init__(self, region: db.Region):
+        self.region = region.merged()
+        self.polygons = [db.DPolygon(polygon) for polygon in self.region.each()]
+        self.edges = []
+        self.bends = []
+        for polygon in self.region.each():
+            contours = [polygon.each_point_hull()]
+            contours += [polygon.each_point_hole(index) for index in range(polygon.holes())]
+            for number, contour in enumerate(contours):
+                points = [(point.x, point.y) for point in contour]
+                area = sum(_turn(points[0], a, b) for a, b in zip(points[1:], points[2:]))
+                for index, corner in enumerate(points):
+                    before, after = points[index - 1], points[(index + 1) % len(points)]
+                    self.edges.append((corner, after))
+                    # An outline corner that turns against its outline is an inner corner of the band,
+                    # and so is every convex corner of a hole.
+                    convex = _turn(before, corner, after) * area > 0
+                    if convex == (number > 0):
+                        self.bends.append(corner)
+
+        self.discs = {}
+        self.links = {bend: [] for bend in self.bends}
+        for index, first in enumerate(self.bends):
+            for second in self.bends[index + 1:]:
+                if self.sees(first, second):
+                    self.links[first].append((second, math.dist(first, second)))
+                    self.links[second].append((first, math.dist(first, second)))
+
+    def sees(self, start, end) -> bool:
+        """Whether the straight line from start to end keeps to the band, along its edges or not."""
+        span = math.dist(start, end)
+        if span == 0:
+            return True
+        stops = [0.0, 1.0]
+        for first, second in self.edges:
+            sides = (_turn(start, end, first), _turn(start, end, second))
+            if min(sides) < -ON_LINE * span and max(sides) > ON_LINE * span:
+                length = math.dist(first, second)
+                ends = (_turn(first, second, start), _turn(first, second, end))
+                if min(ends) < -ON_LINE * length and max(ends) > ON_LINE * length:
+                    return False
+            for point, side in zip((first, second), sides):
+                if abs(side) <= ON_LINE * span:
+                    share = ((point[0] - start[0]) * (end[0] - start[0])
+                             + (point[1] - start[1]) * (end[1] - start[1])) / span ** 2
+                    if 0 < share < 1:
+                        stops.append(share)
+
+        # Between the band's corners on it, the line lies wholly inside or wholly outside.
+        stops.sort()
+        for low, high in zip(stops, stops[1:]):
+            if high == low:
+                continue
+            middle = (low + high) / 2
+            point = db.DPoint(start[0] + middle * (end[0] - start[0]), start[1] + middle * (end[1] - start[1]))
+            if not any(polygon.inside(point) for polygon in self.polygons):
+                return False
+        return True
+
+    def view(self, source, reach: int) -> db.Region:
+        """The disc of `reach` round the source, less what the band's edges hide from it."""
+        if reach not in self.discs:
+            self.discs[reach] = _disc(reach)
+        seen = db.Region(self.discs[reach].moved(*source))
+        hidden = db.Region()
+        for start, end in self.edges:
+            # edges near enough to cross the disc, with room for its corners
+            if math.dist(_foot(start, end, source), source) < 2 * reach:
+                shadow = _point_shadow(source, start, end, reach)
+                if shadow is not None:
+                    hidden.insert(shadow)
+        return seen - hidden
+
+    def side_view(self, start, end, reach: int, clockwise: bool) -> db.Region:
+        """What lies within `reach` straight out from one side of a contact, less what the band's edges hide."""
+        length = math.dist(start, end)
+        if length == 0:
+            return db.Region()
+        along = ((end[0] - start[0]) / length, (end[1] - start[1]) / length)
+        normal = (-along[1], along[0]) if clockwise else (along[1], -along[0])
+        hidden = db.Region()
+        for first, second in self.edges:
+            beside = [(x - start[0]) * along[0] + (y - start[1]) * along[1] for x, y in (first, second)]
+            if max(beside) <= 0 or min(beside) >= length:
+                continue
+            shadow = _swept_shadow(first, second, start, normal, reach)
+            if shadow is not None:
+                hidden.insert(shadow)
+        return _strip(start, end, normal, reach) - hidden
+
+    def distances(self, corners: list, reach: int) -> dict:
+        """Shortest way within the band from a convex polygon to each bend closer than `reach`."""
+        found = {}
+        for bend in self.bends:
+            start = _closest(corners, bend)
+            if math.dist(start, bend) < reach and self.sees(start, bend):
+                found[bend] = math.dist(start, bend)
+
+        queue = [(distance, bend) for bend, distance in found.items()]
+        heapq.heapify(queue)
+        settled = set()
+        while queue:
+            distance, bend = heapq.heappop(queue)
+            if bend in settled:
+                continue
+            settled.add(bend)
+            for other, step in self.links[bend]:
+                if distance + step < min(reach, found.get(other, math.inf)):
+                    found[other] = distance + step
+                    heapq.heappush(queue, (distance + step, other))
+        return found
+
+    def ball(self, piece: db.SimplePolygon, reach: int) -> db.Region:
+        """What lies within `reach` of a convex piece of contact by some path in the band.
+
+        A straight path leaves the piece at the point nearest its end, which
+        is a corner of the piece or a point from which it runs square to a
+        side. A path that bends leaves its last bend in a straight line.
+        """
+        corners = [(point.x, point.y) for point in piece.each_point()]
+        area = sum(_turn(corners[0], a, b) for a, b in zip(corners[1:], corners[2:]))
+
+        # straight paths
+        reached = db.Region(piece)
+        for corner in corners:
+            reached += self.view(corner, reach)
+        for start, end in zip(corners, corners[1:] + corners[:1]):
+            reached += self.side_view(start, end, reach, area < 0)
+
+        # paths that bend
+        for bend, distance in self.distances(corners, reach).items():
+            rest = math.floor(reach - distance)
+            if rest > 0:
+                reached += self.view(bend, rest)
+        return reached
+
+
+def _grown(contacts: db.Region, band: _Band, reach: int) -> db.Region:
+    """Contacts grown by `reach` with round corners, along paths that keep to the band.
 
     A contact whose reach holds nothing of the band but one rectangle grows
     in one step, since a disc in a rectangle cannot leave it and come back.
-    The others, beside a corner or a narrow hole, grow in steps under
-    `limit`, each step clipped to the band.
+    The others, beside a corner or a narrow hole, grow along their shortest
+    paths within the band.
     """
     straight, bent = db.Region(), db.Region()
     for contact in contacts.each_merged():
-        window = band & db.Region(contact.bbox().enlarged(reach, reach))
+        window = band.region & db.Region(contact.bbox().enlarged(reach, reach))
         if window.count() == 1 and next(window.each()).is_box():
             straight.insert(contact)
         else:
-            bent.insert(contact)
-
-    count = reach // limit + 1
-    for index in range(count):
-        step = reach // count + (1 if index < reach % count else 0)
-        bent = (_round_grown(bent, step) & band).merged()
-    return ((_round_grown(straight, reach) & band) + bent).merged()
+            for piece in contact.decompose_convex():
+                bent += band.ball(piece, reach)
+    return ((_round_grown(straight, reach) + bent) & band.region).merged()
 
 
 def _uncovered_stretch(ring, hole, contacts: db.Region, gap_um: float, dbu: float):
     """Centre in um of a gap in the ring's chain of contacts, else None.
 
-    Each contact is grown by half the tolerance with round corners, keeping
-    to the ring, so two contacts join only when they are within the
-    tolerance of each other along the band. The chain is broken when some
-    path clear of every grown contact leads from outside the ring into the
-    hole.
+    Each contact is grown by half the tolerance with round corners, along
+    paths that keep to the ring, so two contacts join only when they are
+    within the tolerance of each other along the band. The chain is broken
+    when some path clear of every grown contact leads from outside the ring
+    into the hole.
     A triangular pocket in each corner of the hole lets the growth cut across
     the corner, so a gap round a corner is measured straight wherever that
-    line stays within the pocket. Contacts beside a corner or a narrow hole
-    grow in steps under half of Act.b, the narrowest hole allowed, and each
-    pocket stops half of Act.b short of the middle of its edges, so no step
-    reaches across a hole or from one pocket to the next. Round a right-angled
-    bend the steps can shorten the way by up to 0.41 of a step, but never
-    below the straight distance.
+    line stays within the pocket. A corner beside an edge of the hole with no
+    contact beside it gets no pocket, so a gap round the short end of a
+    narrow hole is measured round both of its corners.
     Only the hole outside the pockets counts, since a chain that joins across
     a corner leaves the pocket's tip on its outer side.
     Work at twice the database resolution so that half of a tolerance with an
-    odd number of nm is still a whole step; sizing by half a unit would round.
+    odd number of nm is still a whole number.
     """
     double = db.ICplxTrans(2.0)
     reach = round(gap_um / dbu)
-    limit = round(tech.rule("Act.b") / dbu)
+    clearance = round(tech.rule("Act.b") / dbu)
     outline = db.Region(_hull(ring)).transformed(double)
     ring_region = db.Region(ring).transformed(double)
     opening = db.Region(hole).transformed(double)
-    pockets = _corner_pockets(hole.transformed(double), 2 * reach, limit)
+    contacts = contacts.transformed(double)
+    edges_with_contacts = _edges_with_contacts(ring_region, hole.transformed(double), contacts)
+    pockets = _corner_pockets(hole.transformed(double), 2 * reach, clearance, edges_with_contacts)
     target = opening - pockets
     if target.is_empty():
         target = opening
-    covered = _grown(contacts.transformed(double), ring_region + pockets, reach, limit)
+    covered = _grown(contacts, _Band(ring_region + pockets), reach)
     plane = db.Region(outline.bbox().enlarged(2 * reach + 2, 2 * reach + 2))
     for piece in (plane - covered).each():
         if _spans(piece, outline, target):

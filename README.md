@@ -89,7 +89,7 @@ The name of a cell carries every field that changes its geometry or netlist, exa
 
 The SPICE view calls the kit's devices as subcircuits, as ngspice needs them. The CDL view writes the same netlist with the kit's devices as elements (`M`, `Q`, `R`, `C`) in the kit's own CDL style, for LVS, and an npn there also carries the width and length of its emitter window (`we`, `le`), read from the kit's PCell. Ports are labelled on the kit's text purpose (Metal1 on 8/25, Metal2 on 10/25, Metal3 on 30/25) beside their pin shapes on the pin purpose (8/2, 10/2, 30/2).
 
-To sign off a new cell, we add its description to `cells()` in `src/quadbias/catalogue.py` and its name to `cells` in `signoff/gps_lna.toml` (a test holds the two lists equal), then run `make views` to renew the committed views. A `RingedMos`, a bare `GuardRing`, a `Pair`, a `Mirror`, an `HbtArray` or a `ResistorString` also needs `constraints/<cell>.toml`, so that `make check-layout` checks it. A `[[guard_ring]]` entry names the ring's net, kind, the cells it encloses and the largest contact gap. A `[[pair]]` entry names the two devices by their drain or collector nets, the dummies' rail and the margin round the devices inside which the layout must be mirror-symmetric, layer by layer. A `[[mirror]]` entry names the groups by their drain nets, the rail and how far any group's gate-area centroid may lie from the common one. An `[[array]]` entry does the same for the groups of an `HbtArray`, named by their emitter nets, and takes a single group too, for which the centroid check reports that it has nothing to compare. A `[[string]]` entry covers a `ResistorString`. It names the string's two ends, normally `a` and `b`, and the rail, and its matched devices are the rppd or rsil bodies that join the two ends. Each of these four entries states in `dummies` how many dummies the cell was built with at each row end, the number that its name carries. The dummy check reads all four kinds of entry. At each end of each row it counts units from the outside in, a unit being the gates on one Activ island, one npn or one resistor body. The stated number of units must be dummies on the rail, of the same kind and size as the nearest matched device, and the next unit inward must be a matched device. A string stated with no dummies has no rail, so its entry leaves out `rail`. Sign-off writes its verdict, figures and every item to `build/signoff/gps_lna/report.json`, beside each tool's script and log.
+To sign off a new cell, we add its description to `cells()` in `src/quadbias/catalogue.py` and its name to `cells` in `signoff/gps_lna.toml` (a test holds the two lists equal), then run `make views` to renew the committed views. A `RingedMos`, a bare `GuardRing`, a `Pair`, a `Mirror`, an `HbtArray` or a `ResistorString` also needs `constraints/<cell>.toml`, so that `make check-layout` checks it. A `[[guard_ring]]` entry names the ring's net, kind, the cells it encloses and the largest contact gap. The check measures a gap as the shortest way between two contacts within the band, so a gap round the short end of a narrow hole counts in full. A `[[pair]]` entry names the two devices by their drain or collector nets, the dummies' rail and the margin round the devices inside which the layout must be mirror-symmetric, layer by layer. A `[[mirror]]` entry names the groups by their drain nets, the rail and how far any group's gate-area centroid may lie from the common one. An `[[array]]` entry does the same for the groups of an `HbtArray`, named by their emitter nets, and takes a single group too, for which the centroid check reports that it has nothing to compare. A `[[string]]` entry covers a `ResistorString`. It names the string's two ends, normally `a` and `b`, and the rail, and its matched devices are the rppd or rsil bodies that join the two ends. Each of these four entries states in `dummies` how many dummies the cell was built with at each row end, the number that its name carries. The dummy check reads all four kinds of entry. At each end of each row it counts units from the outside in, a unit being the gates on one Activ island, one npn or one resistor body. The stated number of units must be dummies on the rail, of the same kind and size as the nearest matched device, and the next unit inward must be a matched device. A string stated with no dummies has no rail, so its entry leaves out `rail`. Sign-off writes its verdict, figures and every item to `build/signoff/gps_lna/report.json`, beside each tool's script and log.
 
 The Makefile builds `.venv` with `python3`. Another Python runs the same way with `make PYTHON=python3.11` or `make test PYTHON=python3.11`. The environment is made anew only when `pyproject.toml` changes, so we remove `.venv` before switching to another Python.
 
