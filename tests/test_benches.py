@@ -99,7 +99,7 @@ def test_moved_paddle_ground_changes_the_wide_stability_at_fast_cold(stability):
     committed = (benches.BENCHES / "offtile.inc").read_text()
     assert ".param ground_inductance = 0.1n" in committed.splitlines()
 
-    moved = figure(benches.run("sp", SIZED, "fast_cold", {"ground_inductance": "0.2n"}), "mu_wide_min")
+    moved = figure(benches.run("sp", SIZED, "fast_cold", {"ground_inductance": "0.5n"}), "mu_wide_min")
 
     assert math.isfinite(moved)
-    assert moved != pytest.approx(stability["fast_cold"]["mu_wide_min"], abs=1e-5)
+    assert moved != pytest.approx(stability["fast_cold"]["mu_wide_min"], rel=1e-3)

@@ -377,7 +377,8 @@ The 3.15 mA core is the one that the sizing chose before IIP3 joined its
 targets, and its bench figures come from ``signoff sim signoff/gps_lna.toml
 iip3 --schematic`` on the work tree just after commit e29af57, with the iip3
 bench as commit 950c283 holds it. The 3.35 mA figures come from commit
-950c283. The 20 MHz run is a copy of the deck with the upper tone at
+950c283, and every model figure from ``iip3_dbm()`` at that commit. The
+20 MHz run is a copy of the deck with the upper tone at
 1.595 GHz and four beat periods, run once outside CI through
 ``quadbias.analysis.benches`` at that commit, and it agrees with the bench
 within 0.33 dB.

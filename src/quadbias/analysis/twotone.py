@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..ngspice import NUMBER, figure
+
 LOW_TONE_HZ = 1.575e9
 HIGH_TONE_HZ = 1.580e9
 LOAD_OHM = 50.0
@@ -26,7 +28,6 @@ FLOOR_MARGIN_DB = 20.0
 # Periodicity of the record against the beat, as a fraction of one sample
 PERIOD_TOLERANCE = 1e-3
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 @dataclass(frozen=True)
@@ -159,14 +160,6 @@ def report(folder: Path, low_dbm: float, high_dbm: float) -> list:
     return lines
 
 
-def printed_power(log: str, name: str) -> float:
-    """A power that the deck printed once as `name = number`."""
-    found = re.findall(rf"^{name} = ({NUMBER})[ \t]*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{name} is printed {len(found)} times in the run's log, not once")
-    return float(found[0])
-
-
 def post(folder: Path | None = None) -> int:
     """The bench's post step: print the figures of the run folder's waves, or say why not and fail."""
     try:
@@ -175,7 +168,7 @@ def post(folder: Path | None = None) -> int:
                 raise ValueError("no run folder given and SIGNOFF_DIR is not set")
             folder = Path(os.environ["SIGNOFF_DIR"])
         log = (Path(folder) / "run.log").read_text()
-        lines = report(folder, printed_power(log, "tone_power_low_dbm"), printed_power(log, "tone_power_high_dbm"))
+        lines = report(folder, figure(log, "tone_power_low_dbm"), figure(log, "tone_power_high_dbm"))
     except (OSError, ValueError) as failure:
         print(f"iip3: {failure}", file=sys.stderr)
         return 1
